@@ -1,0 +1,24 @@
+Cirtrak hold-mode feedthrough: 0.6 Vppd at 600 MHz, clocked
+.include blocks.inc
+.param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.include testbench.inc
+
+* input, 600 MHz (12/25 fs)
+VINP inp_emf 0 dc {vdd-0.6} sin({vdd-0.6} 0.15 600e6)
+VINN inn_emf 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 600e6)
+
+.include clock.inc
+
+.save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn)
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 2p 23.0n 0 5p
+set wr_singlescale
+set wr_vecnames
+let vin = v(inp)-v(inn)
+let clk = v(clkp)-v(clkn)
+let vout = v(outp)-v(outn)
+wrdata held.txt vin clk vout
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand at the worst corner. A second reading of the plan added two cases (R9 and R10).
+Each case below held for the plan. The last column names the bench or run that covers it and
+what that run showed, at the corners it was run at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx, so a Gilbert
+       quad of four large devices gives about 90 mV sigma of output offset against a ±16 mV
+       trim range.
+     - binding row fails
+     - Every matched HBT is a set of separate unit instances, one netlist line each. The offset
+       DAC spans ±128 mV output-referred in 10 bits, and offset is trimmed after gain.
+     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed: RESULT_R1
+   * - R2
+     - At GAIN = 255 and ss_cold the quad's emitter resistance bends the gain law to
+       G ∝ k(1 + a)/(1 + a·k), so ±16 % of tail reaches only +0.45 to +0.87 dB.
+     - binding row fails
+     - Unit arrays keep a ≤ 0.45 at ss_cold, and the gain DAC spans −20 % to +30 % of the
+       nominal tail.
+     - trim bench at every corner: RESULT_R2
+   * - R3
+     - With the fine full scale at 15/16 of a coarse unit, a gain DAC carry under mismatch can
+       step down in about a quarter of the seeds.
+     - binding row fails under mismatch
+     - Fine cells are a tenth of a coarse unit, halved by the 2:1 mirror, so every carry rises
+       by a quarter unit. The mirror output is cascoded.
+     - trim bench under 16 seeds (gain_trim_step_mismatch, gain_trim_monotonic_mismatch):
+       RESULT_R3
+   * - R4
+     - With the clock parked in hold at ss_cold 3.0 V, Q3's base current drains the hold
+       capacitor until Q3's sink drops out, so a parked feedthrough bench reads a false pass.
+     - a binding row measured wrongly
+     - Feedthrough and offset are measured clocked. A catch diode keeps H above Q3's floor in a
+       parked hold.
+     - feedthrough and offset benches run clocked; stress bench parks the clock in hold for
+       3.4 ns: RESULT_R4
+   * - R5
+     - At hold to track and −20 °C the stage-1 pair pulls 2 mA out of H before B has risen, so
+       H dips 0.35 V and Q3's sink drops out every cycle.
+     - Vbc and headroom fail each cycle
+     - The clock driver releases stage 2 ahead of stage 1 (see R10 for both edges).
+     - stress bench, every HBT's Vce and Vbc over time: RESULT_R5
+   * - R6
+     - GAIN = 255 at ss_cold with wcs rppd lifts the R_L drop and Q7 reaches 1.52 V; GAIN = 0
+       with bcs rppd puts Q5 at 1.50 V.
+     - Vce limit fails
+     - Both DACs are constant-sum, so the output common mode does not move with code.
+     - stress bench with codes at both ends: RESULT_R6
+   * - R7
+     - At ss_cold 3.0 V with the input at its negative peak, the stage-1 base must lie between
+       1.30 V and 1.70 V, which no whole number of Vbe drops gives.
+     - sampler stops tracking
+     - The stage-1 clock is one emitter follower plus a resistor drop carried by a bias mirror.
+     - function bench at every corner: RESULT_R7
+   * - R8
+     - One landing needs 60 to 150 CPU-minutes of transient, beyond 30 minutes unless eight
+       runs stay busy.
+     - CI time
+     - Offset search by secant in four clocked passes, stress runs of 20 ns, each run timed.
+     - CI run time in the README: RESULT_R8
+   * - R9
+     - The trim bench reads track-mode operating points, but the ADC uses held samples. Q2's
+       junction capacitance takes a signal-dependent charge from H at the hold edge, about
+       1.5 % of the held signal, so a top code reading +1.05 dB in track holds only +0.92 dB.
+     - binding row measured wrongly
+     - The trim bench also measures held gain, clocked, at codes 0, 128 and 255, and corrects
+       the 256-code track sweep by the held-to-track ratio before it reports.
+     - trim bench (held_track_*_db printed): RESULT_R9
+   * - R10
+     - Tight spot 6 orders only the hold-to-track edge. A fixed lag on stage 1 also acts at
+       track to hold, where stage 2 then pulls B down while stage 1 still draws from H. H
+       follows B down by up to 0.35 V and that error is held.
+     - held error and headroom fail
+     - The clock driver gives the two stages opposite threshold offsets by unequal level-shift
+       drops, so stage 1 conducts only inside the interval in which stage 2 is released, on
+       both edges.
+     - th_core block bench prints the overlap at each edge: RESULT_R10

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Run a bench deck outside signoff at any process corner, supply and temperature."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# process corner to the kit's library sections
+SECTIONS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt", "vddd": 1.2},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss", "vddd": 1.08},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff", "vddd": 1.32},
+}
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+def model_dir():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        sys.exit("run_deck: PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (path / "models" / "cornerHBT.lib").is_file():
+        sys.exit(f"run_deck: no ihp-sg13g2 models under {path}")
+    return path
+
+
+def header(process, vcc, temp, vddd=None):
+    if process not in SECTIONS:
+        sys.exit(f"run_deck: unknown process corner '{process}' (tt, ss or ff)")
+    sec = SECTIONS[process]
+    models = model_dir() / "models"
+    lines = [f"* {process} corner, {vcc} V, {temp} C"]
+    lines += [f".lib {models}/cornerMOSlv.lib {sec['mos']}",
+              f".lib {models}/cornerMOShv.lib {sec['mos']}",
+              f".lib {models}/cornerRES.lib {sec['res']}",
+              f".lib {models}/cornerCAP.lib {sec['cap']}",
+              f".lib {models}/cornerHBT.lib {sec['hbt']}",
+              f".lib {models}/cornerDIO.lib {sec['dio']}",
+              f".temp {temp}",
+              f".param vdd={vcc}",
+              f".param vddd={vddd if vddd is not None else sec['vddd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = model_dir() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def inline(deck, seen=None):
+    """Flatten .include lines so that the run folder holds one deck."""
+    seen = seen or set()
+    out = []
+    for line in deck.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = (deck.parent / match.group(1).strip("'\"")).resolve()
+            if not target.is_file():
+                sys.exit(f"run_deck: {deck}: missing include {match.group(1)}")
+            if target not in seen:
+                seen.add(target)
+                out.append(inline(target, seen))
+            continue
+        out.append(line)
+    return "\n".join(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--vcc", type=float, default=3.3)
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vddd", type=float)
+    parser.add_argument("--out", type=Path, required=True, help="run folder, emptied first")
+    parser.add_argument("--timeout", type=int, default=3600)
+    args = parser.parse_args()
+
+    if not args.deck.is_file():
+        sys.exit(f"run_deck: no deck {args.deck}")
+    body = inline(args.deck.resolve()).splitlines()
+    title, rest = body[0], "\n".join(body[1:])
+
+    if args.out.exists():
+        shutil.rmtree(args.out)
+    args.out.mkdir(parents=True)
+    (args.out / ".spiceinit").write_text(spiceinit())
+    run = args.out / "run.sp"
+    run.write_text(title + "\n" + header(args.process, args.vcc, args.temp, args.vddd) + rest + "\n")
+
+    env = dict(os.environ, SIGNOFF_DIR=str(args.out.resolve()), ROOT=str(ROOT))
+    with open(args.out / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.out, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, timeout=args.timeout)
+    text = (args.out / "run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
+        sys.stderr.write(text[-3000:])
+        sys.exit(f"run_deck: ngspice failed on {args.deck} (log in {args.out / 'run.log'})")
+    for line in text.splitlines():
+        if re.match(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+\s*$", line):
+            print(line.strip())
+
+
+if __name__ == "__main__":
+    main()

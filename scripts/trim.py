@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Gain trim figures from the trim bench: every code's gain, corrected to held gain.
+
+The bench measures the track gain at the 16 coarse codes, the 15 fine codes under coarse 0
+and code 255. The DAC's cells are cascoded current switches, so a fine code adds the same
+current at every coarse code. We add each fine code's gain change, scaled by the local slope
+of the coarse curve against its slope at coarse 0, to each coarse code. Code 255 is measured
+as well, and its prediction error is printed as a check of that superposition.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+CODES = 256
+COARSE = tuple(range(0, CODES, 16))
+FINE = tuple(range(16))
+MEASURED = tuple(sorted(set(COARSE) | set(FINE) | {255}))
+HELD_CODES = (0, 128, 255)
+
+
+def fail(message):
+    sys.exit(f"trim: {message}")
+
+
+def read(path):
+    if not path.is_file():
+        fail(f"no file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["kind", "code", "gain"]:
+        fail(f"{path}: first line must be 'kind code gain'")
+    track, held = {}, {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != 3 or words[0] not in ("track", "held"):
+            fail(f"{path}:{number}: unreadable line '{line}'")
+        try:
+            code, gain = int(words[1]), float(words[2])
+        except ValueError:
+            fail(f"{path}:{number}: unreadable numbers in '{line}'")
+        if not 0 <= code < CODES:
+            fail(f"{path}:{number}: code {code} out of range")
+        if not math.isfinite(gain) or gain <= 0:
+            fail(f"{path}:{number}: gain {words[2]} is not a positive number")
+        table = track if words[0] == "track" else held
+        if code in table:
+            fail(f"{path}:{number}: code {code} given twice")
+        table[code] = gain
+    if sorted(track) != list(MEASURED):
+        missing = sorted(set(MEASURED) - set(track))
+        fail(f"{path}: track gain needed at codes {MEASURED}, missing {missing}, "
+             f"unexpected {sorted(set(track) - set(MEASURED))}")
+    if sorted(held) != list(HELD_CODES):
+        fail(f"{path}: held gain needed at codes {HELD_CODES}, found {sorted(held)}")
+    return track, held
+
+
+def every_code(track):
+    """Track gain at all 256 codes from the coarse and fine codes."""
+    coarse = [track[c] for c in COARSE]
+    # local slope from a quadratic through the coarse codes, so that a mismatched coarse
+    # weight is not taken for a change of slope
+    a, b, _ = numpy.polyfit(range(16), coarse, 2)
+    slope = [2 * a * k + b for k in range(16)]
+    if min(slope) <= 0:
+        fail("the coarse codes do not raise the gain, so the fine steps can't be scaled")
+    gains = []
+    for k in range(16):
+        for fine in FINE:
+            gains.append(coarse[k] + (track[fine] - track[0]) * slope[k] / slope[0])
+    return gains
+
+
+def held_ratio(code, held, track):
+    """Held-to-track ratio, piecewise linear between the held codes."""
+    points = [(c, held[c] / track[c]) for c in HELD_CODES]
+    for (c0, r0), (c1, r1) in zip(points, points[1:]):
+        if c0 <= code <= c1:
+            return r0 + (r1 - r0) * (code - c0) / (c1 - c0)
+    fail(f"code {code} outside the held codes")
+
+
+def figures(measured, held):
+    track = every_code(measured)
+    gains = [g * held_ratio(c, held, measured) for c, g in enumerate(track)]
+    steps = [20 * math.log10(b / a) for a, b in zip(gains, gains[1:])]
+    worst_up = max(range(len(steps)), key=lambda k: steps[k])
+    worst_down = min(range(len(steps)), key=lambda k: steps[k])
+    return {
+        "gain_down_db": -20 * math.log10(held[0]),
+        "gain_up_db": 20 * math.log10(held[255]),
+        "gain_step_max_db": steps[worst_up],
+        "gain_step_max_code": worst_up,
+        "gain_step_min_db": steps[worst_down],
+        "gain_step_min_code": worst_down,
+        "track_down_db": -20 * math.log10(measured[0]),
+        "track_up_db": 20 * math.log10(measured[255]),
+        "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
+        "held_track_128_db": 20 * math.log10(held[128] / measured[128]),
+        "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
+        "superposition_255_db": 20 * math.log10(track[255] / measured[255]),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", type=Path)
+    args = parser.parse_args()
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            fail("no --file and no SIGNOFF_DIR")
+        path = Path(folder) / "trim.txt"
+    track, held = read(path)
+    for name, value in figures(track, held).items():
+        print(f"{name} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    main()
