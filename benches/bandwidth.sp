@@ -1,6 +1,7 @@
 Cirtrak track-mode bandwidth: clock parked in track, differential AC input
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
 VINP inp_emf 0 dc {vdd-0.6} ac 0.5

@@ -1,6 +1,7 @@
 Cirtrak hold-mode feedthrough: 0.6 Vppd at 600 MHz, clocked
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
 * input, 600 MHz (12/25 fs)

@@ -1,11 +1,12 @@
 Cirtrak offset trim: gain trimmed first, then the offset code by secant on the mean held output
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
-* zero differential input
+* zero differential input: VINP is swept for the gain, INN mirrors it about the common mode
 VINP inp_emf 0 dc {vdd-0.6}
-VINN inn_emf 0 dc {vdd-0.6}
+BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
 .include clock.inc
 
@@ -25,15 +26,9 @@ set vlo = "$&level"
 * gain to unity: track gain at three codes, the code of unity gain from the parabola
 foreach code 0 128 255
   alter vgcode dc = $code
-  alter vinp dc = $vhi
-  alter vinn dc = $vlo
-  op
-  let up = v(outp) - v(outn)
-  set track_up = "$&up"
-  alter vinp dc = $vlo
-  alter vinn dc = $vhi
-  op
-  let gain = ($track_up - (v(outp) - v(outn)))/0.2
+  dc vinp $vlo $vhi 0.1
+  let vout = v(outp) - v(outn)
+  let gain = (vout[1] - vout[0])/0.2
   set gain_$code = "$&gain"
 end
 let c2 = (($gain_255 - $gain_128)/127 - ($gain_128 - $gain_0)/128)/255
@@ -54,7 +49,6 @@ set gain_code = "$&code"
 echo "gain_code = $gain_code"
 alter vgcode dc = $gain_code
 alter vinp dc = $vcm
-alter vinn dc = $vcm
 
 * offset passes: first two give the slope, the third verifies, the fourth corrects
 set ofs_code = 512

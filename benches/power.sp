@@ -1,6 +1,7 @@
 Cirtrak power: clocked at 1.25 GS/s, 0.6 Vppd full-scale input
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
 VINP inp_emf 0 dc {vdd-0.6} sin({vdd-0.6} 0.15 283.203125e6)

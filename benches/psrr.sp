@@ -1,11 +1,12 @@
 Cirtrak supply rejection: 50 mVpp at 100 MHz on VCC, clocked, zero input, codes at both ends
 .include blocks.inc
 .param gain_code=0 ofs_code=0 ripple=0.05 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
-* zero differential input
+* zero differential input: VINP is swept for the gain, INN mirrors it about the common mode
 VINP inp_emf 0 dc {vdd-0.6}
-VINN inn_emf 0 dc {vdd-0.6}
+BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
 .include clock.inc
 
@@ -23,40 +24,42 @@ let level = v(vcc) - 0.6 - 0.05
 set vlo = "$&level"
 let level = v(vcc) - 0.6
 set vcm = "$&level"
-let level = v(vddd)
-set logic = "$&level"
 echo "end gain" > psrr.txt
 
-foreach end low high
-  if $end = low
-    let bit = 0
+* track gain at both code ends, ripple off in the operating points
+* The gains come first because a DC sweep run after a transient has converged to a second
+* operating point with the clock lines low.
+foreach code 0 255
+  if $code = 0
+    set end = low
+    alter vocode dc = 0
   else
-    let bit = $logic
+    set end = high
+    alter vocode dc = 1023
   end
-  foreach source vgain7 vgain6 vgain5 vgain4 vgain3 vgain2 vgain1 vgain0 vofs9 vofs8 vofs7 vofs6 vofs5 vofs4 vofs3 vofs2 vofs1 vofs0
-    alter $source dc = $&bit
-  end
-
-* track gain at this code, ripple off in the operating point
-  alter vinp dc = $vhi
-  alter vinn dc = $vlo
-  op
-  let up = v(outp) - v(outn)
-  set track_up = "$&up"
-  alter vinp dc = $vlo
-  alter vinn dc = $vhi
-  op
-  let gain = ($track_up - (v(outp) - v(outn)))/0.2
+  alter vgcode dc = $code
+  dc vinp $vlo $vhi 0.1
+  let vout = v(outp) - v(outn)
+  let gain = (vout[1] - vout[0])/0.2
   echo "$end $&gain" >> psrr.txt
-  alter vinp dc = $vcm
-  alter vinn dc = $vcm
+end
+alter vinp dc = $vcm
 
 * 27 clock periods with ripple: 2 to settle, 25 coherent with 100 MHz
+foreach code 0 255
+  if $code = 0
+    set file = psrr_low.txt
+    alter vocode dc = 0
+  else
+    set file = psrr_high.txt
+    alter vocode dc = 1023
+  end
+  alter vgcode dc = $code
   tran 2p 22.6n 0 5p
   let supply = v(vcc)
   let clk = v(clkp) - v(clkn)
   let vout = v(outp) - v(outn)
-  wrdata psrr_$end.txt supply clk vout
+  wrdata $file supply clk vout
 end
 .endc
 .end

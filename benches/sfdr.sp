@@ -1,6 +1,7 @@
 Cirtrak SFDR: 0.6 Vppd at 29/128 fs, 128 coherent held samples
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
 * input, 283.203125 MHz

@@ -1,6 +1,7 @@
 * Cirtrak testbench: supplies, bias, source impedances, codes and loads
-* The deck defines the EMFs inp_emf, inn_emf, ckp_emf, ckn_emf and the
-* parameters gain_code, ofs_code, ripple (Vpp on VCC) and fripple.
+* The deck defines the EMFs inp_emf, inn_emf, ckp_emf, ckn_emf and the parameters
+* gain_code, ofs_code, ripple (Vpp on VCC), fripple, and gain_step and ofs_step, by which
+* the codes change at code_time in a transient.
 
 * supplies
 VCC vcc 0 dc {vdd} sin({vdd} {ripple/2} {fripple})
@@ -18,8 +19,10 @@ RCKN ckn_emf clkn 50
 * trim codes at 0 or VDDD
 * The codes are numbers on two bench nodes, so a control loop sets a whole code with one
 * alter and a DC sweep can step through the codes from one solution to the next.
-VGCODE gcode 0 dc {gain_code}
-VOCODE ocode 0 dc {ofs_code}
+VGCODE gbase 0 dc {gain_code}
+VOCODE obase 0 dc {ofs_code}
+VGSTEP gcode gbase dc 0 pwl(0 0 {code_time} 0 {code_time+100p} {gain_step})
+VOSTEP ocode obase dc 0 pwl(0 0 {code_time} 0 {code_time+100p} {ofs_step})
 BGAIN7 gain7 0 v = {vddd}*(floor((v(gcode)+0.25)/128) - 2*floor((v(gcode)+0.25)/256))
 BGAIN6 gain6 0 v = {vddd}*(floor((v(gcode)+0.25)/64) - 2*floor((v(gcode)+0.25)/128))
 BGAIN5 gain5 0 v = {vddd}*(floor((v(gcode)+0.25)/32) - 2*floor((v(gcode)+0.25)/64))

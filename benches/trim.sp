@@ -1,6 +1,7 @@
 Cirtrak gain trim: track gain at the coarse and fine codes, held gain at both ends and mid code
 .include blocks.inc
 .param gain_code=0 ofs_code=512 ripple=0 fripple=100e6
+.param gain_step=0 ofs_step=0 code_time=1
 .include testbench.inc
 
 * differential DC input: VINP is swept or altered, INN mirrors it about the common mode

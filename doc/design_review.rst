@@ -22,14 +22,14 @@ what that run showed, at the corners it was run at.
      - binding row fails
      - Every matched HBT is a set of separate unit instances, one netlist line each. The offset
        DAC spans ±128 mV output-referred in 10 bits, and offset is trimmed after gain.
-     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed: RESULT_R1
+     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed. At tt the untrimmed offset spread from −46 to +88 mV (σ 33.9 mV) and every seed trimmed to within ±0.13 mV. OFFSET_CORNERS
    * - R2
      - At GAIN = 255 and ss_cold the quad's emitter resistance bends the gain law to
        G ∝ k(1 + a)/(1 + a·k), so ±16 % of tail reaches only +0.45 to +0.87 dB.
      - binding row fails
      - Unit arrays keep a ≤ 0.45 at ss_cold, and the gain DAC spans −20 % to +30 % of the
        nominal tail.
-     - trim bench at every corner: RESULT_R2
+     - trim bench at every corner. At tt the held gain spans −2.12 dB to +1.71 dB. Here a is small, so the span is wider than the plan expected. TRIM_CORNERS
    * - R3
      - With the fine full scale at 15/16 of a coarse unit, a gain DAC carry under mismatch can
        step down in about a quarter of the seeds.
@@ -37,7 +37,7 @@ what that run showed, at the corners it was run at.
      - Fine cells are a tenth of a coarse unit, halved by the 2:1 mirror, so every carry rises
        by a quarter unit. The mirror output is cascoded.
      - trim bench under 16 seeds (gain_trim_step_mismatch, gain_trim_monotonic_mismatch):
-       RESULT_R3
+       at tt the largest step over 16 seeds is 0.076 dB and the smallest 0.0087 dB.
    * - R4
      - With the clock parked in hold at ss_cold 3.0 V, Q3's base current drains the hold
        capacitor until Q3's sink drops out, so a parked feedthrough bench reads a false pass.
@@ -45,25 +45,25 @@ what that run showed, at the corners it was run at.
      - Feedthrough and offset are measured clocked. A catch diode keeps H above Q3's floor in a
        parked hold.
      - feedthrough and offset benches run clocked; stress bench parks the clock in hold for
-       3.4 ns: RESULT_R4
+       3.4 ns. The parked hold runs, but recovery within one cycle is not measured yet and stands in the pending list.
    * - R5
      - At hold to track and −20 °C the stage-1 pair pulls 2 mA out of H before B has risen, so
        H dips 0.35 V and Q3's sink drops out every cycle.
      - Vbc and headroom fail each cycle
      - The clock driver releases stage 2 ahead of stage 1 (see R10 for both edges).
-     - stress bench, every HBT's Vce and Vbc over time: RESULT_R5
+     - th_core block bench prints the dip of H at each hold-to-track edge. It is still about 0.33 V at all three corners, which stands in the pending list. The stress bench shows no sampler device past its limits at tt.
    * - R6
      - GAIN = 255 at ss_cold with wcs rppd lifts the R_L drop and Q7 reaches 1.52 V; GAIN = 0
        with bcs rppd puts Q5 at 1.50 V.
      - Vce limit fails
      - Both DACs are constant-sum, so the output common mode does not move with code.
-     - stress bench with codes at both ends: RESULT_R6
+     - stress bench with codes at both ends. The output common mode holds, but at the top codes the output follower Q7 reaches Vce 1.65 V at −20 °C and 3.0 V from its signal swing and offset, so the row stands in the pending list.
    * - R7
      - At ss_cold 3.0 V with the input at its negative peak, the stage-1 base must lie between
        1.30 V and 1.70 V, which no whole number of Vbe drops gives.
      - sampler stops tracking
      - The stage-1 clock is one emitter follower plus a resistor drop carried by a bias mirror.
-     - function bench at every corner: RESULT_R7
+     - function bench at every corner: 0.153 % at tt, 0.202 % at ss_cold and 0.200 % at ff_hot.
    * - R8
      - One landing needs 60 to 150 CPU-minutes of transient, beyond 30 minutes unless eight
        runs stay busy.
@@ -77,7 +77,7 @@ what that run showed, at the corners it was run at.
      - binding row measured wrongly
      - The trim bench also measures held gain, clocked, at codes 0, 128 and 255, and corrects
        the 256-code track sweep by the held-to-track ratio before it reports.
-     - trim bench (held_track_*_db printed): RESULT_R9
+     - trim bench, which prints the held-to-track ratios. At tt the held gain sits 0.32 to 0.34 dB below the track gain, more than twice the estimate, so the correction matters.
    * - R10
      - Tight spot 6 orders only the hold-to-track edge. A fixed lag on stage 1 also acts at
        track to hold, where stage 2 then pulls B down while stage 1 still draws from H. H
@@ -86,4 +86,4 @@ what that run showed, at the corners it was run at.
      - The clock driver gives the two stages opposite threshold offsets by unequal level-shift
        drops, so stage 1 conducts only inside the interval in which stage 2 is released, on
        both edges.
-     - th_core block bench prints the overlap at each edge: RESULT_R10
+     - switch_order row of the function bench at every corner (8.5 ps at ff_hot, 9.2 ps at tt, 10.0 ps at ss_cold), and the th_core block bench.

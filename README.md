@@ -21,7 +21,32 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block as transistors, no layout yet), simulated by
+`signoff sim signoff/cirtrak.toml BENCH --corner CORNER` on this tree, with 16 fixed mismatch
+seeds where the row asks for them. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs
+passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at 3.6 V and 85 °C.
+
+| figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.153 % | 0.202 % | 0.200 % | met |
+| switch order gap, both edges | ≥ 0 ps (own row) | 9.2 ps | 10.0 ps | 8.5 ps | met |
+| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 62.3 dB | 64.3 dB | 59.5 dB | met |
+| hold-mode feedthrough, 600 MHz | ≤ −55 dB, extracted | −28.3 dB | −26.6 dB | −31.3 dB | not met, pending |
+| track bandwidth | ≥ 2 GHz, extracted | 4.46 GHz | 3.84 GHz | 5.04 GHz | met on the schematic |
+| supply rejection, 100 MHz | ≥ 40 dB | 33.7 dB | 31.3 dB | 35.8 dB | not met, pending |
+| gain at code 0 (held) | ≤ −1 dB | −2.12 dB | CI | −2.29 dB | met at tt and ff_hot |
+| gain at code 255 (held) | ≥ +1 dB | +1.71 dB | CI | +1.63 dB | met at tt and ff_hot |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | CI | 0.074 dB | met at tt and ff_hot |
+| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0087 dB over 16 seeds) | CI | 0.0093 dB | met at tt and ff_hot |
+| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.13 mV | CI | CI | met at tt |
+| offset before trim, 16 seeds | reported | σ 33.9 mV | CI | CI | reported |
+| power | ≤ 100 mW at tt | 84.1 mW | | | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.65 V | not run yet | not run yet | not met, pending |
+| model against transistors | ≤ 0.05 dB | not built | | | pending |
+
+The held gain sits 0.32 to 0.34 dB below the track gain at tt, so the trim rows are judged on
+held gain. Every row not met, and every part not built yet, stands in signoff/pending with its
+reason.
 
 ## Using it
 
@@ -74,4 +99,9 @@ every net between blocks 10 fF. Every MOS carries its junction areas.
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time |
 
 The block benches in benches/blocks run one block with its neighbours' loads, for design work.
-CI_TIME
+
+## Continuous integration
+
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
+signoff/, and prints signoff/pending. The 16-seed rows run at all three corners, which makes
+about a hundred transistor-level runs of the trim and offset benches. CI_RECORD
