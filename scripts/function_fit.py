@@ -10,17 +10,8 @@ import held
 
 def measure(args):
     columns = held.read_columns(held.data_path(args.file))
-    time = columns["time"]
-    falling, rising = held.clock_edges(time, columns["clk"])
-    read = args.read_ps * 1e-12
-    edges = held.hold_reads(falling, rising, time, [read], args.skip, args.count)
-    if len(edges) < args.count:
-        raise held.MeasureError(f"{len(edges)} held samples after skipping {args.skip} edges, "
-                                f"{args.count} needed")
-    held.check_regular(edges)
-
-    values = held.sample(time, columns["vout"], edges + read)
-    gain, offset, tau, residual = held.fit_held(edges, values, time, columns["vin"],
+    edges, values = held.held_values(columns, args.read_ps * 1e-12, args.skip, args.count)
+    gain, offset, tau, residual = held.fit_held(edges, values, columns["time"], columns["vin"],
                                                 args.tau_min_ps * 1e-12, args.tau_max_ps * 1e-12)
     return [("held_error_pct", 100 * float(np.max(np.abs(residual))) / args.fullscale),
             ("gain", gain),

@@ -137,6 +137,20 @@ def hold_reads(falling, rising, time, offsets, skip, count=None):
     return np.array(edges)
 
 
+def held_values(columns, read, skip, count):
+    """Exactly `count` held outputs, `read` seconds after each hold edge past the first `skip`.
+
+    Returns the hold edges and the values read there.
+    """
+    time = columns["time"]
+    falling, rising = clock_edges(time, columns["clk"])
+    edges = hold_reads(falling, rising, time, [read], skip, count)
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} held samples after skipping {skip} edges, {count} needed")
+    check_regular(edges)
+    return edges, sample(time, columns["vout"], edges + read)
+
+
 def line_fit(x, y):
     """Least-squares y = gain * x + offset; returns gain, offset, residuals."""
     if np.ptp(x) <= 1e-9 * max(1.0, float(np.max(np.abs(x)))):

@@ -44,17 +44,12 @@ def tone(values, cycles):
 
 def rejection(path, gain, args):
     columns = held.read_columns(path, ("time", "supply", "clk", "vout"))
-    time = columns["time"]
-    falling, rising = held.clock_edges(time, columns["clk"])
     read = args.read_ps * 1e-12
-    edges = held.hold_reads(falling, rising, time, [read], args.skip, args.count)
-    if len(edges) < args.count:
-        raise held.MeasureError(f"{path}: {len(edges)} held samples, {args.count} needed")
-    held.check_regular(edges)
-    ripple = tone(held.sample(time, columns["supply"], edges + read), args.cycles)
+    edges, values = held.held_values(columns, read, args.skip, args.count)
+    ripple = tone(held.sample(columns["time"], columns["supply"], edges + read), args.cycles)
     if ripple < 1e-4:
         raise held.MeasureError(f"{path}: no ripple on the supply column")
-    output = tone(held.sample(time, columns["vout"], edges + read), args.cycles)
+    output = tone(values, args.cycles)
     if output <= 0:
         raise held.MeasureError(f"{path}: no output at the ripple frequency")
     return 20 * math.log10(ripple * gain / output)

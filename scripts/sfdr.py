@@ -16,16 +16,7 @@ def folded(harmonic_bin, count):
 
 def measure(args):
     columns = held.read_columns(held.data_path(args.file))
-    time = columns["time"]
-    falling, rising = held.clock_edges(time, columns["clk"])
-    read = args.read_ps * 1e-12
-    edges = held.hold_reads(falling, rising, time, [read], args.skip, args.count)
-    if len(edges) < args.count:
-        raise held.MeasureError(f"{len(edges)} held samples after skipping {args.skip} edges, "
-                                f"{args.count} needed")
-    held.check_regular(edges)
-
-    values = held.sample(time, columns["vout"], edges + read)
+    _, values = held.held_values(columns, args.read_ps * 1e-12, args.skip, args.count)
     spectrum = np.abs(np.fft.rfft(values))
     fundamental = 1 + int(np.argmax(spectrum[1:]))
     if args.bin is not None and fundamental != args.bin:
