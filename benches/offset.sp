@@ -51,19 +51,15 @@ alter vgcode dc = $gain_code
 alter vinp dc = $vcm
 
 * offset passes: first two give the slope, the third verifies, the fourth corrects
-* Each pass starts from the same operating point at code 512 and steps to its code at 0.2 ns
-* through VOSTEP, then back to 512 after the last read. An operating point at a new code,
-* started from the end of the last transient, failed to converge for one ff_hot seed.
 set ofs_code = 512
 set pass = 0
 while $pass < 4
-  let delta = $ofs_code - 512
-  alter @vostep[pwl] = [ 0 0 0.2n 0 0.3n $&delta 4.6n $&delta 4.7n 0 ]
-  tran 2p 5.0n 0 5p
+  alter vocode dc = $ofs_code
+  tran 2p 3.8n 0 5p
   let vout = v(outp) - v(outn)
+  meas tran held2 find vout at=2.9n
   meas tran held3 find vout at=3.7n
-  meas tran held4 find vout at=4.5n
-  let offset = (held3 + held4)/2
+  let offset = (held2 + held3)/2
   echo "offset_pass $pass $ofs_code $&offset"
   if $pass = 0
     let mv = offset*1e3

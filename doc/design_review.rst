@@ -22,14 +22,14 @@ what that run showed, at the corners it was run at.
      - binding row fails
      - Every matched HBT is a set of separate unit instances, one netlist line each. The offset
        DAC spans ±128 mV output-referred in 10 bits, and offset is trimmed after gain.
-     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed. At tt the untrimmed offset spread from −46 to +88 mV (σ 33.9 mV) and every seed trimmed to within ±0.13 mV. OFFSET_CORNERS
+     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed. At tt the untrimmed offset spread from −46 to +88 mV (σ 33.9 mV) and every seed trimmed to within ±0.13 mV. At ss_cold the spread was −49 to +91 mV (σ 34.6 mV), trimmed within ±0.17 mV, and at ff_hot 15 seeds trimmed within ±0.12 mV while one failed to converge at its third pass, which stands in the pending list.
    * - R2
      - At GAIN = 255 and ss_cold the quad's emitter resistance bends the gain law to
        G ∝ k(1 + a)/(1 + a·k), so ±16 % of tail reaches only +0.45 to +0.87 dB.
      - binding row fails
      - Unit arrays keep a ≤ 0.45 at ss_cold, and the gain DAC spans −20 % to +30 % of the
        nominal tail.
-     - trim bench at every corner. At tt the held gain spans −2.12 dB to +1.71 dB. Here a is small, so the span is wider than the plan expected. TRIM_CORNERS
+     - trim bench at every corner. At tt the held gain spans −2.12 dB to +1.71 dB. Here a is small, so the span is wider than the plan expected. At ss_cold it spans −2.02 to +1.61 dB and at ff_hot −2.29 to +1.63 dB, with the largest step 0.065 and 0.074 dB.
    * - R3
      - With the fine full scale at 15/16 of a coarse unit, a gain DAC carry under mismatch can
        step down in about a quarter of the seeds.
@@ -69,7 +69,7 @@ what that run showed, at the corners it was run at.
        runs stay busy.
      - CI time
      - Offset search by secant in four clocked passes, stress runs of 20 ns, each run timed.
-     - CI run time in the README: RESULT_R8
+     - CI run time in the README. The first full run took 42 minutes on 8 cores (307 CPU-minutes), over the 30-minute aim, mostly the 48 offset and 19 trim runs.
    * - R9
      - The trim bench reads track-mode operating points, but the ADC uses held samples. Q2's
        junction capacitance takes a signal-dependent charge from H at the hold edge, about

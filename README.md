@@ -22,8 +22,9 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 ## Results
 
 All figures are from the schematic (every block as transistors, no layout yet), simulated by
-`signoff sim signoff/cirtrak.toml BENCH --corner CORNER` on this tree, with 16 fixed mismatch
-seeds where the row asks for them. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs
+the first CI run of this tree (`bash .ci/run`, which runs `signoff run signoff/cirtrak.toml`), with
+16 fixed mismatch seeds where the row asks for them. In that run one ff_hot seed of the offset
+bench failed to converge at its third pass, so the offset row stands in the pending list. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs
 passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at 3.6 V and 85 °C.
 
 | figure | limit | tt | ss_cold | ff_hot | status |
@@ -34,14 +35,14 @@ passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at 3.6 V an
 | hold-mode feedthrough, 600 MHz | ≤ −55 dB, extracted | −28.3 dB | −26.6 dB | −31.3 dB | not met, pending |
 | track bandwidth | ≥ 2 GHz, extracted | 4.46 GHz | 3.84 GHz | 5.04 GHz | met on the schematic |
 | supply rejection, 100 MHz | ≥ 40 dB | 33.7 dB | 31.3 dB | 35.8 dB | not met, pending |
-| gain at code 0 (held) | ≤ −1 dB | −2.12 dB | CI | −2.29 dB | met at tt and ff_hot |
-| gain at code 255 (held) | ≥ +1 dB | +1.71 dB | CI | +1.63 dB | met at tt and ff_hot |
-| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | CI | 0.074 dB | met at tt and ff_hot |
-| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0087 dB over 16 seeds) | CI | 0.0093 dB | met at tt and ff_hot |
-| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.13 mV | CI | CI | met at tt |
-| offset before trim, 16 seeds | reported | σ 33.9 mV | CI | CI | reported |
+| gain at code 0 (held) | ≤ −1 dB | −2.12 dB | −2.02 dB | −2.29 dB | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.71 dB | +1.61 dB | +1.63 dB | met |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | met |
+| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0087 dB over 16 seeds) | 0.0089 dB | 0.0093 dB | met |
+| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.13 mV | −0.14 to +0.17 mV | −0.12 to +0.11 mV (15 seeds) | 47 of 48 seeds, pending |
+| offset before trim, 16 seeds | reported | σ 32.8 mV | σ 34.6 mV | σ 31.6 mV | reported |
 | power | ≤ 100 mW at tt | 84.1 mW | | | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.65 V | not run yet | not run yet | not met, pending |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.65 V | 1.66 V | 1.62 V | not met, pending |
 | model against transistors | ≤ 0.05 dB | not built | | | pending |
 
 The held gain sits 0.32 to 0.34 dB below the track gain at tt, so the trim rows are judged on
@@ -104,4 +105,5 @@ The block benches in benches/blocks run one block with its neighbours' loads, fo
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
 signoff/, and prints signoff/pending. The 16-seed rows run at all three corners, which makes
-about a hundred transistor-level runs of the trim and offset benches. CI_RECORD
+about a hundred transistor-level runs of the trim and offset benches. The first full CI run on 8 cores took 42 minutes (307 CPU-minutes), over the 30-minute aim, and
+ended SIGNOFF FAIL on that offset seed.

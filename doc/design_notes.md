@@ -113,3 +113,24 @@ drifts from 0.54 to 0.50 with current, which gives fine steps of 0.81 to 0.92 of
 **DAC cascode bias over the lv limit.** An l = 2 µm hv diode with its bulk at ground set the
 cascode gate at 1.87 V and the fine-switch drains at 1.37 V, over the 1.32 V limit of lv MOS. A
 w = 40 µm, l = 0.5 µm diode sets 1.54 V and keeps lv nodes at or below 1.14 V.
+
+## Benches
+
+**Operating points at a new code failed to converge.** At −20 °C and 3.6 V the stress bench's
+operating point at the bottom codes failed (gmin and source stepping both gave up). The stress
+bench now takes its operating point at the top codes and steps to the bottom ones at 10 ns
+inside the transient. In CI one ff_hot seed (12) of the offset bench failed the same way at its
+third pass (offset code 604). Solving that pass from scratch after a reset failed too, and
+stepping the offset code inside the transient read wrong, since the fine DAC section takes far
+longer than 3.5 ns to settle. The offset row stays in the pending list until that operating
+point converges.
+
+**A second operating point.** A DC sweep run after a transient converged to a state with the
+clock lines low (CLKTP at 0.33 V instead of 1.83 V) and the outputs near 0.1 V. A fresh operating
+point is right. The supply-rejection bench now takes its gains before its transients. The cause
+is not found yet, and a power-up transient is still to be run.
+
+**Output follower Vce at the top codes.** With gain code 255 and offset code 1023 the output
+swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −20 °C and 3.0 V
+(stress). A larger collector drop would saturate Q7 on the other side, so the fix needs a
+collector load that tracks the output or a clamp on the gain cell's swing.
