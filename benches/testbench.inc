@@ -18,7 +18,7 @@ RCKN ckn_emf clkn 50
 
 * trim codes at 0 or VDDD
 * The codes are numbers on two bench nodes, so a control loop sets a whole code with one
-* alter and a DC sweep can step through the codes from one solution to the next.
+* alter. A new code needs a fresh operating point, since the DAC switches all change state.
 VGCODE gbase 0 dc {gain_code}
 VOCODE obase 0 dc {ofs_code}
 VGSTEP gcode gbase dc 0 pwl(0 0 {code_time} 0 {code_time+100p} {gain_step})
