@@ -7,7 +7,8 @@
 XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.75 mA a unit
 XQ3b c3 H o1 GND npn13G2 Nx=1
 XR3 VCC c3d GND rppd w=2u l=2u  $ 0.45 V at 1.5 mA
-XD3 c3d c3d c3 GND npn13G2 Nx=2  $ collector tracks Vbe
+XD3a c3d c3d c3 GND npn13G2 Nx=1  $ collector tracks Vbe
+XD3b c3d c3d c3 GND npn13G2 Nx=1
 XCc3 c3 VCC cap_cmim w=20u l=20u  $ holds c3 while H recovers at the start of track
 
 * LU2 up-shift

@@ -18,14 +18,19 @@ XD1 b b A GND npn13G2 Nx=1  $ 0.5 mA
 XQ2a c2 b e2 GND npn13G2 Nx=1  $ 1 mA a unit
 XQ2b c2 b e2 GND npn13G2 Nx=1
 XRg e2 H GND rsil w=2u l=4.5u  $ 20 ohm
-XCh H GND cap_cmim w=11.5u l=11.5u  $ 200 fF
+* hold capacitor as the four 50 fF units that the layout draws in its common-centroid array
+XCh1 H GND cap_cmim w=5.72u l=5.72u  $ 50 fF
+XCh2 H GND cap_cmim w=5.72u l=5.72u
+XCh3 H GND cap_cmim w=5.72u l=5.72u
+XCh4 H GND cap_cmim w=5.72u l=5.72u
 
 * Q2 collector path
 * Q2 in track and the stage-1 dump in hold both draw through XRc, so c2 stays put in both phases.
 XRc VCC c2 GND rppd w=2u l=2u  $ 0.6 V at 2 mA
 * Q2 recharges Ch hard at the start of track, so c2 gets a bypass or Q2 and the dump saturate.
 XCc2 c2 VCC cap_cmim w=26u l=26u  $ 1 pF
-XDd c2 c2 x GND npn13G2 Nx=2  $ 2 mA
+XDda c2 c2 x GND npn13G2 Nx=1  $ 1 mA a unit
+XDdb c2 c2 x GND npn13G2 Nx=1
 XMKx x NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA keep-alive for the off dump
 
 * stage-1 pair
