@@ -11,7 +11,7 @@ VINN inn_emf 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 58.59375e6)
 .include clock.inc
 
 .save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn)
-.save v(xdut.clktp) v(xdut.clktn) v(xdut.clkhp) v(xdut.clkhn)
+.save v(xdut.clktp) v(xdut.clktn) v(xdut.clkhp) v(xdut.clkhn) v(xdut.xcore.hp) v(xdut.xcore.hn)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -20,24 +20,41 @@ tran 2p 28.6n 0 5p
 * switch order on both edges
 * Stage 1 must be off before stage 2 pulls B down, and stage 2 off before stage 1 draws from
 * H. A pair passes 10 % of its tail at -Vt ln 9, about -57 mV, which marks on and off here.
+* Every edge has its own measure names, since a failed measure keeps an old value.
 let stage1 = v(xdut.clktp) - v(xdut.clktn)
 let stage2 = v(xdut.clkhn) - v(xdut.clkhp)
+let hcm = (v(xdut.xcore.hp) + v(xdut.xcore.hn))/2
 set gap_min = 1e6
+set step_max = 0
+set edge = 0
 foreach start 8.9n 16.9n 24.9n
-  meas tran stage1_off when stage1=-0.057 fall=1 td=$start
-  meas tran stage2_on when stage2=-0.057 rise=1 td=$start
-  meas tran stage2_off when stage2=-0.057 fall=1 td=$start
-  meas tran stage1_on when stage1=-0.057 rise=1 td=$start
-  let gap = (stage2_on - stage1_off)*1e12
+  let next = $edge + 1
+  set edge = "$&next"
+  meas tran stage1_off_$edge when stage1=-0.057 fall=1 td=$start
+  meas tran stage2_on_$edge when stage2=-0.057 rise=1 td=$start
+  meas tran stage2_off_$edge when stage2=-0.057 fall=1 td=$start
+  meas tran stage1_on_$edge when stage1=-0.057 rise=1 td=$start
+  let gap = (stage2_on_$edge - stage1_off_$edge)*1e12
   if gap < $gap_min
     set gap_min = "$&gap"
   end
-  let gap = (stage1_on - stage2_off)*1e12
+  let gap = (stage1_on_$edge - stage2_off_$edge)*1e12
   if gap < $gap_min
     set gap_min = "$&gap"
+  end
+
+  * common-mode step of H at the hold edge
+  let before = stage1_off_$edge - 20e-12
+  let after = stage1_off_$edge + 100e-12
+  meas tran hcm_track_$edge find hcm at=$&before
+  meas tran hcm_hold_$edge find hcm at=$&after
+  let step = abs(hcm_hold_$edge - hcm_track_$edge)*1e3
+  if step > $step_max
+    set step_max = "$&step"
   end
 end
 echo "edge_gap_min_ps = $gap_min"
+echo "h_cm_step_mv = $step_max"
 set wr_singlescale
 set wr_vecnames
 let vin = v(inp)-v(inn)

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""Hold-mode feedthrough of a clocked track-and-hold, referred to its held gain.
+"""Hold-mode feedthrough from two clocked runs, one with the input frozen during each hold.
 
-In each hold phase we read vout twice, at t1 and t2 after the hold edge, and regress the
-change d = vout(t2) - vout(t1) on the input's change over the same interval and on the same
-change of the input's quadrature copy, plus a constant. The feedthrough arrives through
-junction and wiring capacitance with an unknown phase, and the two input terms span every
-phase, so the coupling ratio is the length of their coefficient pair. A delay of the input
-is a phase turn as well, so both input samples are taken at t1 and t2 themselves.
-Anything in d that follows the held value (droop, unfinished settling) has the same form and
-is counted as feedthrough.
+Both runs track the same sine and hold the same samples. In the frozen run a bench
+sample-and-hold stops the input `freeze` after each hold edge until the next track edge,
+so whatever the output does in hold that is not caused by the input (pedestal, settling,
+droop) is the same in both runs. The difference of the outputs in hold is regressed on the
+input's motion since the freeze, delayed by the path's own delay, and on the same motion of
+the input's quadrature copy, with an intercept for every hold. The coupling ratio is the
+length of the two input coefficients, referred to the held gain of the live run.
+The method rests on equal held samples, so the held node of the two runs is compared at
+the freeze first, and a difference above `match` of full scale fails the measurement.
 """
 import argparse
 import math
@@ -18,11 +19,13 @@ import numpy as np
 
 import held
 
+COLUMNS = ("time", "vin", "clk", "vout", "vh")
+
 
 def fit_sine(time, vin, start, stop, frequency):
     """Sine of known frequency fitted to vin over [start, stop], on a 1 ps grid.
 
-    Returns (in-phase, quadrature) functions of time and the amplitude.
+    Returns the quadrature copy as a function of time, and the amplitude.
     """
     grid = np.arange(start, stop, 1e-12)
     values = held.sample(time, vin, grid)
@@ -42,34 +45,66 @@ def fit_sine(time, vin, start, stop, frequency):
 
 
 def measure(args):
-    columns = held.read_columns(held.data_path(args.file))
-    time, vin, vout = columns["time"], columns["vin"], columns["vout"]
-    falling, rising = held.clock_edges(time, columns["clk"])
-    t1, t2 = args.t1_ps * 1e-12, args.t2_ps * 1e-12
-    if not 0 < t1 < t2:
-        raise held.MeasureError("need 0 < t1 < t2")
-    edges = held.hold_reads(falling, rising, time, [t1, t2], args.skip)
+    live = held.read_columns(args.live, COLUMNS)
+    frozen = held.read_columns(args.frozen, COLUMNS)
+    freeze, stop, delay = args.freeze_ps * 1e-12, args.t2_ps * 1e-12, args.delay_ps * 1e-12
+    read = args.read_ps * 1e-12
+    if not 0 < freeze < stop or delay < 0:
+        raise held.MeasureError("need 0 < freeze < t2 and a delay of at least 0")
+
+    falling, rising = held.clock_edges(live["time"], live["clk"])
+    frozen_falling, _ = held.clock_edges(frozen["time"], frozen["clk"])
+    count = min(len(falling), len(frozen_falling))
+    if count == 0 or np.max(np.abs(falling[:count] - frozen_falling[:count])) > 1e-12:
+        raise held.MeasureError("the two runs' clocks differ")
+    end = min(live["time"][-1], frozen["time"][-1])
+    edges = held.hold_reads(falling, rising, live["time"][live["time"] <= end],
+                            [stop, read], args.skip)
+    edges = edges[edges + stop + delay <= end]
     if len(edges) < args.min_phases:
         raise held.MeasureError(f"{len(edges)} hold phases after skipping {args.skip} edges, "
                                 f"{args.min_phases} needed")
     held.check_regular(edges)
 
-    first = held.sample(time, vout, edges + t1)
-    gain, _, _, _ = held.fit_held(edges, first, time, vin,
-                                  args.tau_min_ps * 1e-12, args.tau_max_ps * 1e-12)
-    change = held.sample(time, vout, edges + t2) - first
+    # equal held samples
+    mismatch = np.abs(held.sample(live["time"], live["vh"], edges + freeze)
+                      - held.sample(frozen["time"], frozen["vh"], edges + freeze))
+    mismatch_pct = 100 * float(np.max(mismatch)) / args.fullscale
+    print(f"held_mismatch_pct = {mismatch_pct:.6g}")
+    if mismatch_pct > args.match_pct:
+        raise held.MeasureError(f"the two runs hold different samples: {mismatch_pct:.4g} % of "
+                                f"full scale at the freeze, {args.match_pct:g} % allowed, so "
+                                f"their difference is not feedthrough")
 
-    quadrature, _ = fit_sine(time, vin, edges[0], edges[-1] + t2, args.freq_mhz * 1e6)
-    in_phase = held.sample(time, vin, edges + t2) - held.sample(time, vin, edges + t1)
-    shifted = quadrature(edges + t2) - quadrature(edges + t1)
-    design = np.column_stack([in_phase, shifted, np.ones_like(in_phase)])
-    if np.linalg.cond(design) > 1e6:
-        raise held.MeasureError("input changes over the hold phases don't separate the two "
-                                "phases of coupling (clock and input frequency nearly locked)")
-    a, b = np.linalg.lstsq(design, change, rcond=None)[0][:2]
+    # held gain of the live run
+    values = held.sample(live["time"], live["vout"], edges + read)
+    gain, _, _, _ = held.fit_held(edges, values, live["time"], live["vin"],
+                                  args.tau_min_ps * 1e-12, args.tau_max_ps * 1e-12)
+    quadrature, _ = fit_sine(live["time"], live["vin"], edges[0], edges[-1] + stop,
+                             args.freq_mhz * 1e6)
+
+    # difference in hold against the input's motion since the freeze
+    rows, targets, holds = [], [], []
+    for index, edge in enumerate(edges):
+        grid = np.arange(edge + freeze + delay, edge + stop + delay, 1e-12)
+        source = grid - delay
+        motion = (held.sample(live["time"], live["vin"], source)
+                  - held.sample(frozen["time"], frozen["vin"], source))
+        turn = quadrature(source) - quadrature(edge + freeze)
+        rows.append(np.column_stack([motion, turn]))
+        targets.append(held.sample(live["time"], live["vout"], grid)
+                       - held.sample(frozen["time"], frozen["vout"], grid))
+        holds.append(np.full(grid.size, index))
+    inputs = np.vstack(rows)
+    holds = np.concatenate(holds)
+    intercepts = (holds[:, None] == np.arange(len(edges))[None, :]).astype(float)
+    design = np.hstack([inputs, intercepts])
+    if np.linalg.cond(design) > 1e8:
+        raise held.MeasureError("the input's motion does not separate from the intercepts")
+    a, b = np.linalg.lstsq(design, np.concatenate(targets), rcond=None)[0][:2]
     ratio = math.hypot(a, b)
     if ratio == 0:
-        raise held.MeasureError("hold-phase change is exactly zero")
+        raise held.MeasureError("the two runs' outputs in hold are exactly equal")
 
     return [("ft_db", 20 * math.log10(ratio / abs(gain))),
             ("held_gain_db", 20 * math.log10(abs(gain))),
@@ -80,18 +115,27 @@ def measure(args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--file", help="waveform file (default $SIGNOFF_DIR/held.txt)")
+    parser.add_argument("--live", help="live-input run (default $SIGNOFF_DIR/live.txt)")
+    parser.add_argument("--frozen", help="frozen-input run (default $SIGNOFF_DIR/frozen.txt)")
     parser.add_argument("--freq-mhz", type=float, default=600.0, help="input frequency")
-    parser.add_argument("--t1-ps", type=float, default=200.0,
-                        help="first read after the hold edge, once the pedestal has settled")
-    parser.add_argument("--t2-ps", type=float, default=390.0,
-                        help="second read after the hold edge, just before the track edge")
+    parser.add_argument("--freeze-ps", type=float, default=100.0,
+                        help="freeze of the input after the hold edge in the frozen run")
+    parser.add_argument("--t2-ps", type=float, default=370.0,
+                        help="end of the regression window after the hold edge, at the held node")
+    parser.add_argument("--delay-ps", type=float, default=55.0,
+                        help="delay from the held node to the output")
+    parser.add_argument("--read-ps", type=float, default=300.0, help="held read for the gain")
+    parser.add_argument("--fullscale", type=float, default=0.6, help="V peak-to-peak")
+    parser.add_argument("--match-pct", type=float, default=0.01,
+                        help="largest held-node difference at the freeze, % of full scale")
     parser.add_argument("--skip", type=int, default=2, help="hold edges to skip at the start")
     parser.add_argument("--min-phases", type=int, default=12, help="hold phases needed")
     parser.add_argument("--tau-min-ps", type=float, default=-150.0)
     parser.add_argument("--tau-max-ps", type=float, default=150.0)
     args = parser.parse_args()
     try:
+        args.live = held.data_path(args.live, "live.txt")
+        args.frozen = held.data_path(args.frozen, "frozen.txt")
         held.report(measure(args))
     except held.MeasureError as error:
         sys.exit(f"feedthrough: {error}")

@@ -12,14 +12,14 @@ class MeasureError(Exception):
     """An input the measurement can't use."""
 
 
-def data_path(given):
-    """The waveform file: --file if given, else held.txt in the run folder."""
+def data_path(given, name="held.txt"):
+    """The waveform file: the path given, else `name` in the run folder."""
     if given:
         return Path(given)
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
-        raise MeasureError("no --file given and SIGNOFF_DIR is not set")
-    return Path(run_dir) / "held.txt"
+        raise MeasureError(f"no file given for {name} and SIGNOFF_DIR is not set")
+    return Path(run_dir) / name
 
 
 def read_columns(path, names=COLUMNS):

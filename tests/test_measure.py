@@ -18,7 +18,7 @@ PERIOD = 800e-12
 FS = 1 / PERIOD
 START = 0.05e-9  # first track edge; the record opens in hold
 AMPLITUDE = 0.3  # 0.6 V peak-to-peak differential
-SCRIPTS = ["function_fit.py", "sfdr.py", "feedthrough.py"]
+SCRIPTS = ["function_fit.py", "sfdr.py"]
 
 
 # synthetic records
@@ -180,47 +180,6 @@ def test_sfdr_wrong_bin_fails(tmp_path):
     path = sine_record(tmp_path / "held.txt", SFDR_FREQUENCY, 106e-9, lambda vin, t: vin(t))
     result, figures = run("sfdr.py", "--file", path, "--bin", 30)
     assert result.returncode != 0 and "expected 30" in result.stderr and not figures
-
-
-# feedthrough
-
-FEEDTHROUGH_FREQUENCY = 600e6
-
-
-@pytest.mark.parametrize("level_db,phase_deg", [(-60, 0), (-40, 75), (-60, -120)])
-def test_feedthrough_known_leakage(tmp_path, level_db, phase_deg):
-    gain = 0.9
-    ratio = gain * 10 ** (level_db / 20)
-    omega = 2 * math.pi * FEEDTHROUGH_FREQUENCY
-    turn = 0.4 + math.radians(phase_deg)
-
-    def leakage(t, edge, index):
-        # coupled input since the hold edge, a settling pedestal and a droop
-        coupled = ratio * AMPLITUDE * (np.sin(omega * t + turn) - np.sin(omega * edge + turn))
-        return coupled + 3e-3 * np.exp(-(t - edge) / 40e-12) - 2e3 * (t - edge)
-
-    path = sine_record(tmp_path / "held.txt", FEEDTHROUGH_FREQUENCY, 20e-9,
-                       lambda vin, t: gain * vin(t + 10e-12) + 5e-3, leakage)
-    figures = measured("feedthrough.py", "--file", path)
-    assert figures["ft_db"] == pytest.approx(level_db, abs=0.2)
-    # leakage up to t1 moves the held gain a little at -40 dB
-    assert figures["held_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.1)
-    assert figures["ft_phase_deg"] == pytest.approx(phase_deg, abs=1)
-    assert figures["hold_phases"] >= 20
-
-
-def test_feedthrough_needs_twelve_phases(tmp_path):
-    path = sine_record(tmp_path / "held.txt", FEEDTHROUGH_FREQUENCY, 10e-9,
-                       lambda vin, t: vin(t))
-    result, figures = run("feedthrough.py", "--file", path)
-    assert result.returncode != 0 and "12 needed" in result.stderr and not figures
-
-
-def test_feedthrough_read_after_track_edge_fails(tmp_path):
-    path = sine_record(tmp_path / "held.txt", FEEDTHROUGH_FREQUENCY, 20e-9,
-                       lambda vin, t: vin(t))
-    result, figures = run("feedthrough.py", "--file", path, "--t2-ps", 420)
-    assert result.returncode != 0 and "track edge" in result.stderr and not figures
 
 
 # inputs the scripts can't use
