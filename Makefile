@@ -5,7 +5,7 @@ VCC ?= 3.3
 TEMP ?= 27
 RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
-.PHONY: sim test probes signoff trim-sweep model-check layout extract clean
+.PHONY: sim test probes signoff crossings trim-sweep model-check layout extract clean
 
 # whole circuit, coherent FFT at any corner, supply and temperature
 sim:
@@ -22,6 +22,10 @@ probes:
 
 signoff:
 	signoff run signoff/cirtrak.toml
+
+# function and stress at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 trim-sweep model-check layout extract:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2

@@ -1,10 +1,13 @@
 * Cirtrak testbench: supplies, bias, source impedances, codes and loads
 * The deck defines the EMFs inp_emf, inn_emf, ckp_emf, ckn_emf and the parameters
 * gain_code, ofs_code, ripple (Vpp on VCC), fripple, and gain_step and ofs_step, by which
-* the codes change at code_time in a transient.
+* the codes change at code_time in a transient. With powerup=1 a transient starts with VCC
+* at 0 V and ramps it up in 100 ns.
+.param powerup=0
 
 * supplies
-VCC vcc 0 dc {vdd} sin({vdd} {ripple/2} {fripple})
+VCC vcc vramp dc {vdd} sin({vdd} {ripple/2} {fripple})
+VRAMP vramp 0 dc 0 pwl(0 {-vdd*powerup} 100n 0)
 VDDD vddd 0 dc {vddd}
 
 * bench bias current into IBIAS

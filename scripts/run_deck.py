@@ -30,12 +30,23 @@ def model_dir():
     return path
 
 
-def header(process, vcc, temp, vddd=None):
+def header(process, vcc, temp, vddd=None, mos=None, passives=None, hbt=None):
     if process not in SECTIONS:
         sys.exit(f"run_deck: unknown process corner '{process}' (tt, ss or ff)")
-    sec = SECTIONS[process]
+    sec = dict(SECTIONS[process])
+
+    # crossings: MOS, passives and HBTs from different corners
+    if mos is not None:
+        if mos not in SECTIONS:
+            sys.exit(f"run_deck: unknown MOS corner '{mos}' (tt, ss or ff)")
+        sec["mos"], sec["dio"] = SECTIONS[mos]["mos"], SECTIONS[mos]["dio"]
+    for key, value in (("res", passives), ("cap", passives), ("hbt", hbt)):
+        if value is not None:
+            if value not in ("typ", "wcs", "bcs"):
+                sys.exit(f"run_deck: unknown {key} corner '{value}' (typ, wcs or bcs)")
+            sec[key] = f"{key}_{value}"
     models = model_dir() / "models"
-    lines = [f"* {process} corner, {vcc} V, {temp} C"]
+    lines = [f"* {sec['mos']} {sec['res']} {sec['cap']} {sec['hbt']}, {vcc} V, {temp} C"]
     lines += [f".lib {models}/cornerMOSlv.lib {sec['mos']}",
               f".lib {models}/cornerMOShv.lib {sec['mos']}",
               f".lib {models}/cornerRES.lib {sec['res']}",
@@ -80,6 +91,9 @@ def main():
     parser.add_argument("--vcc", type=float, default=3.3)
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vddd", type=float)
+    parser.add_argument("--mos", help="MOS corner in place of the process's (tt, ss, ff)")
+    parser.add_argument("--passives", help="resistor and capacitor corner (typ, wcs, bcs)")
+    parser.add_argument("--hbt", help="HBT corner (typ, wcs, bcs)")
     parser.add_argument("--out", type=Path, required=True, help="run folder, emptied first")
     parser.add_argument("--timeout", type=int, default=3600)
     args = parser.parse_args()
@@ -94,7 +108,8 @@ def main():
     args.out.mkdir(parents=True)
     (args.out / ".spiceinit").write_text(spiceinit())
     run = args.out / "run.sp"
-    run.write_text(title + "\n" + header(args.process, args.vcc, args.temp, args.vddd) + rest + "\n")
+    run.write_text(title + "\n" + header(args.process, args.vcc, args.temp, args.vddd,
+                                         args.mos, args.passives, args.hbt) + rest + "\n")
 
     env = dict(os.environ, SIGNOFF_DIR=str(args.out.resolve()), ROOT=str(ROOT))
     with open(args.out / "run.log", "w") as log:
