@@ -26,6 +26,7 @@ let stage2 = v(xdut.clkhn) - v(xdut.clkhp)
 let hcm = (v(xdut.xcore.hp) + v(xdut.xcore.hn))/2
 set gap_min = 1e6
 set step_max = 0
+set dip_max = 0
 set edge = 0
 foreach start 8.9n 16.9n 24.9n
   let next = $edge + 1
@@ -52,9 +53,24 @@ foreach start 8.9n 16.9n 24.9n
   if step > $step_max
     set step_max = "$&step"
   end
+
+  * dip of H at the hold-to-track edge, each side below both its held and its tracked level
+  let before = stage1_on_$edge - 20e-12
+  let after = stage1_on_$edge + 300e-12
+  foreach side hp hn
+    meas tran held_$side$edge find v(xdut.xcore.$side) at=$&before
+    meas tran tracked_$side$edge find v(xdut.xcore.$side) at=$&after
+    meas tran low_$side$edge min v(xdut.xcore.$side) from=$&before to=$&after
+    let lower = (held_$side$edge + tracked_$side$edge - abs(held_$side$edge - tracked_$side$edge))/2
+    let dip = (lower - low_$side$edge)*1e3
+    if dip > $dip_max
+      set dip_max = "$&dip"
+    end
+  end
 end
 echo "edge_gap_min_ps = $gap_min"
 echo "h_cm_step_mv = $step_max"
+echo "h_dip_mv = $dip_max"
 set wr_singlescale
 set wr_vecnames
 let vin = v(inp)-v(inn)
