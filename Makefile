@@ -1,11 +1,12 @@
 # Cirtrak make targets
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 VCC ?= 3.3
 TEMP ?= 27
 RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
-.PHONY: sim test probes signoff trim-sweep model-check layout extract clean
+.PHONY: sim test probes signoff trim-sweep model-check layout layout-png extract clean
 
 # whole circuit, coherent FFT at any corner, supply and temperature
 sim:
@@ -23,9 +24,24 @@ probes:
 signoff:
 	signoff run signoff/cirtrak.toml
 
-trim-sweep model-check layout extract:
+trim-sweep model-check:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
+
+# drawn core: GDS from the klayout.db script, then the kit's DRC on one thread and the LVS match
+PDK_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+layout:
+	$(PYTHON_EXE) layout/th_core.py build/gds/th_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/th_core_png.py build/gds/th_core.gds doc/th_core_layout.png 1400 700
+
+extract: layout
+	rm -rf build/drc/th_core
+	$(PYTHON) $(PDK_DRC) --path=build/gds/th_core.gds --topcell=th_core --mp=1 --no_density --run_dir=build/drc/th_core
+	$(PYTHON) layout/drc_count.py build/drc/th_core/th_core_th_core_full.lyrdb
+	signoff extract signoff/th_core.toml th_core
 
 clean:
 	rm -rf build
