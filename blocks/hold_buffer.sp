@@ -20,10 +20,4 @@ XRU O ou GND rppd w=2u l=2u  $ 0.3 V at 1 mA
 XDUa ou ou o1 GND npn13G2 Nx=1  $ 0.5 mA a unit
 XDUb ou ou o1 GND npn13G2 Nx=1
 XMS o1 NB GND GND sg13_hv_nmos w=1000u l=2u ng=50 as=300p ad=300p ps=2000.6u pd=2000.6u  $ 2.5 mA, Q3 plus LU2
-
-* wire load
-Cw_c3 c3 GND 2f
-Cw_c3d c3d GND 2f
-Cw_o1 o1 GND 2f
-Cw_ou ou GND 2f
 .ends hold_buffer

@@ -60,15 +60,4 @@ XDC VCL VCL b GND npn13G2 Nx=1  $ 0.5 mA in hold
 * The catch diode sits on e2 so that it also stops the stage-1 transistor from saturating
 * when e2 is pulled down before B has risen.
 XDK VK VK e2 GND npn13G2 Nx=1  $ catch, off in normal operation
-
-* wire load
-Cw_pl pl GND 2f
-Cw_b b GND 2f
-Cw_c2 c2 GND 2f
-Cw_e2 e2 GND 2f
-Cw_x x GND 2f
-Cw_et et GND 2f
-Cw_y y GND 2f
-Cw_eh eh GND 2f
-Cw_z z GND 2f
 .ends sampler

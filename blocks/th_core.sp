@@ -22,11 +22,4 @@ XRk vg vk GND rppd w=1u l=36.7u  $ 0.95 V at 100 uA
 XMk vk NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
 XCg vg VCC cap_cmim w=25u l=25u  $ guard gates couple the B swing into vg
 XCk vk VCC cap_cmim w=10u l=10u
-
-* wire load
-Cw_hp HP GND 2f
-Cw_hn HN GND 2f
-Cw_vcl vcl GND 2f
-Cw_vg vg GND 2f
-Cw_vk vk GND 2f
 .ends th_core
