@@ -267,7 +267,7 @@ ROWS = [
     {"left": ["Q3a_N", "Q3a_P", "D3a_P", "D3b_P", "DUa_P", "DUb_P", "Rg_P", "R3_P", "RU_P", "Rtop_P"], "ends": ([], [])},
     {"left": ["ARRAY", "Cc3_P", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
-AXIS_GAP = 6.0
+AXIS_GAP = 24.0
 SPACING = 2.0
 
 
@@ -382,9 +382,10 @@ for index in (2, 4):
         row.setdefault("taps", []).append((x1, x2))
         row["built"].append((None, [("GND", "Metal1", x1 + 0.5 if x1 < 0 else x2 - 0.5, row["low"] + 0.5)], 0.0))
 
-# corridors for spines
-outer = max(max(-row["left"], row["right"]) for row in rows) + 1.0
+# spines run in corridors beside the axis, clear of every pin's riser
 CENTER = {"GND": [-4.11, 4.11], "NB": [-1.0], "VCC": [0.0], "vcl": [1.0]}
+CORRIDOR = 7.0
+SPINE_PITCH = 0.8
 
 
 def side_of(net):
@@ -406,16 +407,19 @@ channels_of = {}
 for index, net, _, _, _ in pins:
     channels_of.setdefault(net, set()).add(index)
 spine_x = {}
-slots = {-1: 0, 1: 0}
+risers = [x for _, _, _, x, _ in pins]
+free = {-1: [], 1: []}
+for side in free:
+    x = CORRIDOR
+    while x < AXIS_GAP - 1.0:
+        if all(abs(side * x - r) > 0.75 for r in risers):
+            free[side].append(side * x)
+        x += SPINE_PITCH
 for net in sorted(channels_of):
-    if len(channels_of[net]) < 2 and net not in CENTER:
-        continue
     if net in CENTER:
         spine_x[net] = CENTER[net]
-        continue
-    side = side_of(net)
-    spine_x[net] = [side * (outer + 1.0 * slots[side])]
-    slots[side] += 1
+    elif len(channels_of[net]) > 1:
+        spine_x[net] = [free[side_of(net)].pop(0)]
 
 # tracks: each channel packs its nets' spans, clocks first between grounded shields
 SIGNAL_WIDTH, SUPPLY_WIDTH, TRACK_SPACE = 0.5, 1.2, 0.6
