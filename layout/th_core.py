@@ -193,7 +193,8 @@ def draw_hold_array(holder):
                 pins.append(("HP" if unit == "A" else "HN", px, height + 4.0))
     region = pya.Region(to_dbu(sheet)) - pya.Region([to_dbu(hole) for hole in holes])
     holder.shapes(layer["Metal5"]).insert(region)
-    ground_x = x0 + COLUMN + 2.86
+    # the sheet's ground riser lands on the grounded spine beside the axis
+    ground_x = x0 + 2 * COLUMN + UNIT / 2
     square("Via4", ground_x, height + 2.4, 0.095, holder)
     box("Metal4", ground_x - 0.195, height + 2.2, ground_x + 0.195, height + 4.0, holder)
     pins.append(("GND", ground_x, height + 4.0))
@@ -267,7 +268,7 @@ ROWS = [
     {"left": ["Q3a_N", "Q3a_P", "D3a_P", "D3b_P", "DUa_P", "DUb_P", "Rg_P", "R3_P", "RU_P", "Rtop_P"], "ends": ([], [])},
     {"left": ["ARRAY", "Cc3_P", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
-AXIS_GAP = 24.0
+AXIS_GAP = 25.0
 SPACING = 2.0
 
 
