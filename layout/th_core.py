@@ -208,7 +208,7 @@ HALF = {
     "MNL": ("nmos", 40, 2, 4, {"D": "pl", "G": "NB", "S": "GND"}),
     "MPL": ("pmos", 5, 0.5, 1, {"D": "pl", "G": "pl", "S": "VCC"}),
     "Cpl": ("cap", 30, {"PLUS": "pl", "MINUS": "VCC"}),
-    "MP1": ("pmos", 25, 0.5, 5, {"D": "b", "G": "pl", "S": "VCC"}),
+    "MP1": ("pmos", 50, 0.5, 10, {"D": "b", "G": "pl", "S": "VCC"}),
     "D1": ("npn", {"C": "b", "B": "b", "E": "{A}"}),
     "Q2a": ("npn", {"C": "c2", "B": "b", "E": "e2"}),
     "Q2b": ("npn", {"C": "c2", "B": "b", "E": "e2"}),
@@ -222,12 +222,10 @@ HALF = {
     "QTb": ("npn", {"C": "e2", "B": "CLKTP", "E": "et"}),
     "QDa": ("npn", {"C": "x", "B": "CLKTN", "E": "et"}),
     "QDb": ("npn", {"C": "x", "B": "CLKTN", "E": "et"}),
-    "MT": ("nmos", 800, 2, 40, {"D": "et", "G": "NB", "S": "GND"}),
-    "MG": ("nmos", 20, 0.5, 4, {"D": "b", "G": "vg", "S": "y"}),
+    "MG": ("nmos", 30, 0.5, 6, {"D": "b", "G": "vg", "S": "y"}),
     "MKy": ("nmos", 20, 2, 2, {"D": "y", "G": "NB", "S": "GND"}),
     "QP": ("npn", {"C": "y", "B": "CLKHN", "E": "eh"}),
     "QR": ("npn", {"C": "z", "B": "CLKHP", "E": "eh"}),
-    "MH": ("nmos", 400, 2, 20, {"D": "eh", "G": "NB", "S": "GND"}),
     "MGR": ("nmos", 80, 0.5, 8, {"D": "vcl", "G": "vg", "S": "z"}),
     "MKz": ("nmos", 80, 2, 8, {"D": "z", "G": "NB", "S": "GND"}),
     "DC": ("npn", {"C": "vcl", "B": "vcl", "E": "b"}),
@@ -238,13 +236,21 @@ HALF = {
     "R3": ("rppd", 2, 2, {"1": "VCC", "2": "c3d"}),
     "D3a": ("npn", {"C": "c3d", "B": "c3d", "E": "c3"}),
     "D3b": ("npn", {"C": "c3d", "B": "c3d", "E": "c3"}),
-    "Cc3": ("cap", 20, {"PLUS": "c3", "MINUS": "VCC"}),
-    "Rtop": ("rppd", 2, 9.07, {"1": "VCC", "2": "{O}"}),
     "RU": ("rppd", 2, 2, {"1": "{O}", "2": "ou"}),
     "DUa": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
     "DUb": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
-    "MS": ("nmos", 1000, 2, 50, {"D": "o1", "G": "NB", "S": "GND"}),
+    "MF": ("pmos", 66, 0.5, 6, {"D": "{O}", "G": "pg", "S": "VCC"}),
+    "MM": ("pmos", 8, 0.5, 1, {"D": "pm", "G": "pmg", "S": "VCC"}),
+    "DX": ("npn", {"C": "pm", "B": "pm", "E": "pmg"}),
+    "MNM": ("nmos", 40, 2, 4, {"D": "pmg", "G": "NB", "S": "GND"}),
+    "QF": ("npn", {"C": "VCC", "B": "pm", "E": "pg"}),
+    "MNF": ("nmos", 100, 2, 10, {"D": "pg", "G": "NB", "S": "GND"}),
 }
+# sinks built as short instances, so that each one's gate RC stays a few ps
+SINKS = {"MT": (8, "et"), "MH": (6, "eh"), "MS": (8, "o1")}
+for base, (count, drain) in SINKS.items():
+    for k in range(1, count + 1):
+        HALF[f"{base}{k}"] = ("nmos", 54, 1, 6, {"D": drain, "G": "NB", "S": "GND"})
 SHARED = {
     "Rcl": ("rppd", 2, 1.95, {"1": "VCC", "2": "vcl"}),
     "Rvg": ("rppd", 1, 5.6, {"1": "VCC", "2": "vg"}),
@@ -260,13 +266,14 @@ GLOBAL = {"VCC", "GND", "NB", "CLKTP", "CLKTN", "CLKHP", "CLKHN", "vcl", "vg", "
 # (_P, _N) is mirrored to the other half; a matched unit a is mirrored to its unit b of the same
 # half, so that both halves share one centroid on the axis. Shared devices go at the row's ends.
 ROWS = [
-    {"left": ["MS_P", "MH_P"], "ends": ([], [])},
-    {"left": ["MKz_P", "MGR_P", "MG_P", "MKy_P", "MKx_P", "MNL_P", "MT_P"], "ends": ([], ["Mk"])},
+    {"left": [f"MS{k}_P" for k in range(1, 9)] + [f"MH{k}_P" for k in range(1, 7)], "ends": ([], [])},
+    {"left": ["MKz_P", "MGR_P", "MG_P", "MKy_P", "MKx_P", "MNL_P", "MNM_P", "MNF_P"] + [f"MT{k}_P" for k in range(1, 9)],
+     "ends": ([], ["Mk"])},
     {"left": ["Q2a_N", "Q2a_P", "QDa_N", "QDa_P", "QTa_N", "QTa_P", "QR_P", "QP_P", "Dda_P", "Ddb_P", "DK_P", "DC_P", "D1_P"],
      "ends": ([], [])},
-    {"left": ["Rc_P", "MP1_P", "MPL_P"], "ends": (["Rcl"], ["Rvg", "Rk"])},
-    {"left": ["Q3a_N", "Q3a_P", "D3a_P", "D3b_P", "DUa_P", "DUb_P", "Rg_P", "R3_P", "RU_P", "Rtop_P"], "ends": ([], [])},
-    {"left": ["ARRAY", "Cc3_P", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
+    {"left": ["Rc_P", "MP1_P", "MPL_P", "MF_P", "MM_P"], "ends": (["Rcl"], ["Rvg", "Rk"])},
+    {"left": ["Q3a_N", "Q3a_P", "D3a_P", "D3b_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "R3_P", "RU_P"], "ends": ([], [])},
+    {"left": ["ARRAY", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
 AXIS_GAP = 25.0
 SPACING = 2.0
