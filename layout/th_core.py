@@ -431,7 +431,8 @@ for net in sorted(channels_of):
 
 # tracks: each channel packs its nets' spans, clocks first between grounded shields
 SIGNAL_WIDTH, SUPPLY_WIDTH, TRACK_SPACE = 0.5, 1.2, 0.6
-CLOCKS = ["CLKTP", "CLKTN", "CLKHP", "CLKHN"]
+# clock lines and the held nodes run between grounded shield tracks
+SHIELDED = ["CLKTP", "CLKTN", "CLKHP", "CLKHN", "HP", "HN"]
 channels = []
 for index, row in enumerate(rows):
     spans = {}
@@ -445,12 +446,13 @@ for index, row in enumerate(rows):
             near = min(spine_x[net], key=lambda s: min(abs(s - lo), abs(s - hi)))
             spans[net] = (min(lo, near), max(hi, near))
     order = []
-    if any(net in spans for net in CLOCKS):
-        clock_lo = min(spans[net][0] for net in CLOCKS) - 1.5
-        clock_hi = max(spans[net][1] for net in CLOCKS) + 1.5
-        shield = (min(clock_lo, -4.11), max(clock_hi, 4.11))
+    guarded = [net for net in spans if net in SHIELDED]
+    if guarded:
+        low = min(spans[net][0] for net in guarded) - 1.5
+        high = max(spans[net][1] for net in guarded) + 1.5
+        shield = (min(low, -4.11), max(high, 4.11))
         order.append(("GND", shield, False))
-        for net in CLOCKS:
+        for net in sorted(guarded, key=SHIELDED.index):
             order.append((net, spans.pop(net), False))
             order.append(("GND", shield, False))
     order += [(net, spans[net], True) for net in sorted(spans, key=lambda n: (n.rstrip("_PN"), n))]
