@@ -16,7 +16,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/th_core.gds"
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
      "Metal3": (30, 0), "Via2": (29, 0), "Metal4": (50, 0), "Via3": (49, 0), "Metal5": (67, 0), "Via4": (66, 0),
      "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-     "Metal3.pin": (30, 2), "Metal3.label": (30, 25)}
+     "Metal2.pin": (10, 2), "Metal2.label": (10, 25), "Metal3.pin": (30, 2), "Metal3.label": (30, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -431,8 +431,10 @@ for net in sorted(channels_of):
 
 # tracks: each channel packs its nets' spans, clocks first between grounded shields
 SIGNAL_WIDTH, SUPPLY_WIDTH, TRACK_SPACE = 0.5, 1.2, 0.6
-# clock lines and the held nodes run between grounded shield tracks
-SHIELDED = ["CLKTP", "CLKTN", "CLKHP", "CLKHN", "HP", "HN"]
+# clock lines and the held nodes run between grounded shield tracks; the clock lines and their
+# shields take Metal2, which no other track of their channel uses
+CLOCKS = ["CLKTP", "CLKTN", "CLKHP", "CLKHN"]
+SHIELDED = CLOCKS + ["HP", "HN"]
 channels = []
 for index, row in enumerate(rows):
     spans = {}
@@ -451,20 +453,21 @@ for index, row in enumerate(rows):
         low = min(spans[net][0] for net in guarded) - 1.5
         high = max(spans[net][1] for net in guarded) + 1.5
         shield = (min(low, -4.11), max(high, 4.11))
-        order.append(("GND", shield, False))
+        metal = "Metal2" if any(net in CLOCKS for net in guarded) else "Metal3"
+        order.append(("GND", shield, False, metal))
         for net in sorted(guarded, key=SHIELDED.index):
-            order.append((net, spans.pop(net), False))
-            order.append(("GND", shield, False))
-    order += [(net, spans[net], True) for net in sorted(spans, key=lambda n: (n.rstrip("_PN"), n))]
-    tracks = []  # [(width, [(net, lo, hi)])]
-    for net, (lo, hi), shares in order:
+            order.append((net, spans.pop(net), False, metal))
+            order.append(("GND", shield, False, metal))
+    order += [(net, spans[net], True, "Metal3") for net in sorted(spans, key=lambda n: (n.rstrip("_PN"), n))]
+    tracks = []  # [width, [(net, lo, hi, metal)], shares]
+    for net, (lo, hi), shares, metal in order:
         width = SUPPLY_WIDTH if net in ("GND", "VCC") else SIGNAL_WIDTH
         for track in tracks:
-            if shares and track[2] and track[0] == width and all(hi + 1.5 < a or lo - 1.5 > b for _, a, b in track[1]):
-                track[1].append((net, lo, hi))
+            if shares and track[2] and track[0] == width and all(hi + 1.5 < a or lo - 1.5 > b for _, a, b, _ in track[1]):
+                track[1].append((net, lo, hi, metal))
                 break
         else:
-            tracks.append([width, [(net, lo, hi)], shares])
+            tracks.append([width, [(net, lo, hi, metal)], shares])
     channels.append(tracks)
 
 # vertical places: row, then its channel
@@ -476,8 +479,8 @@ for index, row in enumerate(rows):
     for track in channels[index]:
         width = track[0]
         center = y + width / 2
-        for net, lo, hi in track[1]:
-            track_y.setdefault(net, []).append((center, lo, hi))
+        for net, lo, hi, metal in track[1]:
+            track_y.setdefault(net, []).append((center, lo, hi, metal))
         y += width + TRACK_SPACE
     row["tracks"] = track_y
     y += 1.5
@@ -511,36 +514,34 @@ for index, row in enumerate(rows):
             else:
                 stack(x, y, metal)
         choices = [t for t in row["tracks"][net] if t[1] - 0.01 <= x <= t[2] + 0.01]
-        track = choices[0][0]
+        track, metal = choices[0][0], choices[0][3]
         box("Metal4", x - 0.15, min(y, track) - 0.195, x + 0.15, max(y, track) + 0.195)
-        square("Via3", x, track, 0.095)
-        square("Metal3", x, track, 0.195)
+        stack(x, track, metal)
 
     for net, places in row["tracks"].items():
-        for center, lo, hi in places:
+        for center, lo, hi, metal in places:
             half = (SUPPLY_WIDTH if net in ("GND", "VCC") else SIGNAL_WIDTH) / 2
-            box("Metal3", lo - 0.3, center - half, hi + 0.3, center + half)
+            box(metal, lo - 0.3, center - half, hi + 0.3, center + half)
 
 # spines join a net's tracks across channels
 for net, xs in spine_x.items():
-    levels = [center for row in rows for center, lo, hi in row["tracks"].get(net, [])]
     for x in xs:
-        on = [c for row in rows for c, lo, hi in row["tracks"].get(net, []) if lo - 0.01 <= x <= hi + 0.01]
+        on = [(c, metal) for row in rows for c, lo, hi, metal in row["tracks"].get(net, []) if lo - 0.01 <= x <= hi + 0.01]
         if len(on) < 2:
             continue
         width = 0.8 if net in ("GND", "VCC") else 0.4
-        box("Metal4", x - width / 2, min(on) - 0.3, x + width / 2, max(on) + 0.3)
-        for c in on:
-            square("Via3", x, c, 0.095)
+        box("Metal4", x - width / 2, min(on)[0] - 0.3, x + width / 2, max(on)[0] + 0.3)
+        for c, metal in on:
+            stack(x, c, metal)
 
 # port labels on the tracks
 PORT_NAMES = ["AP", "AN", "CLKTP", "CLKTN", "CLKHP", "CLKHN", "OP", "ON", "VCC", "GND", "NB"]
 for net in PORT_NAMES:
     for row in rows:
         if net in row["tracks"]:
-            center, lo, hi = row["tracks"][net][0]
-            box("Metal3.pin", lo - 0.3, center - 0.25, min(lo + 0.7, hi + 0.3), center + 0.25)
-            top.shapes(layer["Metal3.label"]).insert(pya.DText(net, pya.DTrans(pya.DVector(lo + 0.2, center))))
+            center, lo, hi, metal = row["tracks"][net][0]
+            box(metal + ".pin", lo - 0.3, center - 0.25, min(lo + 0.7, hi + 0.3), center + 0.25)
+            top.shapes(layer[metal + ".label"]).insert(pya.DText(net, pya.DTrans(pya.DVector(lo + 0.2, center))))
             break
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
