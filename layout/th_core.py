@@ -382,13 +382,13 @@ for index, row in enumerate(ROWS):
         low -= 2.0
     rows.append({"built": built, "low": low, "high": high, "left": left_edge, "right": right_edge})
 
-# HBT rows: a ptap strip under each half, with Metal2 over it, grounded; it also shields the
-# sampler rows below from the H side above
+# HBT rows: a ptap strip across the row, with Metal2 over it, grounded; the one under the hold
+# buffer's row also shields the sampler rows below from the H side above
 for index in (2, 4):
     row = rows[index]
-    for x1, x2 in ((row["left"] + 1.0, -AXIS_GAP + 0.5), (AXIS_GAP - 0.5, row["right"] - 1.0)):
-        row.setdefault("taps", []).append((x1, x2))
-        row["built"].append((None, [("GND", "Metal1", x1 + 0.5 if x1 < 0 else x2 - 0.5, row["low"] + 0.5)], 0.0))
+    x1, x2 = row["left"] + 1.0, row["right"] - 1.0
+    row["taps"] = [(x1, x2)]
+    row["built"].append((None, [("GND", "Metal1", x1 + 0.5, row["low"] + 0.5), ("GND", "Metal1", x2 - 0.5, row["low"] + 0.5)], 0.0))
 
 # spines run in corridors beside the axis, clear of every pin's riser
 CENTER = {"GND": [-4.11, 4.11], "NB": [-1.0], "VCC": [0.0], "vcl": [1.0]}
