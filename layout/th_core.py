@@ -1,7 +1,7 @@
 # Drawn track-and-hold core (th_core): places the kit's devices in rows, mirror-symmetric about x = 0
 # (P half left, N half right), and joins them with straight wires. Every pin rises on Metal4 to its
-# net's Metal3 track in the channel above its row; a net in several channels gets a Metal4 spine in
-# a corridor (P nets left, N nets right, shared nets on the axis). Run under $PYTHON_EXE.
+# net's track in the channel above its row; a net in several channels gets a Metal4 spine in a
+# corridor beside the axis (P nets left, N nets right, shared nets on the axis). Run under $PYTHON_EXE.
 import os
 import sys
 
@@ -60,7 +60,7 @@ def kit(kind, **params):
             cell = ly.create_cell("npn13G2")
             cell.copy_tree(fixed.cell("npn13G2"))
         else:
-            cell = ly.create_cell(kind, "SG13_dev", {k: v for k, v in params.items()})
+            cell = ly.create_cell(kind, "SG13_dev", params)
         cache[key] = cell
     return cache[key]
 
@@ -69,7 +69,7 @@ def bbox_of(cell, name):
     return cell.dbbox_per_layer(layer[name])
 
 
-# device drawings: each returns (outline, pins); a pin is (terminal, bottom metal, x, y) in its own frame
+# device drawings: each returns its pins as (terminal, bottom metal, x, y) in its own frame
 
 def draw_mos(cell_name, w, l, ng, holder):
     finger = w / ng
@@ -77,7 +77,6 @@ def draw_mos(cell_name, w, l, ng, holder):
     kind = "pmosHV" if cell_name == "pmos" else "nmosHV"
     cell = kit(kind, w=f"{w}u", l=f"{l}u", ng=ng)
     holder.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
-    right = 0.30 + ng * pitch - 0.38 + 0.0
     strips = [0.15 + k * pitch for k in range(ng + 1)]
     left, right = -0.8, strips[-1] + 0.8
 
@@ -91,7 +90,6 @@ def draw_mos(cell_name, w, l, ng, holder):
         box("Metal2", left, y - 0.25, right, y + 0.25, holder)
 
     # gate bar above the fingers
-    poly_left, poly_right = 0.34, 0.34 + (ng - 1) * pitch + l
     for k in range(ng):
         box("GatPoly", 0.34 + k * pitch, finger, 0.34 + k * pitch + l, finger + 0.9, holder)
     gate_y = finger + 0.7
@@ -106,8 +104,7 @@ def draw_mos(cell_name, w, l, ng, holder):
     if kind == "pmosHV":
         box("NWell", min(left, -0.62) - 0.3, -0.62, max(right, strips[-1] + 0.15 + 0.62) + 0.3, finger + 1.3, holder)
     middle = (left + right) / 2
-    pins = [("S", "Metal2", middle - 0.9, bars["S"]), ("G", "Metal1", middle, gate_y), ("D", "Metal2", middle + 0.9, bars["D"])]
-    return pins
+    return [("S", "Metal2", middle - 0.9, bars["S"]), ("G", "Metal1", middle, gate_y), ("D", "Metal2", middle + 0.9, bars["D"])]
 
 
 def draw_npn(holder):
@@ -146,12 +143,6 @@ def top_via(x, y, holder, to_metal4=True):
         square("Metal4", x, y, 0.195, holder)
 
 
-def draw_tap(kind, length, holder):
-    cell = kit(kind, w=f"{length}u", l="1u")
-    holder.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
-    return [("T", "Metal1", 0.5, 0.5)]
-
-
 # the hold-capacitor array
 UNIT = 5.72
 COLUMN = UNIT + 2.5
@@ -174,7 +165,6 @@ def draw_hold_array(holder):
             x, y = x0 + column * COLUMN, row * ROW
             holder.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
             if unit == "D":
-                down = row > 0 or True
                 px = x + plate.left + 0.82
                 py = y - 1.8
                 box("TopMetal1", px - 0.82, py, px + 0.82, y + plate.bottom + 0.5, holder)
@@ -198,7 +188,7 @@ def draw_hold_array(holder):
     square("Via4", ground_x, height + 2.4, 0.095, holder)
     box("Metal4", ground_x - 0.195, height + 2.2, ground_x + 0.195, height + 4.0, holder)
     pins.append(("GND", ground_x, height + 4.0))
-    return pins, width
+    return pins
 
 
 # ---------------------------------------------------------------------------------------------
@@ -307,7 +297,6 @@ def build(name):
     """Draws one device in its own cell; returns the cell and its pins as (net, bottom metal, x, y)."""
     spec, half = spec_of(name)
     holder = ly.create_cell(name)
-    shapes = holder.shapes
     kind = spec[0]
     if kind in ("nmos", "pmos"):
         pins = draw_mos(kind, spec[1], spec[2], spec[3], holder)
@@ -348,7 +337,7 @@ for index, row in enumerate(ROWS):
     for name in row["left"]:
         if name == "ARRAY":
             holder = ly.create_cell("hold_array")
-            pins, width = draw_hold_array(holder)
+            pins = draw_hold_array(holder)
             built.append((holder, [(net, "Metal4", x, y) for net, x, y in pins], 0.0))
             left_edge, right_edge = holder.dbbox().left - SPACING, holder.dbbox().right + SPACING
             continue
@@ -358,8 +347,7 @@ for index, row in enumerate(ROWS):
             pair.append((holder, pins))
         outline = pair[0][0].dbbox()
         dx_left = left_edge - outline.right
-        dx_right = right_edge - outline.left + (outline.right - outline.left) - (pair[1][0].dbbox().width())
-        # mirrored place: the right cell's outline is the left one's reflected about the axis
+        # the right cell's outline is the left one's reflected about the axis
         dx_right = -(dx_left + outline.right) - pair[1][0].dbbox().left
         built.append((pair[0][0], pair[0][1], dx_left))
         built.append((pair[1][0], pair[1][1], dx_right))
