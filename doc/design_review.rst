@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corner. A second reading of the plan added two cases (R9 and R10).
-Each case below held for the plan. The last column names the bench or run that covers it and
-what that run showed, at the corners it was run at.
+The first landing was then reviewed from its netlists and waveforms (R11 to R18), and the plan
+for the corners, the layout and the model once more (R19 to R23). Each case below held for the
+plan or the landed circuit. The last column names the bench or run that covers it and what that
+run showed, at the corners it was run at.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +89,93 @@ what that run showed, at the corners it was run at.
        drops, so stage 1 conducts only inside the interval in which stage 2 is released, on
        both edges.
      - switch_order row of the function bench at every corner (8.5 ps at ff_hot, 9.2 ps at tt, 10.0 ps at ss_cold), and the th_core block bench.
+   * - R11
+     - The clocked feedthrough bench read -28 dB while the output's 600 MHz part with the
+       clock parked in hold is 86 dB below the input: a single clocked run counts the
+       post-hold settling and the level-dependent droop as feedthrough.
+     - a binding row measured wrongly
+     - Two clocked runs, the second with the input frozen by a bench sample-and-hold from
+       100 ps after each hold edge. The difference of the outputs is regressed on the input's
+       motion since the freeze, delayed by the path's 55 ps, with an intercept for each hold.
+       Both runs must hold the same samples (held node within 0.01 % of full scale at the
+       freeze), or the bench gives no figure.
+     - feedthrough bench and its script tests (a settling-only pair reads below -100 dB, known
+       couplings within 0.5 dB, unequal held samples fail). RESULT_R11
+   * - R12
+     - The output moved 7 % of the held value from 150 ps to 1 ns into hold. The hold
+       buffer's 1000 um sink kicks its own gate through Cgd, and its gate resistance into
+       9 pF of gate recovers over 0.2 to 0.3 ns. Q3's resistor-fed LU2 swings its current by
+       125 uA with the signal.
+     - held value moves in hold
+     - RESULT_R12_FIX
+     - settling row (settling bench) and follower_vbc row (stress bench). RESULT_R12
+   * - R13
+     - H's common mode steps up 95 mV at the hold edge, because stage 1 turns off before B
+       falls.
+     - Vbc margin
+     - Printed by the function bench and kept inside the Vbc margins of the stress bench.
+     - function bench, h_cm_step_mv. RESULT_R13
+   * - R14
+     - Supply rejection 31 to 36 dB against 40 dB. The ripple turns differential only at the
+       output pair's collectors with the offset code away from mid, because the offset DAC's
+       full-scale current moves about 13 %/V with VCC at 100 MHz.
+     - binding row fails
+     - RESULT_R14_FIX
+     - psrr bench, codes at both ends. RESULT_R14
+   * - R15
+     - With VCC ramped in 100 ns the bias line NB charges at about 6 mV/ns, and the output
+       starts to follow about 300 ns after the ramp.
+     - start-up time unstated
+     - A power-up row: held samples within 1 % of full scale of a settled run's, 1 us after
+       the ramp, with the clock parked in track during the ramp and the input and clock levels
+       following VCC.
+     - powerup row (powerup bench) at every corner. RESULT_R15
+   * - R16
+     - switch_order reused measure names over three edges, and ngspice keeps a failed
+       measure's old value.
+     - a figure read from a stale measure
+     - Every measure of every edge has its own name, so a failed one leaves a vector that the
+       figure's expression can't find, and the run fails.
+     - function bench, 12 named edge measures and 6 common-mode measures a run.
+   * - R17
+     - One ff_hot seed of the offset bench (12) did not converge at its third pass.
+     - a binding row gives no figure
+     - RESULT_R17_FIX
+     - offset bench, 16 seeds at each corner. RESULT_R17
+   * - R18
+     - CI took 42 minutes and 307 CPU-minutes before any extraction.
+     - CI time
+     - See R22.
+     - CI log, run times by bench and corner.
+   * - R19
+     - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
+     - Vce limit fails
+     - RESULT_R19_FIX
+     - stress bench at ss_cold with the top codes, follower_vbc row. RESULT_R19
+   * - R20
+     - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
+       collector drop forward-biases its inner junction.
+     - Vbc fails
+     - RESULT_R20_FIX
+     - stress bench at 3.0 V -20 C and 3.6 V 85 C, follower_vbc row. RESULT_R20
+   * - R21
+     - A settling row against a thermally settled reference reads the 4.9 ns self-heating tail,
+       and acquisition leaves 0.26 % of a full-scale jump in the next held sample.
+     - a row measured wrongly
+     - RESULT_R21_FIX
+     - settling bench at every corner. RESULT_R21
+   * - R22
+     - As planned, the next landing would cost 490 to 590 CPU-minutes.
+     - CI time
+     - Offset slope from two track-mode operating points and at most two clocked passes;
+       stress in 12 ns; SFDR at a 10 ps step limit (62.32 dB against 62.26 dB at tt, 512 s
+       against 413 s); every bench's run time by corner printed by CI.
+     - CI log. RESULT_R22
+   * - R23
+     - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
+       drawn as one single-emitter cell passes LVS at half size.
+     - LVS wrong
+     - Each hold capacitor is four 50 fF lines (w = l = 5.72 um), the dummies around the array
+       have both plates on GND, and every HBT is an Nx = 1 line.
+     - LVS of th_core in the th_core sign-off: 136 devices and 11 ports matched.
+
