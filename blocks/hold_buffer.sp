@@ -1,29 +1,52 @@
-* Hold buffer: follower Q3 with a Vbe-tracking load, then the LU2 up-shift
+* Hold buffer: follower Q3 with a Vbe-tracking load, then the LU2 up-shift fed from a current
 * MOS junctions: as = ad = W*0.3u, ps = pd = 2*(W+0.3u), W the total width
 
 .subckt hold_buffer H O VCC GND NB
 
 * follower Q3
-XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.75 mA a unit
+* Q3 carries the sink current less the constant LU2 feed, so its collector node moves with
+* nothing and has no bypass.
+XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.5 mA a unit, keeps the internal rc drop near 60 mV
 XQ3b c3 H o1 GND npn13G2 Nx=1
-XR3 VCC c3d GND rppd w=2u l=2u  $ 0.45 V at 1.5 mA
+XR3 VCC c3d GND rppd w=2u l=2u  $ 0.3 V at 1 mA, Vbc stays below zero at the top of the swing
 XD3a c3d c3d c3 GND npn13G2 Nx=1  $ collector tracks Vbe
 XD3b c3d c3d c3 GND npn13G2 Nx=1
-XCc3 c3 VCC cap_cmim w=20u l=20u  $ holds c3 while H recovers at the start of track
 
 * LU2 up-shift
-* A resistor from VCC feeds LU2 instead of a PMOS source. A PMOS of this current put enough drain
-* capacitance on O to halve the bandwidth. The current then moves about 12 % with the signal,
-* which costs some gain but stays linear.
-XRtop VCC O GND rppd w=2u l=9.07u  $ 1 mA at 1.2 V
 XRU O ou GND rppd w=2u l=2u  $ 0.3 V at 1 mA
 XDUa ou ou o1 GND npn13G2 Nx=1  $ 0.5 mA a unit
 XDUb ou ou o1 GND npn13G2 Nx=1
-XMS o1 NB GND GND sg13_hv_nmos w=1000u l=2u ng=50 as=300p ad=300p ps=2000.6u pd=2000.6u  $ 2.5 mA, Q3 plus LU2
+
+* LU2 feed
+* O moves with the signal, and the feed's Cgd kicks its gate line at every step. The gate is
+* driven by follower QF, so the kick is gone within some 30 ps. Diode DX lifts the master's
+* drain by one Vbe so that QF returns the gate to the master's own Vsg.
+XMF O pg VCC VCC sg13_hv_pmos w=66u l=0.5u ng=6 as=19.8p ad=19.8p ps=132.6u pd=132.6u  $ 1 mA, short for a small Cgs and drain load
+XMM pm pmg VCC VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ master, 100 uA
+XDX pm pm pmg GND npn13G2 Nx=1  $ 100 uA
+XMNM pmg NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
+XQF VCC pm pg GND npn13G2 Nx=1  $ gate follower
+XMNF pg NB GND GND sg13_hv_nmos w=100u l=2u ng=10 as=30p ad=30p ps=200.6u pd=200.6u  $ 250 uA, 100 ohm at the gate
+
+* sink, Q3 plus LU2
+* Eight separate instances, so that each one's gate resistance and gate capacitance give a
+* few ps and a step on o1 leaves no tail in the sink current. Written as one device, the
+* gate recovers over 0.3 ns.
+XMS1 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 250 uA
+XMS2 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS3 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS4 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS5 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS6 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS7 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMS8 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 
 * wire load
 Cw_c3 c3 GND 2f
 Cw_c3d c3d GND 2f
 Cw_o1 o1 GND 2f
 Cw_ou ou GND 2f
+Cw_pg pg GND 2f
+Cw_pm pm GND 2f
+Cw_pmg pmg GND 2f
 .ends hold_buffer
