@@ -13,8 +13,22 @@ XQ1N1 CN INN AN GND npn13G2 Nx=1  $ 1 mA per unit in hold
 XQ1N2 CN INN AN GND npn13G2 Nx=1  $ 1 mA per unit in hold
 
 * sinks
-XMSP AP NB GND GND sg13_hv_nmos w=800u l=2u ng=160 as=240p ad=240p ps=1600.6u pd=1600.6u  $ 2 mA, 20 units
-XMSN AN NB GND GND sg13_hv_nmos w=800u l=2u ng=160 as=240p ad=240p ps=1600.6u pd=1600.6u  $ 2 mA, 20 units
+XMSP1 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 2 mA in eight 250 uA instances
+XMSP2 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP3 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP4 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP5 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP6 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP7 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSP8 AP NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN1 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 2 mA in eight 250 uA instances
+XMSN2 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN3 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN4 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN5 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN6 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN7 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMSN8 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 
 * wire load
 Cw_CP CP GND 2f

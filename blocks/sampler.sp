@@ -11,8 +11,8 @@ XMPL pl pl VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.
 XCpl pl VCC cap_cmim w=30u l=30u  $ 1.35 pF
 
 * up-shift diode D1
-XMP1 b pl VCC VCC sg13_hv_pmos w=25u l=0.5u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ 0.5 mA, narrow to keep B light
-XD1 b b A GND npn13G2 Nx=1  $ 0.5 mA
+XMP1 b pl VCC VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=15p ad=15p ps=100.6u pd=100.6u  $ 1 mA, lifts B at the track edge in about 50 ps
+XD1 b b A GND npn13G2 Nx=1  $ 1 mA
 
 * switch follower Q2, glitch resistor, hold capacitor
 XQ2a c2 b e2 GND npn13G2 Nx=1  $ 1 mA a unit
@@ -38,16 +38,28 @@ XQTa e2 CLKTP et GND npn13G2 Nx=1  $ 1 mA a unit
 XQTb e2 CLKTP et GND npn13G2 Nx=1
 XQDa x CLKTN et GND npn13G2 Nx=1
 XQDb x CLKTN et GND npn13G2 Nx=1
-XMT et NB GND GND sg13_hv_nmos w=800u l=2u ng=40 as=240p ad=240p ps=1600.6u pd=1600.6u  $ 2 mA tail
+XMT1 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 2 mA tail in eight 250 uA instances
+XMT2 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT3 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT4 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT5 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT6 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT7 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT8 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 
 * stage-2 pair with guard on the pull-down
 * B moves 0.9 V between phases, so an hv NMOS guard takes that swing and the pull-down HBT
 * sees a nearly fixed collector. The release side gets the same guard.
-XMG b VG y GND sg13_hv_nmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u  $ guard, 1 mA, narrow to keep B light
+XMG b VG y GND sg13_hv_nmos w=30u l=0.5u ng=6 as=9p ad=9p ps=60.6u pd=60.6u  $ guard, 1.5 mA, narrow to keep B light
 XMKy y NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA keep-alive
-XQP y CLKHN eh GND npn13G2 Nx=1  $ pull-down, 1 mA
-XQR z CLKHP eh GND npn13G2 Nx=1  $ release, 1 mA
-XMH eh NB GND GND sg13_hv_nmos w=400u l=2u ng=20 as=120p ad=120p ps=800.6u pd=800.6u  $ 1 mA tail
+XQP y CLKHN eh GND npn13G2 Nx=1  $ pull-down, 1.5 mA
+XQR z CLKHP eh GND npn13G2 Nx=1  $ release, 1.5 mA
+XMH1 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 1.5 mA tail in six 250 uA instances
+XMH2 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMH3 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMH4 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMH5 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMH6 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 
 * release collector guard
 * The release current is drawn from VCL, so VCL sits low in track and the clamp diode stays off
