@@ -51,6 +51,9 @@ XMtn stn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=32
 XMhp shp NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 XMhn shn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 
+* slow fall on CLKTN
+XCtnd CLKTN VCC cap_cmim w=9.3u l=9.3u  $ 130 fF
+
 * wire load
 Cw_vt vt GND 2f
 Cw_cf cf GND 2f
