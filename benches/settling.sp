@@ -14,6 +14,7 @@ VINN inn_emf 0 dc {vdd-0.75} pwl(0 {low_p} 4.53n {low_p} 4.56n {high_p} 30.13n {
 .include clock.inc
 
 .save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+.save v(xdut.op) v(xdut.on)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -26,6 +27,7 @@ let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)
 let hp = v(xdut.xcore.hp)
 let hn = v(xdut.xcore.hn)
-wrdata settle.txt vin clk vout hp hn
+let vo = v(xdut.op)-v(xdut.on)
+wrdata settle.txt vin clk vout hp hn vo
 .endc
 .end

@@ -98,24 +98,34 @@ def track_dip(time, columns, rising, steps, settle):
     return below_track, below_held
 
 
+def step_figures(time, output, reads, steps, args):
+    """Worst error and larger thermal tail over the steps, read from one output column."""
+    values = held.sample(time, output, reads)
+    results = [settle_one(when, sign, reads, values, args) for when, sign in steps]
+    worst = max(results, key=lambda result: result["error_pct"])
+    hottest = max(results, key=lambda result: abs(result["thermal_pct"]))
+    return worst, hottest, results
+
+
 def measure(args):
-    names = held.COLUMNS + (("hp", "hn") if args.dip else ())
+    names = held.COLUMNS + (("hp", "hn") if args.dip else ()) + (("vo",) if args.core else ())
     columns = held.read_columns(held.data_path(args.file), names)
     time = columns["time"]
     falling, rising = held.clock_edges(time, columns["clk"])
     edges = held.hold_reads(falling, rising, time, [args.read_ps * 1e-12], 0)
     args.period = held.check_regular(edges)
     reads = edges + args.read_ps * 1e-12
-    values = held.sample(time, columns["vout"], reads)
 
     steps = step_times(time, columns["vin"], args.min_step)
     if len(steps) != args.steps:
         raise held.MeasureError(f"{len(steps)} input steps found, {args.steps} expected")
-    results = [settle_one(when, sign, reads, values, args) for when, sign in steps]
-
     # errors and tails are shares of each step, signed so that a negative one falls short of it
-    worst = max(results, key=lambda result: result["error_pct"])
-    hottest = max(results, key=lambda result: abs(result["thermal_pct"]))
+    worst, hottest, results = step_figures(time, columns["vout"], reads, steps, args)
+    core = []
+    if args.core:
+        core_worst, core_hottest, _ = step_figures(time, columns["vo"], reads, steps, args)
+        core = [("core_error_pct", core_worst["error_pct"]),
+                ("core_thermal_pct", core_hottest["thermal_pct"])]
     dip = []
     if args.dip:
         below_track, below_held = track_dip(time, columns, rising, steps, 350e-12)
@@ -125,7 +135,7 @@ def measure(args):
             ("thermal_pct", hottest["thermal_pct"]),
             ("thermal_ns", hottest["thermal_ns"]),
             ("step_v", min(result["step_v"] for result in results)),
-            ("steps", len(results))]
+            ("steps", len(results))] + core
 
 
 def main():
@@ -141,6 +151,8 @@ def main():
     parser.add_argument("--tau-min-ns", type=float, default=0.2)
     parser.add_argument("--tau-max-ns", type=float, default=200.0)
     parser.add_argument("--min-samples", type=int, default=10)
+    parser.add_argument("--core", action="store_true",
+                        help="also read the core's output from column vo")
     parser.add_argument("--dip", action="store_true",
                         help="also read the dip of H at track edges from columns hp and hn")
     args = parser.parse_args()

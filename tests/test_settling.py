@@ -38,7 +38,8 @@ def h_column(time, vin, dip, lift=0.02):
                     1.7 + 0.5 * np.interp(time - since + PERIOD / 2, time, vin) + lift)
 
 
-def step_record(path, first_errors, thermal, tau, stop=56.2e-9, flat=False, dips=None):
+def step_record(path, first_errors, thermal, tau, stop=56.2e-9, flat=False, dips=None,
+                core=None):
     """Input steps of -0.6 V and +0.6 V; each step's held samples carry a thermal tail and an
     electrical error on the first ones (first_errors[step][k], a share of the step)."""
     time = np.arange(0, stop, 2e-12)
@@ -69,6 +70,9 @@ def step_record(path, first_errors, thermal, tau, stop=56.2e-9, flat=False, dips
     if dips is not None:
         columns += [h_column(time, vin, dips[0]), h_column(time, -vin, dips[1])]
         header += " hp hn"
+    if core is not None:
+        columns.append(core * vout)
+        header += " vo"
     np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=header, comments="")
     return path
 
@@ -130,6 +134,14 @@ def test_dip_of_h_on_either_side(tmp_path, dips):
     figures = measured("--file", path, "--dip")
     assert figures["h_dip_mv"] == pytest.approx(50, abs=1)
     assert figures["h_drop_mv"] == pytest.approx(70, abs=1)
+
+
+def test_core_column_read_apart(tmp_path):
+    # the core's output is a scaled copy of the output here, so its shares are the same
+    path = step_record(tmp_path / "settle.txt", ([1e-3], [0]), (-4e-3, 0), 4.9e-9, core=0.7)
+    figures = measured("--file", path, "--core")
+    assert figures["core_error_pct"] == pytest.approx(figures["error_pct"], rel=1e-3)
+    assert figures["core_thermal_pct"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_dip_needs_h_columns(tmp_path):
