@@ -12,7 +12,7 @@ XQ4N1 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N2 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N3 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N4 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
-XRE EP EN GND rppd w=2u l=4.96u  $ R_E, 676 ohm, centres the trim range on unity for the whole chain
+XRE EP EN GND rppd w=2u l=6.37u  $ R_E, 860 ohm, centres the trim range on unity for the whole chain
 XMT1P EP NB GND GND sg13_hv_nmos w=400u l=2u ng=40 as=120p ad=120p ps=800.6u pd=800.6u  $ 1 mA
 XMT1N EN NB GND GND sg13_hv_nmos w=400u l=2u ng=40 as=120p ad=120p ps=800.6u pd=800.6u  $ 1 mA
 
