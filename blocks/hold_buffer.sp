@@ -3,14 +3,16 @@
 
 .subckt hold_buffer H O VCC GND NB
 
-* follower Q3
-* Q3 carries the sink current less the constant LU2 feed, so its collector node moves with
-* nothing and has no bypass.
+* follower Q3 and its collector cascode
+* Q3 carries the sink current less the constant LU2 feed. Cascode QC holds c3 within a few tens
+* of mV while Q3 charges o1 at a step, so Q3 keeps Vbc below zero and Vce under 1.5 V. A
+* resistor and diode load let c3 swing 0.35 V there.
 XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.5 mA a unit, keeps the internal rc drop near 60 mV
 XQ3b c3 H o1 GND npn13G2 Nx=1
-XR3 VCC c3d GND rppd w=2u l=2u  $ 0.3 V at 1 mA, Vbc stays below zero at the top of the swing
-XD3a c3d c3d c3 GND npn13G2 Nx=1  $ collector tracks Vbe
-XD3b c3d c3d c3 GND npn13G2 Nx=1
+XQCa VCC q c3 GND npn13G2 Nx=1  $ 0.5 mA a unit, c3 tracks Vbe
+XQCb VCC q c3 GND npn13G2 Nx=1
+XRQ VCC q GND rppd w=1u l=9.9u  $ 0.26 V at 100 uA
+XMNQ q NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
 
 * LU2 up-shift
 XRU O ou GND rppd w=2u l=2u  $ 0.3 V at 1 mA
@@ -43,7 +45,7 @@ XMS8 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=1
 
 * wire load
 Cw_c3 c3 GND 2f
-Cw_c3d c3d GND 2f
+Cw_q q GND 2f
 Cw_o1 o1 GND 2f
 Cw_ou ou GND 2f
 Cw_pg pg GND 2f
