@@ -52,6 +52,9 @@ XMhp shp NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=32
 XMhn shn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 
 * slow fall on CLKTN
+* At the track edge CLKTN falls through its sink alone, so this capacitor holds stage 1 off for
+* about 50 ps more while B rises. CLKTN rises through its follower at the hold edge, so stage 1
+* still turns off first there.
 XCtnd CLKTN VCC cap_cmim w=9.3u l=9.3u  $ 130 fF
 
 * wire load

@@ -1,12 +1,12 @@
-* Hold buffer: follower Q3 with a Vbe-tracking load, then the LU2 up-shift fed from a current
+* Hold buffer: follower Q3 on a collector cascode, then the LU2 up-shift fed from a current
 * MOS junctions: as = ad = W*0.3u, ps = pd = 2*(W+0.3u), W the total width
 
 .subckt hold_buffer H O VCC GND NB
 
 * follower Q3 and its collector cascode
 * Q3 carries the sink current less the constant LU2 feed. Cascode QC holds c3 within a few tens
-* of mV while Q3 charges o1 at a step, so Q3 keeps Vbc below zero and Vce under 1.5 V. A
-* resistor and diode load let c3 swing 0.35 V there.
+* of mV while Q3 charges o1 at a step, so Q3 keeps Vbc below zero and Vce under 1.5 V (a
+* resistor and diode load swung 0.35 V there).
 XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.5 mA a unit, keeps the internal rc drop near 60 mV
 XQ3b c3 H o1 GND npn13G2 Nx=1
 XQCa VCC q c3 GND npn13G2 Nx=1  $ 0.5 mA a unit, c3 tracks Vbe
