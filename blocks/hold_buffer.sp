@@ -1,16 +1,18 @@
-* Hold buffer: follower Q3 with a Vbe-tracking load, then the LU2 up-shift fed from a current
+* Hold buffer: follower Q3 on a collector cascode, then the LU2 up-shift fed from a current
 * MOS junctions: as = ad = W*0.3u, ps = pd = 2*(W+0.3u), W the total width
 
 .subckt hold_buffer H O VCC GND NB
 
-* follower Q3
-* Q3 carries the sink current less the constant LU2 feed, so its collector node moves with
-* nothing and has no bypass.
+* follower Q3 and its collector cascode
+* Q3 carries the sink current less the constant LU2 feed. Cascode QC holds c3 within a few tens
+* of mV while Q3 charges o1 at a step, so Q3 keeps Vbc below zero and Vce under 1.5 V (a
+* resistor and diode load swung 0.35 V there).
 XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.5 mA a unit, keeps the internal rc drop near 60 mV
 XQ3b c3 H o1 GND npn13G2 Nx=1
-XR3 VCC c3d GND rppd w=2u l=2u  $ 0.3 V at 1 mA, Vbc stays below zero at the top of the swing
-XD3a c3d c3d c3 GND npn13G2 Nx=1  $ collector tracks Vbe
-XD3b c3d c3d c3 GND npn13G2 Nx=1
+XQCa VCC q c3 GND npn13G2 Nx=1  $ 0.5 mA a unit, c3 tracks Vbe
+XQCb VCC q c3 GND npn13G2 Nx=1
+XRQ VCC q GND rppd w=1u l=9.9u  $ 0.26 V at 100 uA
+XMNQ q NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
 
 * LU2 up-shift
 XRU O ou GND rppd w=2u l=2u  $ 0.3 V at 1 mA
@@ -40,4 +42,5 @@ XMS5 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=1
 XMS6 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 XMS7 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 XMS8 o1 NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+
 .ends hold_buffer
