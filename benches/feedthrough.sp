@@ -11,15 +11,17 @@ VSN sinn 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 600e6)
 * bench sample-and-hold
 * In the frozen run the input stops 100 ps after each hold edge and moves on when the clock
 * starts its next track edge, so both runs track the same sine and hold the same samples.
+* Outside the freeze the source is the sine itself: a capacitor that tracks it through the
+* switch lags it by R*C, which at 1 ohm and 1 pF is already 1 mV at 600 MHz.
 VFRZ frz 0 dc 1 pulse(1 0 1.115n 1p 1p 284p 800p)
 SFP sinp hsp frz 0 freeze
 SFN sinn hsn frz 0 freeze
 CFP hsp 0 1p
 CFN hsn 0 1p
-.model freeze sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.model freeze sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 VSEL sel 0 dc 0
-BINP inp_emf 0 v = v(sel) > 0.5 ? v(hsp) : v(sinp)
-BINN inn_emf 0 v = v(sel) > 0.5 ? v(hsn) : v(sinn)
+BINP inp_emf 0 v = (v(sel) > 0.5 && v(frz) < 0.5) ? v(hsp) : v(sinp)
+BINN inn_emf 0 v = (v(sel) > 0.5 && v(frz) < 0.5) ? v(hsn) : v(sinn)
 
 .include clock.inc
 
