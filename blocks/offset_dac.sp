@@ -49,108 +49,116 @@ XMR2N0 T0 B0 GND GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 XMH IREF IREF NG GND sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ cascode gate one hv Vgs over the master
 XMM NG NG GND GND sg13_lv_nmos w=12.5u l=4u ng=25 as=3.75p ad=3.75p ps=25.6u pd=25.6u  $ 100 uA, 25 units
 
+* supply filters on both gate lines
+* The reference current and the output cascodes' Cgd carry VCC ripple into IREF and NG. An RC
+* well below 100 MHz between the masters and the gate lines keeps it out of the cells.
+XRNG NG NGF GND rppd w=0.5u l=60u  $ unit gate line, pole near 2 MHz with XCNG
+XCNG NGF GND cap_cmim w=36u l=36u  $ 2 pF
+XRNC IREF NC GND rppd w=0.5u l=60u  $ cascode gate line
+XCNC NC GND cap_cmim w=36u l=36u  $ 2 pF
+
 * output cascodes
-XMCA IOUTP IREF CA GND sg13_hv_nmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u  $ keeps the lv arrays under 1.2 V
-XMCB IOUTN IREF CB GND sg13_hv_nmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u
+XMCA IOUTP NC CA GND sg13_hv_nmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u  $ keeps the lv arrays under 1.2 V
+XMCB IOUTN NC CB GND sg13_hv_nmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u
 
 * coarse array, one line a unit
-XMU9_1 SU9_1 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_1 SU9_1 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_1 CA T9 SU9_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_1 CB B9 SU9_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_2 SU9_2 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_2 SU9_2 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_2 CA T9 SU9_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_2 CB B9 SU9_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_3 SU9_3 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_3 SU9_3 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_3 CA T9 SU9_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_3 CB B9 SU9_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_4 SU9_4 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_4 SU9_4 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_4 CA T9 SU9_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_4 CB B9 SU9_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_5 SU9_5 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_5 SU9_5 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_5 CA T9 SU9_5 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_5 CB B9 SU9_5 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_6 SU9_6 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_6 SU9_6 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_6 CA T9 SU9_6 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_6 CB B9 SU9_6 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_7 SU9_7 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_7 SU9_7 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_7 CA T9 SU9_7 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_7 CB B9 SU9_7 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_8 SU9_8 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_8 SU9_8 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_8 CA T9 SU9_8 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_8 CB B9 SU9_8 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_9 SU9_9 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_9 SU9_9 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_9 CA T9 SU9_9 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_9 CB B9 SU9_9 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_10 SU9_10 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_10 SU9_10 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_10 CA T9 SU9_10 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_10 CB B9 SU9_10 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_11 SU9_11 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_11 SU9_11 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_11 CA T9 SU9_11 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_11 CB B9 SU9_11 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_12 SU9_12 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_12 SU9_12 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_12 CA T9 SU9_12 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_12 CB B9 SU9_12 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_13 SU9_13 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_13 SU9_13 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_13 CA T9 SU9_13 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_13 CB B9 SU9_13 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_14 SU9_14 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_14 SU9_14 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_14 CA T9 SU9_14 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_14 CB B9 SU9_14 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_15 SU9_15 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_15 SU9_15 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_15 CA T9 SU9_15 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_15 CB B9 SU9_15 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU9_16 SU9_16 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU9_16 SU9_16 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA9_16 CA T9 SU9_16 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB9_16 CB B9 SU9_16 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_1 SU8_1 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_1 SU8_1 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_1 CA T8 SU8_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_1 CB B8 SU8_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_2 SU8_2 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_2 SU8_2 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_2 CA T8 SU8_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_2 CB B8 SU8_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_3 SU8_3 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_3 SU8_3 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_3 CA T8 SU8_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_3 CB B8 SU8_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_4 SU8_4 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_4 SU8_4 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_4 CA T8 SU8_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_4 CB B8 SU8_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_5 SU8_5 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_5 SU8_5 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_5 CA T8 SU8_5 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_5 CB B8 SU8_5 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_6 SU8_6 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_6 SU8_6 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_6 CA T8 SU8_6 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_6 CB B8 SU8_6 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_7 SU8_7 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_7 SU8_7 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_7 CA T8 SU8_7 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_7 CB B8 SU8_7 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU8_8 SU8_8 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU8_8 SU8_8 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA8_8 CA T8 SU8_8 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB8_8 CB B8 SU8_8 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU7_1 SU7_1 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU7_1 SU7_1 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA7_1 CA T7 SU7_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB7_1 CB B7 SU7_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU7_2 SU7_2 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU7_2 SU7_2 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA7_2 CA T7 SU7_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB7_2 CB B7 SU7_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU7_3 SU7_3 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU7_3 SU7_3 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA7_3 CA T7 SU7_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB7_3 CB B7 SU7_3 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU7_4 SU7_4 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU7_4 SU7_4 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA7_4 CA T7 SU7_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB7_4 CB B7 SU7_4 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU6_1 SU6_1 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU6_1 SU6_1 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA6_1 CA T6 SU6_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB6_1 CB B6 SU6_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU6_2 SU6_2 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMU6_2 SU6_2 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSA6_2 CA T6 SU6_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB6_2 CB B6 SU6_2 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMU5_1 SU5_1 NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 4 uA coarse unit, 32 LSB
+XMU5_1 SU5_1 NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 4 uA coarse unit, 32 LSB
 XMSA5_1 CA T5 SU5_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB5_1 CB B5 SU5_1 GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * fine reference, one coarse unit into 16 fine diodes
-XMRU RU NG GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 4 uA coarse unit, 32 LSB
-XMRC RP IREF RU GND sg13_hv_nmos w=0.625u l=0.5u as=0.1875p ad=0.1875p ps=1.85u pd=1.85u  $ holds the unit's drain near the array's
+XMRU RU NGF GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 4 uA coarse unit, 32 LSB
+XMRC RP NC RU GND sg13_hv_nmos w=0.625u l=0.5u as=0.1875p ad=0.1875p ps=1.85u pd=1.85u  $ holds the unit's drain near the array's
 XMRPD RP RP VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 1:1, long against CLM
 XMRPO NF RP VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMRD1 NF NF GND GND sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ fine cell geometry
@@ -269,13 +277,13 @@ XMV_z SVZ NF GND GND sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSB_z FSB VDDD SVZ GND sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * 2:1 mirrors, one a side
-XMFCA FPA IREF FSA GND sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ keeps the fine switches under 1.2 V
+XMFCA FPA NC FSA GND sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ keeps the fine switches under 1.2 V
 XMFPDA FPA FPA VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 1:1 turn-around
 XMFPOA FNA FPA VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMFDA1 FNA FNA GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ diode, two units
 XMFDA2 FNA FNA GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMFOA CA FNA GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ output, one unit
-XMFCB FPB IREF FSB GND sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ keeps the fine switches under 1.2 V
+XMFCB FPB NC FSB GND sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ keeps the fine switches under 1.2 V
 XMFPDB FPB FPB VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 1:1 turn-around
 XMFPOB FNB FPB VCC VCC sg13_hv_pmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMFDB1 FNB FNB GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ diode, two units
@@ -284,6 +292,8 @@ XMFOB CB FNB GND GND sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u 
 
 * wire load
 Cw_NG NG GND 2f
+Cw_NGF NGF GND 2f
+Cw_NC NC GND 2f
 Cw_CA CA GND 2f
 Cw_CB CB GND 2f
 Cw_RU RU GND 2f
