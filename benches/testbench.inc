@@ -21,26 +21,28 @@ RCKN ckn_emf clkn 50
 * alter. A new code needs a fresh operating point, since the DAC switches all change state.
 VGCODE gbase 0 dc {gain_code}
 VOCODE obase 0 dc {ofs_code}
-VGSTEP gcode gbase dc 0 pwl(0 0 {code_time} 0 {code_time+100p} {gain_step})
-VOSTEP ocode obase dc 0 pwl(0 0 {code_time} 0 {code_time+100p} {ofs_step})
-BGAIN7 gain7 0 v = {vddd}*(floor((v(gcode)+0.25)/128) - 2*floor((v(gcode)+0.25)/256))
-BGAIN6 gain6 0 v = {vddd}*(floor((v(gcode)+0.25)/64) - 2*floor((v(gcode)+0.25)/128))
-BGAIN5 gain5 0 v = {vddd}*(floor((v(gcode)+0.25)/32) - 2*floor((v(gcode)+0.25)/64))
-BGAIN4 gain4 0 v = {vddd}*(floor((v(gcode)+0.25)/16) - 2*floor((v(gcode)+0.25)/32))
-BGAIN3 gain3 0 v = {vddd}*(floor((v(gcode)+0.25)/8) - 2*floor((v(gcode)+0.25)/16))
-BGAIN2 gain2 0 v = {vddd}*(floor((v(gcode)+0.25)/4) - 2*floor((v(gcode)+0.25)/8))
-BGAIN1 gain1 0 v = {vddd}*(floor((v(gcode)+0.25)/2) - 2*floor((v(gcode)+0.25)/4))
-BGAIN0 gain0 0 v = {vddd}*(floor((v(gcode)+0.25)/1) - 2*floor((v(gcode)+0.25)/2))
-BOFS9 ofs9 0 v = {vddd}*(floor((v(ocode)+0.25)/512) - 2*floor((v(ocode)+0.25)/1024))
-BOFS8 ofs8 0 v = {vddd}*(floor((v(ocode)+0.25)/256) - 2*floor((v(ocode)+0.25)/512))
-BOFS7 ofs7 0 v = {vddd}*(floor((v(ocode)+0.25)/128) - 2*floor((v(ocode)+0.25)/256))
-BOFS6 ofs6 0 v = {vddd}*(floor((v(ocode)+0.25)/64) - 2*floor((v(ocode)+0.25)/128))
-BOFS5 ofs5 0 v = {vddd}*(floor((v(ocode)+0.25)/32) - 2*floor((v(ocode)+0.25)/64))
-BOFS4 ofs4 0 v = {vddd}*(floor((v(ocode)+0.25)/16) - 2*floor((v(ocode)+0.25)/32))
-BOFS3 ofs3 0 v = {vddd}*(floor((v(ocode)+0.25)/8) - 2*floor((v(ocode)+0.25)/16))
-BOFS2 ofs2 0 v = {vddd}*(floor((v(ocode)+0.25)/4) - 2*floor((v(ocode)+0.25)/8))
-BOFS1 ofs1 0 v = {vddd}*(floor((v(ocode)+0.25)/2) - 2*floor((v(ocode)+0.25)/4))
-BOFS0 ofs0 0 v = {vddd}*(floor((v(ocode)+0.25)/1) - 2*floor((v(ocode)+0.25)/2))
+* A step moves each bit once, over 100 ps, from the base code's value to the stepped code's.
+* Ramping the code number instead runs through every code between and costs minutes.
+.func bit(code, weight) = floor((code + 0.25)/weight) - 2*floor((code + 0.25)/(2*weight))
+VSTEP ramp 0 dc 0 pwl(0 0 {code_time} 0 {code_time+100p} 1)
+BGAIN7 gain7 0 v = {vddd}*(bit(v(gbase), 128) + (bit(v(gbase) + {gain_step}, 128) - bit(v(gbase), 128))*v(ramp))
+BGAIN6 gain6 0 v = {vddd}*(bit(v(gbase), 64) + (bit(v(gbase) + {gain_step}, 64) - bit(v(gbase), 64))*v(ramp))
+BGAIN5 gain5 0 v = {vddd}*(bit(v(gbase), 32) + (bit(v(gbase) + {gain_step}, 32) - bit(v(gbase), 32))*v(ramp))
+BGAIN4 gain4 0 v = {vddd}*(bit(v(gbase), 16) + (bit(v(gbase) + {gain_step}, 16) - bit(v(gbase), 16))*v(ramp))
+BGAIN3 gain3 0 v = {vddd}*(bit(v(gbase), 8) + (bit(v(gbase) + {gain_step}, 8) - bit(v(gbase), 8))*v(ramp))
+BGAIN2 gain2 0 v = {vddd}*(bit(v(gbase), 4) + (bit(v(gbase) + {gain_step}, 4) - bit(v(gbase), 4))*v(ramp))
+BGAIN1 gain1 0 v = {vddd}*(bit(v(gbase), 2) + (bit(v(gbase) + {gain_step}, 2) - bit(v(gbase), 2))*v(ramp))
+BGAIN0 gain0 0 v = {vddd}*(bit(v(gbase), 1) + (bit(v(gbase) + {gain_step}, 1) - bit(v(gbase), 1))*v(ramp))
+BOFS9 ofs9 0 v = {vddd}*(bit(v(obase), 512) + (bit(v(obase) + {ofs_step}, 512) - bit(v(obase), 512))*v(ramp))
+BOFS8 ofs8 0 v = {vddd}*(bit(v(obase), 256) + (bit(v(obase) + {ofs_step}, 256) - bit(v(obase), 256))*v(ramp))
+BOFS7 ofs7 0 v = {vddd}*(bit(v(obase), 128) + (bit(v(obase) + {ofs_step}, 128) - bit(v(obase), 128))*v(ramp))
+BOFS6 ofs6 0 v = {vddd}*(bit(v(obase), 64) + (bit(v(obase) + {ofs_step}, 64) - bit(v(obase), 64))*v(ramp))
+BOFS5 ofs5 0 v = {vddd}*(bit(v(obase), 32) + (bit(v(obase) + {ofs_step}, 32) - bit(v(obase), 32))*v(ramp))
+BOFS4 ofs4 0 v = {vddd}*(bit(v(obase), 16) + (bit(v(obase) + {ofs_step}, 16) - bit(v(obase), 16))*v(ramp))
+BOFS3 ofs3 0 v = {vddd}*(bit(v(obase), 8) + (bit(v(obase) + {ofs_step}, 8) - bit(v(obase), 8))*v(ramp))
+BOFS2 ofs2 0 v = {vddd}*(bit(v(obase), 4) + (bit(v(obase) + {ofs_step}, 4) - bit(v(obase), 4))*v(ramp))
+BOFS1 ofs1 0 v = {vddd}*(bit(v(obase), 2) + (bit(v(obase) + {ofs_step}, 2) - bit(v(obase), 2))*v(ramp))
+BOFS0 ofs0 0 v = {vddd}*(bit(v(obase), 1) + (bit(v(obase) + {ofs_step}, 1) - bit(v(obase), 1))*v(ramp))
 
 * device under test
 XDUT inp inn clkp clkn outp outn
