@@ -1,4 +1,4 @@
-Cirtrak offset trim: gain trimmed first, then the offset code by secant on the mean held output
+Cirtrak offset trim: gain trimmed first, then the offset code from its track-mode slope and two clocked passes
 .include blocks.inc
 .param gain_code=128 ofs_code=512 ripple=0 fripple=100e6
 .param gain_step=0 ofs_step=0 code_time=1
@@ -15,7 +15,19 @@ BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 .control
 set num_threads=1
 
+* operating points that gmin and source stepping miss
+* A pseudo-transient of 2 us settles even the DAC's 120 ns gate-line filters. It only runs when
+* the usual steps fail (one ff_hot seed at one code did).
+optran 1 1 1 1n 2u 0
+
+* every analysis must leave a new plot, or the run stops here without a figure
+set before = "$curplot"
 op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  echo "Error: no operating point at the start codes"
+  quit 1
+end
 let level = v(vcc) - 0.6
 set vcm = "$&level"
 let level = v(vcc) - 0.6 + 0.05
@@ -26,8 +38,18 @@ set vlo = "$&level"
 * gain to unity: track gain at three codes, the code of unity gain from the parabola
 foreach code 0 128 255
   alter vgcode dc = $code
+  set before = "$curplot"
   dc vinp $vlo $vhi 0.1
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    echo "Error: no DC sweep at gain code $code"
+    quit 1
+  end
   let vout = v(outp) - v(outn)
+  if length(vout) < 2
+    echo "Error: DC sweep at gain code $code stopped early"
+    quit 1
+  end
   let gain = (vout[1] - vout[0])/0.2
   set gain_$code = "$&gain"
 end
@@ -50,32 +72,34 @@ echo "gain_code = $gain_code"
 alter vgcode dc = $gain_code
 alter vinp dc = $vcm
 
-* offset passes: first two give the slope, the third verifies, the fourth corrects
-set ofs_code = 512
-set pass = 0
-while $pass < 4
-  alter vocode dc = $ofs_code
-  tran 2p 3.8n 0 5p
-  let vout = v(outp) - v(outn)
-  meas tran held2 find vout at=2.9n
-  meas tran held3 find vout at=3.7n
-  let offset = (held2 + held3)/2
-  echo "offset_pass $pass $ofs_code $&offset"
-  if $pass = 0
-    let mv = offset*1e3
-    echo "untrimmed_mv = $&mv"
-    set first_code = $ofs_code
-    set first_offset = "$&offset"
-    let next = $ofs_code + 64
-  else
-    if $ofs_code <> $first_code
-      let secant = (offset - $first_offset)/($ofs_code - $first_code)
-      set slope = "$&secant"
-    end
-    set first_code = $ofs_code
-    set first_offset = "$&offset"
-    let next = floor($ofs_code - offset/$slope + 0.5)
+* offset slope from two track-mode operating points
+* The offset pair acts after the hold, so the slope is the same in both phases.
+foreach code 512 768
+  alter vocode dc = $code
+  set before = "$curplot"
+  op
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    echo "Error: no operating point at offset code $code"
+    quit 1
   end
+  let value = v(outp) - v(outn)
+  set track_$code = "$&value"
+end
+let slope = (($track_768) - ($track_512))/256
+if abs(slope) < 1e-5
+  echo "Error: offset slope $&slope V per code is too small to trim with"
+  quit 1
+end
+let mv = slope*1e3
+echo "offset_slope_mv = $&mv"
+set slope = "$&slope"
+let next = floor(512 - ($track_512)/($slope) + 0.5)
+
+* clocked passes: the held offset differs from the track offset by the pedestal
+* Each pass reads two hold phases, 300 ps into each, and takes their mean.
+set pass = 1
+while $pass < 3
   if next > 1023
     let next = 1023
   end
@@ -83,11 +107,38 @@ while $pass < 4
     let next = 0
   end
   set ofs_code = "$&next"
-  let next = $pass + 1
-  set pass = "$&next"
+  alter vocode dc = $ofs_code
+  set before = "$curplot"
+  tran 2p 3.8n 0 5p
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    echo "Error: no transient at offset code $ofs_code"
+    quit 1
+  end
+  if time[length(time) - 1] < 3.79e-9
+    echo "Error: transient at offset code $ofs_code stopped early"
+    quit 1
+  end
+  let vout = v(outp) - v(outn)
+  meas tran held2 find vout at=2.9n
+  meas tran held3 find vout at=3.7n
+  let offset = (held2 + held3)/2
+  echo "offset_pass $pass $ofs_code $&offset"
+  if $pass = 1
+    let mv = (offset + (512 - $ofs_code)*($slope))*1e3
+    echo "untrimmed_mv = $&mv"
+  end
+  set trim_code = $ofs_code
+  set trimmed = "$&offset"
+  let next = floor($ofs_code - offset/($slope) + 0.5)
+  if next = $ofs_code
+    break
+  end
+  let next_pass = $pass + 1
+  set pass = "$&next_pass"
 end
-let mv = offset*1e3
+let mv = ($trimmed)*1e3
 echo "trimmed_mv = $&mv"
-echo "offset_code = $first_code"
+echo "offset_code = $trim_code"
 .endc
 .end
