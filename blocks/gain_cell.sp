@@ -139,72 +139,50 @@ XQB D D VB GND npn13G2 Nx=1  $ level with the output pair bases
 XMB VB NB GND GND sg13_hv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
 
 * output followers
-XQ7P1 KP RP OUTP GND npn13G2 Nx=1  $ 0.75 mA a unit
-XQ7P2 KP RP OUTP GND npn13G2 Nx=1  $ 0.75 mA a unit
+* Each sink is sixteen l=1u instances, for a gate RC of a few ps and less capacitance on
+* the output, whose slewing current passes through the collector drop.
+XQ7P1 KP RP OUTP GND npn13G2 Nx=1  $ 0.375 mA a unit, low Vbe for Vce at the cold corner
+XQ7P2 KP RP OUTP GND npn13G2 Nx=1
+XQ7P3 KP RP OUTP GND npn13G2 Nx=1
+XQ7P4 KP RP OUTP GND npn13G2 Nx=1
 XRCP VCC KP GND rppd w=4u l=4.86u  $ 0.5 V collector drop
-XMOP1 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA each, 1.5 mA, split like the tails
-XMOP2 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP3 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP4 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP5 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP6 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP7 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP8 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP9 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP10 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP11 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP12 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP13 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP14 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP15 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP16 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP17 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP18 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP19 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP20 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP21 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP22 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP23 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP24 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP25 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP26 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP27 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP28 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP29 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMOP30 OUTP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XQ7N1 KN RN OUTN GND npn13G2 Nx=1  $ 0.75 mA a unit
-XQ7N2 KN RN OUTN GND npn13G2 Nx=1  $ 0.75 mA a unit
+XMOP1 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 94 uA each, 1.5 mA; l=1u halves the load on OUTP
+XMOP2 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP3 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP4 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP5 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP6 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP7 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP8 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP9 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP10 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP11 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP12 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP13 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP14 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP15 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMOP16 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XQ7N1 KN RN OUTN GND npn13G2 Nx=1  $ 0.375 mA a unit, low Vbe for Vce at the cold corner
+XQ7N2 KN RN OUTN GND npn13G2 Nx=1
+XQ7N3 KN RN OUTN GND npn13G2 Nx=1
+XQ7N4 KN RN OUTN GND npn13G2 Nx=1
 XRCN VCC KN GND rppd w=4u l=4.86u  $ 0.5 V collector drop
-XMON1 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA each
-XMON2 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON3 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON4 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON5 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON6 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON7 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON8 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON9 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON10 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON11 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON12 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON13 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON14 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON15 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON16 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON17 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON18 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON19 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON20 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON21 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON22 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON23 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON24 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON25 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON26 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON27 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON28 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON29 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XMON30 OUTN NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON1 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 94 uA each
+XMON2 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON3 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON4 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON5 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON6 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON7 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON8 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON9 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON10 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON11 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON12 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON13 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON14 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON15 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+XMON16 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 
 * wire load
 Cw_EP EP GND 2f
