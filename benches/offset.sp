@@ -15,16 +15,14 @@ BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 .control
 set num_threads=1
 
-* operating points that gmin and source stepping miss
-* A pseudo-transient of 2 us settles even the DAC's 120 ns gate-line filters. It only runs when
-* the usual steps fail (one ff_hot seed at one code did).
-optran 1 1 1 1n 2u 0
-
-* every analysis must leave a new plot, or the run stops here without a figure
+* every analysis must leave the outputs in a new plot, or the run stops here without a figure
 set before = "$curplot"
 op
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
+strcmp same "$curplot" "$before"
+let probe = vecmax(v(outp) - v(outn))
+set probe = "x$&probe"
+strcmp failed "$probe" "x"
+if $same = 0 or $failed = 0
   echo "Error: no operating point at the start codes"
   quit 1
 end
@@ -40,8 +38,11 @@ foreach code 0 128 255
   alter vgcode dc = $code
   set before = "$curplot"
   dc vinp $vlo $vhi 0.1
-  strcmp fresh "$curplot" "$before"
-  if $fresh = 0
+  strcmp same "$curplot" "$before"
+  let probe = vecmax(v(outp) - v(outn))
+  set probe = "x$&probe"
+  strcmp failed "$probe" "x"
+  if $same = 0 or $failed = 0
     echo "Error: no DC sweep at gain code $code"
     quit 1
   end
@@ -78,8 +79,11 @@ foreach code 512 768
   alter vocode dc = $code
   set before = "$curplot"
   op
-  strcmp fresh "$curplot" "$before"
-  if $fresh = 0
+  strcmp same "$curplot" "$before"
+  let probe = vecmax(v(outp) - v(outn))
+  set probe = "x$&probe"
+  strcmp failed "$probe" "x"
+  if $same = 0 or $failed = 0
     echo "Error: no operating point at offset code $code"
     quit 1
   end
@@ -109,13 +113,27 @@ while $pass < 3
   set ofs_code = "$&next"
   alter vocode dc = $ofs_code
   set before = "$curplot"
+  op
+  strcmp same "$curplot" "$before"
+  let probe = vecmax(v(outp) - v(outn))
+  set probe = "x$&probe"
+  strcmp failed "$probe" "x"
+  if $same = 0 or $failed = 0
+    echo "Error: no operating point at offset code $ofs_code"
+    quit 1
+  end
+  set before = "$curplot"
   tran 2p 3.8n 0 5p
-  strcmp fresh "$curplot" "$before"
-  if $fresh = 0
+  strcmp same "$curplot" "$before"
+  let probe = vecmax(v(outp) - v(outn))
+  set probe = "x$&probe"
+  strcmp failed "$probe" "x"
+  if $same = 0 or $failed = 0
     echo "Error: no transient at offset code $ofs_code"
     quit 1
   end
-  if time[length(time) - 1] < 3.79e-9
+  let finish = time[length(time) - 1]
+  if finish < 3.79e-9
     echo "Error: transient at offset code $ofs_code stopped early"
     quit 1
   end
