@@ -20,6 +20,7 @@ set num_threads=1
 set vce_max = -10
 set vce_min = 10
 set vbc_max = -10
+set follower_vbc = -10
 
 * top codes to 10 ns, bottom codes after, one transient
 * The run starts at the top codes because at -20 C and 3.6 V the operating point at the
@@ -30,5 +31,11 @@ echo "vce_max at $vce_max_at, vce_min at $vce_min_at, vbc_max at $vbc_max_at"
 echo "vce_max_v = $vce_max"
 echo "vce_min_v = $vce_min"
 echo "vbc_max_v = $vbc_max"
+if $follower_vbc = -10
+  echo "Error: no follower probe ran"
+  quit 1
+end
+echo "follower_vbc at $follower_vbc_at"
+echo "follower_vbc_v = $follower_vbc"
 .endc
 .end
