@@ -223,9 +223,10 @@ HALF = {
     # hold buffer
     "Q3a": ("npn", {"C": "c3", "B": "{H}", "E": "o1"}),
     "Q3b": ("npn", {"C": "c3", "B": "{H}", "E": "o1"}),
-    "R3": ("rppd", 2, 2, {"1": "VCC", "2": "c3d"}),
-    "D3a": ("npn", {"C": "c3d", "B": "c3d", "E": "c3"}),
-    "D3b": ("npn", {"C": "c3d", "B": "c3d", "E": "c3"}),
+    "QCa": ("npn", {"C": "VCC", "B": "q", "E": "c3"}),
+    "QCb": ("npn", {"C": "VCC", "B": "q", "E": "c3"}),
+    "RQ": ("rppd", 1, 9.9, {"1": "VCC", "2": "q"}),
+    "MNQ": ("nmos", 40, 2, 4, {"D": "q", "G": "NB", "S": "GND"}),
     "RU": ("rppd", 2, 2, {"1": "{O}", "2": "ou"}),
     "DUa": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
     "DUb": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
@@ -257,12 +258,12 @@ GLOBAL = {"VCC", "GND", "NB", "CLKTP", "CLKTN", "CLKHP", "CLKHN", "vcl", "vg", "
 # half, so that both halves share one centroid on the axis. Shared devices go at the row's ends.
 ROWS = [
     {"left": [f"MS{k}_P" for k in range(1, 9)] + [f"MH{k}_P" for k in range(1, 7)], "ends": ([], [])},
-    {"left": ["MKz_P", "MGR_P", "MG_P", "MKy_P", "MKx_P", "MNL_P", "MNM_P", "MNF_P"] + [f"MT{k}_P" for k in range(1, 9)],
+    {"left": ["MKz_P", "MGR_P", "MG_P", "MKy_P", "MKx_P", "MNL_P", "MNQ_P", "MNM_P", "MNF_P"] + [f"MT{k}_P" for k in range(1, 9)],
      "ends": ([], ["Mk"])},
     {"left": ["Q2a_N", "Q2a_P", "QDa_N", "QDa_P", "QTa_N", "QTa_P", "QR_P", "QP_P", "Dda_P", "Ddb_P", "DK_P", "DC_P", "D1_P"],
      "ends": ([], [])},
     {"left": ["Rc_P", "MP1_P", "MPL_P", "MF_P", "MM_P"], "ends": (["Rcl"], ["Rvg", "Rk"])},
-    {"left": ["Q3a_N", "Q3a_P", "D3a_P", "D3b_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "R3_P", "RU_P"], "ends": ([], [])},
+    {"left": ["Q3a_N", "Q3a_P", "QCa_P", "QCb_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "RQ_P", "RU_P"], "ends": ([], [])},
     {"left": ["ARRAY", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
 AXIS_GAP = 25.0
