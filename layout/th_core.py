@@ -266,7 +266,7 @@ ROWS = [
     {"left": ["Q3a_N", "Q3a_P", "QCa_P", "QCb_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "RQ_P", "RU_P"], "ends": ([], [])},
     {"left": ["ARRAY", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
-AXIS_GAP = 25.0
+AXIS_GAP = 27.0
 SPACING = 2.0
 
 
