@@ -266,6 +266,8 @@ ROWS = [
     {"left": ["Q3a_N", "Q3a_P", "QCa_P", "QCb_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "RQ_P", "RU_P"], "ends": ([], [])},
     {"left": ["ARRAY", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
+# The axis gap leaves each spine corridor a spare place, because the core_layout fault adds a
+# riser there and the build must still finish for LVS to catch it.
 AXIS_GAP = 27.0
 SPACING = 2.0
 
