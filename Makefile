@@ -43,7 +43,7 @@ layout-png: layout
 
 extract: layout
 	rm -rf build/drc/th_core
-	$(PYTHON) $(PDK_DRC) --path=build/gds/th_core.gds --topcell=th_core --mp=1 --no_density --run_dir=build/drc/th_core
+	$(PYTHON) $(PDK_DRC) --path=build/gds/th_core.gds --topcell=th_core --mp=1 --density_thr=1 --no_density --run_dir=build/drc/th_core
 	$(PYTHON) layout/drc_count.py build/drc/th_core/th_core_th_core_full.lyrdb
 	signoff extract signoff/th_core.toml th_core
 

@@ -63,16 +63,19 @@ below −0.15 V), so stage 1 conducts inside the time stage 2 is released on bot
 were +15.8 ps and +11.9 ps at tt, +20.0 and +14.8 ps at ss 3.0 V −20 °C and +12.6 and +9.4 ps at
 ff 3.6 V 85 °C (th_core_tt).
 
-**Open: the hold-to-track dip remains.** B rises at 0.5 mA into about 80 fF, which takes about
-100 ps, while the threshold offsets give stage 2 only about 16 ps of lead. H still dips about
-0.33 V at every hold-to-track edge (th_core_tt at all three corners). The switching transistors
-stay inside their Vce and Vbc limits at tt, but the dip costs settling time.
+**Dip of H at the track edge.** B rises at 0.5 mA into about 160 fF (mostly MOS drains),
+which takes about 100 ps, while the threshold offsets gave stage 2 only about 16 ps of lead, so
+H dipped about 0.25 to 0.33 V at every hold-to-track edge. Doubling the D1 source to 1 mA only
+brought it to 0.17 V. A 130 fF capacitor from CLKTN to VCC now slows CLKTN's fall, which it
+makes through its sink alone, so stage 1 turns on 47 to 71 ps after stage 2 releases B. CLKTN
+rises through its follower, so the hold edge keeps its order (gap 6 to 7 ps). The undershoot of
+H below its track level is now 1.3 mV at tt, 0.6 mV at ss_cold and 11.5 mV at ff_hot (settling
+bench).
 
-**Open: feedthrough.** The clocked feedthrough from A to H read −48 dB at tt (core_feedthrough).
-Fitting the per-hold changes of H separates a part that follows the input at −60.7 dB, which
-should be near −95 dB on paper and points at B not being held at low impedance through the hold,
-and a droop that depends on the held level, about 0.27 % per 200 ps. The cause of neither is
-found yet.
+**Feedthrough read from one clocked run.** The clocked feedthrough from A to H read −48 dB at
+tt (core_feedthrough), and a fit separated a part that followed the input at −60.7 dB. That fit
+still held B's settling: with the clock parked in hold, B carries the input at −62 dB and H at
+−87 dB. The whole-circuit bench now uses two runs (see Benches).
 
 ## Gain cell and DACs
 
@@ -117,20 +120,125 @@ w = 40 µm, l = 0.5 µm diode sets 1.54 V and keeps lv nodes at or below 1.14 V.
 ## Benches
 
 **Operating points at a new code failed to converge.** At −20 °C and 3.6 V the stress bench's
-operating point at the bottom codes failed (gmin and source stepping both gave up). The stress
-bench now takes its operating point at the top codes and steps to the bottom ones at 10 ns
-inside the transient. In CI one ff_hot seed (12) of the offset bench failed the same way at its
-third pass (offset code 604). Solving that pass from scratch after a reset failed too, and
-stepping the offset code inside the transient read wrong, since the fine DAC section takes far
-longer than 3.5 ns to settle. The offset row stays in the pending list until that operating
-point converges.
+operating point at the bottom codes failed (gmin and source stepping both gave up), so the stress
+bench takes its operating point at the top codes and steps to the bottom ones at 10 ns inside
+the transient. In the first CI run one ff_hot seed (12) of the offset bench failed the same way
+at its third pass (code 604). On that circuit the point also failed under ngspice's transient
+operating point and under `optran`, but converged from the operating point of a neighbouring
+code (576 or 599). It failed only when solved from the end state of a transient. The offset
+bench now starts every pass from an operating point at its own code, after the slope has been
+taken from two track-mode operating points, and checks after every analysis that a new plot
+and the output vector exist. A failed operating point leaves an empty new plot, which a check of
+the plot name alone would pass. All 48 seeds converge on the present circuit.
+
+**A code step cost more than the rest of the stress run.** The step source ramped the code
+number over 100 ps, so the bit sources passed through every code in between and the solver
+took 0.1 ps steps. Each bit now moves once. The stress run fell from 450 s to about 100 s.
 
 **A second operating point.** A DC sweep run after a transient converged to a state with the
-clock lines low (CLKTP at 0.33 V instead of 1.83 V) and the outputs near 0.1 V. A fresh operating
-point is right. The supply-rejection bench now takes its gains before its transients. The cause
-is not found yet, and a power-up transient is still to be run.
+clock lines low (CLKTP at 0.33 V instead of 1.83 V) and the outputs near 0.1 V. The supply
+rejection bench takes its gains before its transients. A power-up transient (powerup bench,
+VCC from 0 V in 100 ns with the clock parked in track) reaches the working state at every
+corner it was run at (NB at 0.92 V at tt, held samples within 0.03 % of a settled run's 1 us
+after the ramp), so the circuit does not power up into the second state.
+
+**Clocked feedthrough counted the post-hold path's settling.** The single-run feedthrough bench
+regressed the output's change between 200 and 390 ps into hold on the input's change and read
+−28 dB, while the output's 600 MHz part with the clock parked in hold is 86 dB below the input.
+Whatever moves in hold with the held level (settling, droop) aliases onto the input frequency.
+The bench now runs twice, the second time with the input frozen by a bench sample-and-hold from
+100 ps after each hold edge, and regresses the difference of the two outputs on the input's
+motion since the freeze. The method needs both runs to hold the same samples. On the first
+landing's circuit they differed by 0.13 % of full scale at H, because the frozen run's input
+jumps at each track edge and 400 ps of track did not acquire the jump, and the figure read
+−68 dB. The bench refuses a figure above 0.01 %.
+
+**The bench's own sample-and-hold lagged the sine.** In the frozen run the source was the
+voltage of a 1 pF capacitor tracking the sine through a 1 ohm switch. That lags the 600 MHz sine
+by R·C, about 1 mV differential at the sampling edge, which the held-sample check read as
+0.18 %. The frozen run now takes the sine itself outside the freeze and the capacitor only
+during it. The held samples then agree within 0.003 % at tt.
+
+**SFDR run time.** The SFDR bench simulates 106 ns. A 10 ps step limit reads 62.26 dB against
+62.32 dB at 5 ps (tt, first landing's circuit) and takes 413 s against 512 s, so it runs at
+10 ps.
 
 **Output follower Vce at the top codes.** With gain code 255 and offset code 1023 the output
 swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −20 °C and 3.0 V
 (stress). A larger collector drop would saturate Q7 on the other side, so the fix needs a
 collector load that tracks the output or a clamp on the gain cell's swing.
+
+## Post-hold followers
+
+**The held output moved 7 % through the hold.** The hold buffer's sink was one hv NMOS of
+1000 um by 2 um. A step on its drain kicks its internal gate through Cgd, and the model's gate
+resistance (per instance) into about 9 pF recovers over 0.2 to 0.3 ns. An ideal sink in its
+place removed the tail. Every large sink on a signal node (hold buffer, sampler tails, input
+buffer, gain cell tails and output sinks) is now split into instances of 20 to 54 um at l = 1 or
+2 um, with a gate RC of a few ps. A 0.3 V drain step on the split Q7 sink leaves 0.85 % of its
+current 200 ps later, against 3.27 % for the single 600 um device.
+
+**Q3's current followed the signal.** LU2 was fed from a resistor to VCC, so Q3's current
+swung about 125 uA with the held level, which is the level-dependent droop, and 2.4 dB of gain
+was lost. LU2 is now fed from a 1 mA PMOS source. Its Cgd kicks its gate line at every step of
+O, and a bypassed gate line took about 3 ns to recover (about 50 uA of error current), so the
+gate is driven by an NPN follower that clears the kick in about 30 ps. R_E went from 676 to
+860 ohm to keep the trim range centred.
+
+**Q3 reached 1.61 V Vce and +0.19 V Vbc at 3.0 V −20 °C.** With no bypass on its resistor and
+diode collector load, c3 fell 0.35 V while Q3 charged o1 at an upward step. Q3's collector now
+sits on a Vbe-tracking cascode (QC), and Q3 reads 1.35 V and −0.072 V there, about −0.014 V at
+its internal junction after the 58 mV collector drop.
+
+**The first held sample after a step was off by 0.9 % at tt.** O had settled within 0.01 %,
+but the gain cell's output moved 6.7 mV between the first and second reads, also with
+self-heating off. Splitting the gain cell's sinks brought it to 0.03 to 0.07 %.
+
+**Self-heating tail.** The chain's held output creeps 2.4 to 2.9 % of a full-scale step with a
+time constant of about 11 ns, about 1.3 % of it already at the core's output. With self-heating
+off in every npn13G2 (scratch copy) it disappears. Q1 shows about 0.2 %, Q3 more, since its Vce
+follows H at constant current, and the gain cell the rest. Why the time constant is 11 ns
+rather than one device's 4.9 ns is not explained. The settling bench reports the tail apart.
+
+**Output follower current is not constant.** We had assumed that Q7 carries a constant 1.5 mA,
+so that its fixed collector drop would only need its base span to fit. In a clocked full-scale
+run each step of the output draws up to about 1 mA through Q7 into the 200 fF load and the
+sinks, and the collector drop swings between 0.39 and 0.97 V. Q7 reached +0.36 V of Vbc at
+ss_cold with its base span inside the window. Split sinks at l = 1 um and four Q7 units a side
+took off 0.1 V. The rest needs a smaller output step or a collector load that stays stiff
+against these surges.
+
+## Supply rejection
+
+**Offset DAC current moved with VCC.** The offset DAC's full-scale current moved 12.9 %/V with
+VCC at 100 MHz (block AC run, tt), which put the ripple on the output pair's collectors whenever
+the offset code was away from mid. Ripple entered IREF through the bias block's PMOS output
+junction and through the Cgd of the DAC's output cascodes, whose drains follow VCC, and the
+master diodes passed it to every unit's gate. An RC of about 2 MHz (60 kohm rppd and 2 pF)
+now sits between the masters and each gate line. The current moves 0.91 %/V at tt, 0.26 %/V at
+ss 3.0 V −20 °C and 1.19 %/V at ff 3.6 V 85 °C, and the DC transfer is unchanged.
+
+## Drawn core
+
+The core is drawn by layout/th_core.py in six rows mirrored about the axis: sinks, sinks,
+sampler HBTs, PMOS and resistors, hold-buffer HBTs, capacitors. Each pin rises on Metal4 to a
+track in the channel above its row, and split nets join through Metal4 spines beside the axis.
+The hold capacitors form one 2 x 4 common-centroid array on a grounded Metal5 sheet inside a
+ring of dummies. The clock lines and the held nodes run between grounded shield tracks, and A
+and B never share a channel with H, so the extracted coupling from A or B to H is zero.
+
+**DRC errors in the capacitor array.** The holes in the ground sheet were snapped to whole
+microns, because a box was converted to database units with the wrong scale. Boxes are now
+converted explicitly.
+
+**LVS refused the schematic.** The wire-load capacitors are ideal elements. The drawn blocks
+(th_core, sampler, hold buffer) lost them, since the extraction now gives the real wiring.
+
+**Extracted bandwidth 4.99 GHz against 8.0 GHz on the schematic.** Spines at the far edges
+dragged every split net across the whole width. Corridors beside the axis gave 5.46 GHz. Without
+any wiring capacitance the schematic figure returns, and b and H cost about 0.6 GHz each.
+
+**The layout fault's build crashed instead of reaching LVS.** The patched script ran out of
+free spine places beside the axis once the hold buffer's cascode added the net q. The axis gap
+is now 27 um, which adds two places a side and keeps one spare.
+
