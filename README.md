@@ -21,50 +21,55 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Results
 
-All figures are from the schematic (every block as transistors, no layout yet), simulated by
-the first CI run of this tree (`bash .ci/run`, which runs `signoff run signoff/cirtrak.toml`), with
-16 fixed mismatch seeds where the row asks for them. In that run one ff_hot seed of the offset
-bench failed to converge at its third pass, so the offset row stands in the pending list. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs
-passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at 3.6 V and 85 °C.
+The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
+and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
+layout through Magic); the other blocks are simulated from their schematics with estimated wire
+loads. The figures come from RUN_NAME, unless the last column names another run. Corners: tt is
+3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
+bcs ones at 3.6 V and 85 °C.
 
-| figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.153 % | 0.202 % | 0.200 % | met |
-| switch order gap, both edges | ≥ 0 ps (own row) | 9.2 ps | 10.0 ps | 8.5 ps | met |
-| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 62.3 dB | 64.3 dB | 59.5 dB | met |
-| hold-mode feedthrough, 600 MHz | ≤ −55 dB, extracted | −28.3 dB | −26.6 dB | −31.3 dB | not met, pending |
-| track bandwidth | ≥ 2 GHz, extracted | 4.46 GHz | 3.84 GHz | 5.04 GHz | met on the schematic |
-| supply rejection, 100 MHz | ≥ 40 dB | 33.7 dB | 31.3 dB | 35.8 dB | not met, pending |
-| gain at code 0 (held) | ≤ −1 dB | −2.12 dB | −2.02 dB | −2.29 dB | met |
-| gain at code 255 (held) | ≥ +1 dB | +1.71 dB | +1.61 dB | +1.63 dB | met |
-| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | met |
-| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0087 dB over 16 seeds) | 0.0089 dB | 0.0093 dB | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.13 mV | −0.14 to +0.17 mV | −0.12 to +0.11 mV (15 seeds) | 47 of 48 seeds, pending |
-| offset before trim, 16 seeds | reported | σ 32.8 mV | σ 34.6 mV | σ 31.6 mV | reported |
-| power | ≤ 100 mW at tt | 84.1 mW | | | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.65 V | 1.66 V | 1.62 V | not met, pending |
-| model against transistors | ≤ 0.05 dB | not built | | | pending |
+RESULTS_TABLE
 
-The held gain sits 0.32 to 0.34 dB below the track gain at tt, so the trim rows are judged on
-held gain. Every row not met, and every part not built yet, stands in signoff/pending with its
-reason.
+Every row not met, and every part not built yet, stands in signoff/pending with its reason.
+
+## Layout
+
+![th_core layout](doc/th_core_layout.png)
+
+`layout/th_core.py` draws the core in six rows mirrored about a vertical axis, P half left and
+N half right: two rows of split current sinks, the sampler's HBTs, the PMOS sources and
+resistors, the hold buffers' HBTs, and the capacitors. The eight 50 fF hold capacitor units form
+one 2 x 4 common-centroid array (HP and HN alternating, A B B A / B A A B) inside a ring of
+grounded dummies, on a grounded Metal5 sheet. Matched HBTs are interleaved P and N unit by unit,
+all in one orientation. The clock lines run on Metal2 and the held nodes on Metal3, each between
+grounded shield tracks, and A and B never share a channel with H. The core is 530.7 µm by
+218.7 µm with 2936 fF of wiring capacitance (th_core sign-off). `make layout-png` redraws the
+picture from the GDS.
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is
-`SIGNOFF PASS` is signed off. While any row stands in `signoff/pending`, the last line is
-`SIGNOFF OPEN`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest
+and the klayout module, Magic and Netgen, and `signoff`, the project's sign-off tool. Only a run
+of `signoff` whose last line is `SIGNOFF PASS` is signed off. While any row stands in
+`signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 ```
 make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, 128 coherent held samples: SFDR and held error
 make test                              # measurement-script tests and the stress-probe check
+make layout && make extract            # th_core GDS, the kit's KLayout DRC on one thread, LVS
+make crossings                         # function and stress at the crossings of the ranges
 ```
 
 `make sim` takes CORNER as tt, ss or ff (ss takes the kit's wcs resistors, capacitors and HBTs,
 ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
-folder is build/sim/. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
-`make probes` rewrites the stress bench's per-HBT probes after a netlist change.
+folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
+CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
+`make crossings` writes doc/crossings.md. `make trim-sweep` and `make model-check` are not built
+yet.
+
+After power-up the circuit needs about POWERUP_NS after VCC reaches its final value before its
+held samples are within 1 % of full scale of their settled values (powerup bench: VCC ramped from
+0 V in 100 ns, clock parked in track during the ramp). Allow 1 µs.
 
 ## Pins
 
@@ -84,26 +89,31 @@ folder is build/sim/. `make signoff` runs the whole sign-off, and `bash .ci/run`
 Every bench drives the whole circuit (`benches/testbench.inc`): inputs through 50 Ω per side,
 the clock from a source of ±0.4 V per side about VCC − 0.3 V through 50 Ω (0.8 Vppd at the pins),
 30 ps edges (0 to 100 %), 800 ps period, bias by a 100 µA current into IBIAS, and 200 fF cap_cmim
-per output. Every internal net of a block carries an estimated wire load of 2 fF to ground, and
-every net between blocks 10 fF. Every MOS carries its junction areas.
+per output. Every internal net of an undrawn block carries an estimated wire load of 2 fF to
+ground, and every net between blocks 10 fF. Every MOS carries its junction areas.
 
 | bench | what it runs |
 |---|---|
-| function | 58.59375 MHz, 0.6 Vppd, mid codes, 32 held samples read 300 ps into hold; worst residual after a fit of gain, offset and aperture delay, in % of 0.6 V |
+| function | 58.59375 MHz, 0.6 Vppd, mid codes, 32 held samples read 300 ps into hold; worst residual after a fit of gain, offset and aperture delay, in % of 0.6 V. Also the switch order on both edges, H's common-mode step at the hold edge and the dip of H at the track edge |
 | sfdr | 283.203125 MHz (29/128 fs), 128 coherent held samples, unwindowed FFT |
-| feedthrough | clocked, 600 MHz; the change of the held output between 200 ps and 390 ps into each hold, regressed on the input's change and its quadrature, referred to the held gain |
+| feedthrough | clocked, 600 MHz, twice: once live, once with the input frozen by a bench sample-and-hold from 100 ps after each hold edge to the next track edge. The difference of the outputs in hold is regressed on the input's motion since the freeze, delayed by 55 ps, with an intercept per hold, and referred to the held gain. The held nodes of the two runs must agree within 0.01 % of full scale at the freeze |
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
 | trim | track gain at 32 codes by operating points, every other code by superposition of the DAC cells, corrected by the held gain measured clocked at codes 0, 128 and 255 |
-| offset | gain code for unity from three codes, then four clocked passes of the offset code by secant on the mean held output |
+| offset | gain code for unity from three codes, offset slope from two track-mode operating points, then at most two clocked passes |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
-| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time |
+| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7 |
+| settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
+| powerup | VCC from 0 V in 100 ns with input and clock levels following it, clock parked in track until 1 µs after the ramp; six held samples against a settled run |
+| recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park |
 
-The block benches in benches/blocks run one block with its neighbours' loads, for design work.
+The core alone is judged by `signoff/th_core.toml`: DRC, LVS and its track bandwidth
+(core_bandwidth bench, the clock driver parking the lines in track, the gain cell's input pair as
+its load). The block benches in benches/blocks run one block with its neighbours' loads, for
+design work.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending. The 16-seed rows run at all three corners, which makes
-about a hundred transistor-level runs of the trim and offset benches. The first full CI run on 8 cores took 42 minutes (307 CPU-minutes), over the 30-minute aim, and
-ended SIGNOFF FAIL on that offset seed.
+`.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
+`signoff run` on every configuration in signoff/, prints the run time of every bench by corner
+and the CPU time of the whole run, and prints signoff/pending. CI_TIME
