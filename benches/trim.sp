@@ -26,8 +26,10 @@ echo "kind code gain" > trim.txt
 * track gain, clock parked in track
 * Every code is its own operating point, which costs about 3 s here, so we take the 16
 * coarse codes, the 15 fine codes under coarse 0 and code 255. scripts/trim.py builds the
-* other codes from these by superposition of the cascoded DAC cells. The second input level
-* is a DC sweep step from the first, which converges in a few iterations.
+* other codes from these by superposition of the cascoded DAC cells. Superposing the four fine
+* bits alone read the largest step 0.007 dB low, since the fine section's mirror ratio moves
+* with its current. The second input level of each code is a DC sweep step from the first,
+* which converges in a few iterations.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
   alter vgcode dc = $code
   dc vinp $vlo $vhi 0.1
@@ -37,18 +39,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 32 48 64 80 96 112 128 144
 end
 
 * held gain, clocked, read 300 ps into the second hold phase
+* Each code has its own measure names, since a failed measure keeps an old value.
 foreach code 0 128 255
   alter vgcode dc = $code
   alter vinp dc = $vhi
   tran 2p 2.2n 0 5p
   let vout = v(outp) - v(outn)
-  meas tran up find vout at=2.1n
-  set held_up = "$&up"
+  meas tran up_$code find vout at=2.1n
+  let level = up_$code
+  set held_up = "$&level"
   alter vinp dc = $vlo
   tran 2p 2.2n 0 5p
   let vout = v(outp) - v(outn)
-  meas tran down find vout at=2.1n
-  let gain = ($held_up - down)/0.2
+  meas tran down_$code find vout at=2.1n
+  let gain = ($held_up - down_$code)/0.2
   echo "held $code $&gain" >> trim.txt
 end
 .endc

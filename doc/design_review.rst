@@ -47,13 +47,13 @@ run showed, at the corners it was run at.
      - Feedthrough and offset are measured clocked. A catch diode keeps H above Q3's floor in a
        parked hold.
      - feedthrough and offset benches run clocked; stress bench parks the clock in hold for
-       3.4 ns. The parked hold runs, but recovery within one cycle is not measured yet and stands in the pending list.
+       3.4 ns, and the recovery bench compares the first held sample after such a park with a run without it: 0.11 % of full scale at every corner with the core extracted (parked_hold_recovery row, 1 % allowed).
    * - R5
      - At hold to track and −20 °C the stage-1 pair pulls 2 mA out of H before B has risen, so
        H dips 0.35 V and Q3's sink drops out every cycle.
      - Vbc and headroom fail each cycle
      - The clock driver releases stage 2 ahead of stage 1 (see R10 for both edges).
-     - th_core block bench prints the dip of H at each hold-to-track edge. It is still about 0.33 V at all three corners, which stands in the pending list. The stress bench shows no sampler device past its limits at tt.
+     - th_core block bench prints the dip of H at each hold-to-track edge. It was still about 0.33 V at all three corners in the first landing. A capacitor on CLKTN now holds stage 1 off for about 50 ps after stage 2 releases B, and the function bench's hold_dip row (100 mV allowed) reads 67 mV at tt, 44 mV at ss_cold and 83 mV at ff_hot with the core extracted.
    * - R6
      - GAIN = 255 at ss_cold with wcs rppd lifts the R_L drop and Q7 reaches 1.52 V; GAIN = 0
        with bcs rppd puts Q5 at 1.50 V.
@@ -100,27 +100,27 @@ run showed, at the corners it was run at.
        Both runs must hold the same samples (held node within 0.01 % of full scale at the
        freeze), or the bench gives no figure.
      - feedthrough bench and its script tests (a settling-only pair reads below -100 dB, known
-       couplings within 0.5 dB, unequal held samples fail). RESULT_R11
+       couplings within 0.5 dB, unequal held samples fail). With the core extracted it reads -69.4 dB at tt, -67.1 dB at ss_cold and -71.3 dB at ff_hot, and the held nodes of the two runs agree within 0.0031 % (signoff sim, feedthrough bench).
    * - R12
      - The output moved 7 % of the held value from 150 ps to 1 ns into hold. The hold
        buffer's 1000 um sink kicks its own gate through Cgd, and its gate resistance into
        9 pF of gate recovers over 0.2 to 0.3 ns. Q3's resistor-fed LU2 swings its current by
        125 uA with the signal.
      - held value moves in hold
-     - RESULT_R12_FIX
+     - Every large sink on a signal node is split into instances of 20 to 54 um at l = 1 or 2 um, with a gate RC of a few ps. LU2 is fed from a 1 mA PMOS source whose gate is driven by an NPN follower. Q3 runs at a constant 1 mA on a Vbe-tracking collector cascode, with no bypass capacitor on its collector.
      - settling row (settling bench) and follower_vbc row (stress bench). RESULT_R12
    * - R13
      - H's common mode steps up 95 mV at the hold edge, because stage 1 turns off before B
        falls.
      - Vbc margin
      - Printed by the function bench and kept inside the Vbc margins of the stress bench.
-     - function bench, h_cm_step_mv. RESULT_R13
+     - function bench, h_cm_step_mv. 88 mV at tt, 86 mV at ss_cold and 94 mV at ff_hot with the core extracted.
    * - R14
      - Supply rejection 31 to 36 dB against 40 dB. The ripple turns differential only at the
        output pair's collectors with the offset code away from mid, because the offset DAC's
        full-scale current moves about 13 %/V with VCC at 100 MHz.
      - binding row fails
-     - RESULT_R14_FIX
+     - An RC of about 2 MHz (60 kohm and 2 pF) between the offset DAC's masters and each of its gate lines. The full-scale current now moves 0.91 %/V with VCC at 100 MHz at tt, from 12.9 %/V.
      - psrr bench, codes at both ends. RESULT_R14
    * - R15
      - With VCC ramped in 100 ns the bias line NB charges at about 6 mV/ns, and the output
@@ -129,7 +129,7 @@ run showed, at the corners it was run at.
      - A power-up row: held samples within 1 % of full scale of a settled run's, 1 us after
        the ramp, with the clock parked in track during the ramp and the input and clock levels
        following VCC.
-     - powerup row (powerup bench) at every corner. RESULT_R15
+     - powerup row (powerup bench) at every corner. Held samples within 0.10 to 0.12 % of the settled run's, and the output within 1 % of its settled level 125 to 201 ns after the ramp (signoff sim, extracted core).
    * - R16
      - switch_order reused measure names over three edges, and ngspice keeps a failed
        measure's old value.
@@ -140,7 +140,7 @@ run showed, at the corners it was run at.
    * - R17
      - One ff_hot seed of the offset bench (12) did not converge at its third pass.
      - a binding row gives no figure
-     - RESULT_R17_FIX
+     - The offset slope comes from two track-mode operating points, and each clocked pass starts from an operating point at its own code, which converged for the seed that had failed. Every analysis is checked for a new plot and a readable output vector, and a failed one stops the run without a figure.
      - offset bench, 16 seeds at each corner. RESULT_R17
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
@@ -150,19 +150,19 @@ run showed, at the corners it was run at.
    * - R19
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
-     - RESULT_R19_FIX
+     - No bootstrap. Q7 is four units a side on split sinks at l = 1 um, and its base span fits the collector window at DC. Q7's current is not constant, though: each output step draws up to about 1 mA through it into the load.
      - stress bench at ss_cold with the top codes, follower_vbc row. RESULT_R19
    * - R20
      - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
        collector drop forward-biases its inner junction.
      - Vbc fails
-     - RESULT_R20_FIX
-     - stress bench at 3.0 V -20 C and 3.6 V 85 C, follower_vbc row. RESULT_R20
+     - No bootstrap. Q3 carries a constant 1 mA in two units, on a Vbe-tracking collector cascode. The dip of H at the track edge is cut by a capacitor that slows stage 1's turn-on.
+     - stress bench at 3.0 V -20 C and 3.6 V 85 C, follower_vbc row. Q3 reaches 1.35 V of Vce and -0.072 V of Vbc at 3.0 V -20 C (about -0.014 V at its internal junction), 1.29 V and -0.11 V at 3.6 V 85 C (per-device scratch copy of the stress bench, schematic). The follower_vbc row fails on Q7 only (R19).
    * - R21
      - A settling row against a thermally settled reference reads the 4.9 ns self-heating tail,
        and acquisition leaves 0.26 % of a full-scale jump in the next held sample.
      - a row measured wrongly
-     - RESULT_R21_FIX
+     - The reference is the same run's settled level plus its self-heating tail, fitted from 1 to 25 ns after each step, so it has the same power history. The tail is printed apart.
      - settling bench at every corner. RESULT_R21
    * - R22
      - As planned, the next landing would cost 490 to 590 CPU-minutes.

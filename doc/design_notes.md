@@ -163,6 +163,12 @@ during it. The held samples then agree within 0.003 % at tt.
 62.32 dB at 5 ps (tt, first landing's circuit) and takes 413 s against 512 s, so it runs at
 10 ps.
 
+**Fine bits do not superpose.** To save operating points we tried building the fine codes of
+the trim sweep from the four fine bits alone. It read the largest step 0.065 dB against
+0.072 dB from the 15 measured fine codes, and the smallest 0.0073 dB against 0.0092 dB (tt,
+extracted core), since the fine section's 2:1 mirror ratio moves with its current. The trim
+bench keeps measuring every fine code under coarse 0.
+
 **Output follower Vce at the top codes.** With gain code 255 and offset code 1023 the output
 swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −20 °C and 3.0 V
 (stress). A larger collector drop would saturate Q7 on the other side, so the fix needs a
