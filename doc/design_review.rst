@@ -108,7 +108,7 @@ run showed, at the corners it was run at.
        125 uA with the signal.
      - held value moves in hold
      - Every large sink on a signal node is split into instances of 20 to 54 um at l = 1 or 2 um, with a gate RC of a few ps. LU2 is fed from a 1 mA PMOS source whose gate is driven by an NPN follower. Q3 runs at a constant 1 mA on a Vbe-tracking collector cascode, with no bypass capacitor on its collector.
-     - settling row (settling bench) and follower_vbc row (stress bench). RESULT_R12
+     - settling row (settling bench) and follower_vbc row (stress bench). Settling reads 0.033 % of the step at tt with the core extracted (signoff sim); follower_vbc fails on Q7 only (R19).
    * - R13
      - H's common mode steps up 95 mV at the hold edge, because stage 1 turns off before B
        falls.
@@ -121,7 +121,7 @@ run showed, at the corners it was run at.
        full-scale current moves about 13 %/V with VCC at 100 MHz.
      - binding row fails
      - An RC of about 2 MHz (60 kohm and 2 pF) between the offset DAC's masters and each of its gate lines. The full-scale current now moves 0.91 %/V with VCC at 100 MHz at tt, from 12.9 %/V.
-     - psrr bench, codes at both ends. RESULT_R14
+     - psrr bench, codes at both ends: 44.8 dB at tt, 44.1 dB at ss_cold and 47.5 dB at ff_hot with the core extracted (CI run of commit 3fb5bca), each at the bottom codes.
    * - R15
      - With VCC ramped in 100 ns the bias line NB charges at about 6 mV/ns, and the output
        starts to follow about 300 ns after the ramp.
@@ -141,7 +141,7 @@ run showed, at the corners it was run at.
      - One ff_hot seed of the offset bench (12) did not converge at its third pass.
      - a binding row gives no figure
      - The offset slope comes from two track-mode operating points, and each clocked pass starts from an operating point at its own code, which converged for the seed that had failed. Every analysis is checked for a new plot and a readable output vector, and a failed one stops the run without a figure.
-     - offset bench, 16 seeds at each corner. RESULT_R17
+     - offset bench, 16 seeds at each corner. In the CI run of commit 3fb5bca 47 of 48 seeds trimmed to within -0.85 to +0.69 mV, and ss_cold seed 6 hung in gmin stepping at its second slope point, so the row stands in the pending list with its attempts.
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time
@@ -151,7 +151,7 @@ run showed, at the corners it was run at.
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
      - No bootstrap. Q7 is four units a side on split sinks at l = 1 um, and its base span fits the collector window at DC. Q7's current is not constant, though: each output step draws up to about 1 mA through it into the load.
-     - stress bench at ss_cold with the top codes, follower_vbc row. RESULT_R19
+     - stress bench at ss_cold with the top codes, follower_vbc row: Q7 reaches 1.88 V of Vce and +0.52 V of Vbc at ss_cold (schematic core, signoff sim). It cuts off on fast falling output edges and surges on rising ones, so both rows stand in the pending list with three attempts.
    * - R20
      - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
        collector drop forward-biases its inner junction.
@@ -163,14 +163,14 @@ run showed, at the corners it was run at.
        and acquisition leaves 0.26 % of a full-scale jump in the next held sample.
      - a row measured wrongly
      - The reference is the same run's settled level plus its self-heating tail, fitted from 1 to 25 ns after each step, so it has the same power history. The tail is printed apart.
-     - settling bench at every corner. RESULT_R21
+     - settling bench at every corner: 0.033 % at tt with the core extracted, and a self-heating tail of 2.56 % with an 11.2 ns time constant printed apart (signoff sim).
    * - R22
      - As planned, the next landing would cost 490 to 590 CPU-minutes.
      - CI time
      - Offset slope from two track-mode operating points and at most two clocked passes;
        stress in 12 ns; SFDR at a 10 ps step limit (62.32 dB against 62.26 dB at tt, 512 s
        against 413 s); every bench's run time by corner printed by CI.
-     - CI log. RESULT_R22
+     - CI log, which prints every bench's run time by corner. The whole run still costs far more than 200 CPU-minutes (the trim bench alone about 170 and the offset bench about 170 on a fully loaded 8-core machine), which stands in the pending list.
    * - R23
      - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
        drawn as one single-emitter cell passes LVS at half size.

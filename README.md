@@ -24,11 +24,34 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
 and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
 layout through Magic); the other blocks are simulated from their schematics with estimated wire
-loads. The figures come from RUN_NAME, unless the last column names another run. Corners: tt is
+loads. The figures marked CI come from the whole sign-off (`bash .ci/run`) of this tree's circuit on 2026-12-21, and the others from `signoff sim` runs of single benches on the same netlists. Corners: tt is
 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
 bcs ones at 3.6 V and 85 °C.
 
-RESULTS_TABLE
+| figure | limit | tt | ss_cold | ff_hot | source, run | status |
+|---|---|---|---|---|---|---|
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.186 % | 0.175 % | 0.189 % | extracted core, CI | met |
+| switch order gap, both edges | ≥ 0 ps (own row) | 9.5 ps | 10.3 ps | 8.7 ps | extracted core, CI | met |
+| dip of H at the track edge | ≤ 100 mV (own row) | 67 mV | 44 mV | 83 mV | extracted core, CI | met |
+| H common-mode step at the hold edge | printed | 88 mV | 86 mV | 94 mV | extracted core, CI | printed |
+| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 63.2 dB | 64.5 dB | 60.6 dB | extracted core, CI | met |
+| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −69.4 dB | −67.1 dB | −71.3 dB | extracted core, CI | met |
+| track bandwidth, whole circuit | ≥ 2 GHz | 4.89 GHz | 4.41 GHz | 5.27 GHz | extracted core, CI | met |
+| track bandwidth, core alone | ≥ 2 GHz | 3.99 GHz | 3.71 GHz | 4.19 GHz | extracted, th_core sign-off | met |
+| supply rejection, 100 MHz | ≥ 40 dB | 44.8 dB | 44.1 dB | 47.5 dB | extracted core, CI | met |
+| gain at code 0 (held) | ≤ −1 dB | −1.91 dB | −1.81 dB | −2.07 dB | extracted core, CI | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.92 dB | +1.80 dB | +1.84 dB | extracted core, CI | met |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
+| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0089 dB over 16 seeds) | 0.0089 dB | 0.0093 dB | extracted core, CI | met |
+| offset after trim, 16 seeds | within ±1 mV | within ±0.70 mV | −0.85 to +0.65 mV, seed 6 hangs | −0.78 mV worst | extracted core, CI | 47 of 48, pending |
+| power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.033 % | not run outside CI | not run outside CI | extracted core, signoff sim | met at tt |
+| self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | | | extracted core, signoff sim | printed |
+| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.10 % | 0.10 % | 0.12 % | extracted core, signoff sim | met |
+| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.11 % | 0.11 % | 0.11 % | extracted core, signoff sim | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | not run outside CI | 1.88 V | not run outside CI | schematic core, signoff sim | not met, pending |
+| highest Vbc of Q3 and Q7 | ≤ 0 V (own row) | not run outside CI | +0.52 V | not run outside CI | schematic core, signoff sim | not met, pending |
+| model against transistors | ≤ 0.05 dB | not built | | | | pending |
 
 Every row not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -67,7 +90,7 @@ CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlis
 `make crossings` writes doc/crossings.md. `make trim-sweep` and `make model-check` are not built
 yet.
 
-After power-up the circuit needs about POWERUP_NS after VCC reaches its final value before its
+After power-up the circuit needs about 125 to 200 ns after VCC reaches its final value before its
 held samples are within 1 % of full scale of their settled values (powerup bench: VCC ramped from
 0 V in 100 ns, clock parked in track during the ramp). Allow 1 µs.
 
@@ -116,4 +139,4 @@ design work.
 
 `.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
 `signoff run` on every configuration in signoff/, prints the run time of every bench by corner
-and the CPU time of the whole run, and prints signoff/pending. CI_TIME
+and the CPU time of the whole run, and prints signoff/pending. The whole run takes about 75 minutes on 8 cores and far more than the 200 CPU-minutes aimed at, mostly in the 16-seed trim and offset rows, so it would not land within 120 minutes on a 2-core machine. That stands in the pending list.
