@@ -24,14 +24,14 @@ run showed, at the corners it was run at.
      - binding row fails
      - Every matched HBT is a set of separate unit instances, one netlist line each. The offset
        DAC spans ±128 mV output-referred in 10 bits, and offset is trimmed after gain.
-     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed. At tt the untrimmed offset spread from −46 to +88 mV (σ 33.9 mV) and every seed trimmed to within ±0.13 mV. At ss_cold the spread was −49 to +91 mV (σ 34.6 mV), trimmed within ±0.17 mV, and at ff_hot 15 seeds trimmed within ±0.12 mV while one failed to converge at its third pass, which stands in the pending list.
+     - offset bench, 16 fixed seeds at every corner, untrimmed offset printed. In the first landing every tt and ss_cold seed trimmed to within ±0.17 mV and one ff_hot seed did not converge. With the core extracted (CI run of commit 3fb5bca), 47 of 48 seeds trimmed to within −0.85 to +0.69 mV and ss_cold seed 6 hung at an operating point, which stands in the pending list.
    * - R2
      - At GAIN = 255 and ss_cold the quad's emitter resistance bends the gain law to
        G ∝ k(1 + a)/(1 + a·k), so ±16 % of tail reaches only +0.45 to +0.87 dB.
      - binding row fails
      - Unit arrays keep a ≤ 0.45 at ss_cold, and the gain DAC spans −20 % to +30 % of the
        nominal tail.
-     - trim bench at every corner. At tt the held gain spans −2.12 dB to +1.71 dB. Here a is small, so the span is wider than the plan expected. At ss_cold it spans −2.02 to +1.61 dB and at ff_hot −2.29 to +1.63 dB, with the largest step 0.065 and 0.074 dB.
+     - trim bench at every corner. With the core extracted the held gain spans −1.91 to +1.92 dB at tt, −1.81 to +1.80 dB at ss_cold and −2.07 to +1.84 dB at ff_hot, with the largest step 0.072, 0.065 and 0.074 dB (CI runs).
    * - R3
      - With the fine full scale at 15/16 of a coarse unit, a gain DAC carry under mismatch can
        step down in about a quarter of the seeds.
@@ -39,7 +39,8 @@ run showed, at the corners it was run at.
      - Fine cells are a tenth of a coarse unit, halved by the 2:1 mirror, so every carry rises
        by a quarter unit. The mirror output is cascoded.
      - trim bench under 16 seeds (gain_trim_step_mismatch, gain_trim_monotonic_mismatch):
-       at tt the largest step over 16 seeds is 0.076 dB and the smallest 0.0087 dB.
+       with the core extracted the largest step over 16 seeds at tt is 0.075 dB and the smallest
+       0.0089 dB (CI run of commit 3fb5bca).
    * - R4
      - With the clock parked in hold at ss_cold 3.0 V, Q3's base current drains the hold
        capacitor until Q3's sink drops out, so a parked feedthrough bench reads a false pass.
@@ -59,19 +60,19 @@ run showed, at the corners it was run at.
        with bcs rppd puts Q5 at 1.50 V.
      - Vce limit fails
      - Both DACs are constant-sum, so the output common mode does not move with code.
-     - stress bench with codes at both ends. The output common mode holds, but at the top codes the output follower Q7 reaches Vce 1.65 V at −20 °C and 3.0 V from its signal swing and offset, so the row stands in the pending list.
+     - stress bench with codes at both ends. The output common mode holds, but the output follower Q7 reaches 1.88 V of Vce at ss_cold, −20 °C and 3.0 V, on the output's fast falling edges (see R19), so the row stands in the pending list.
    * - R7
      - At ss_cold 3.0 V with the input at its negative peak, the stage-1 base must lie between
        1.30 V and 1.70 V, which no whole number of Vbe drops gives.
      - sampler stops tracking
      - The stage-1 clock is one emitter follower plus a resistor drop carried by a bias mirror.
-     - function bench at every corner: 0.153 % at tt, 0.202 % at ss_cold and 0.200 % at ff_hot.
+     - function bench at every corner: 0.186 % at tt, 0.175 % at ss_cold and 0.189 % at ff_hot with the core extracted (CI run), and at the four crossings in doc/crossings.md (schematic).
    * - R8
      - One landing needs 60 to 150 CPU-minutes of transient, beyond 30 minutes unless eight
        runs stay busy.
      - CI time
      - Offset search by secant in four clocked passes, stress runs of 20 ns, each run timed.
-     - CI run time in the README. The first full run took 42 minutes on 8 cores (307 CPU-minutes), over the 30-minute aim, mostly the 48 offset and 19 trim runs.
+     - CI log, with every bench's run time by corner. The first full run took 42 minutes on 8 cores (307 CPU-minutes). With the core extracted and the new benches it takes about 75 minutes, still mostly the 48 offset and 19 trim runs (see R22).
    * - R9
      - The trim bench reads track-mode operating points, but the ADC uses held samples. Q2's
        junction capacitance takes a signal-dependent charge from H at the hold edge, about
