@@ -24,7 +24,9 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
 and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
 layout through Magic); the other blocks are simulated from their schematics with estimated wire
-loads. The figures marked CI come from the whole sign-off (`bash .ci/run`) of this tree's circuit on 2026-12-21, and the others from `signoff sim` runs of single benches on the same netlists. Corners: tt is
+loads. The figures marked CI come from two runs of the whole sign-off (`bash .ci/run`, commits
+3fb5bca and 382491c, 2026-12-21, both with this tree's netlists), and the others from
+`signoff sim` runs of single benches on the same netlists. Corners: tt is
 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
 bcs ones at 3.6 V and 85 °C.
 
