@@ -45,7 +45,8 @@ bcs ones at 3.6 V and 85 °C.
 | gain at code 255 (held) | ≥ +1 dB | +1.92 dB | +1.80 dB | +1.84 dB | extracted core, CI | met |
 | largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
 | smallest gain step | ≥ 0 dB | 0.0092 dB (0.0089 dB over 16 seeds) | 0.0089 dB | 0.0093 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | within ±0.70 mV | −0.85 to +0.65 mV, seed 6 hangs | −0.78 mV worst | extracted core, CI | 47 of 48, pending |
+| offset after trim, 16 seeds | within ±1 mV | −0.61 to +0.69 mV | −0.85 to +0.65 mV, seed 6 hangs | −0.78 to +0.47 mV | extracted core, CI | 47 of 48, pending |
+| offset before trim, 16 seeds | reported | σ 43.3 mV | σ 44.5 mV (15 seeds) | σ 40.7 mV | extracted core, CI | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
 | held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.033 % | not run outside CI | not run outside CI | extracted core, signoff sim | met at tt |
 | self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | | | extracted core, signoff sim | printed |
