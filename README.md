@@ -52,8 +52,8 @@ bcs ones at 3.6 V and 85 °C.
 | self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | | | extracted core, signoff sim | printed |
 | power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.10 % | 0.10 % | 0.12 % | extracted core, signoff sim | met |
 | first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.11 % | 0.11 % | 0.11 % | extracted core, signoff sim | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | not run outside CI | 1.88 V | not run outside CI | schematic core, signoff sim | not met, pending |
-| highest Vbc of Q3 and Q7 | ≤ 0 V (own row) | not run outside CI | +0.52 V | not run outside CI | schematic core, signoff sim | not met, pending |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.74 V | 1.77 V | 1.68 V | extracted core, CI | not met, pending |
+| highest Vbc of Q3 and Q7 | ≤ 0 V (own row) | +0.52 V | +0.47 V | +0.56 V | extracted core, CI | not met, pending |
 | model against transistors | ≤ 0.05 dB | not built | | | | pending |
 
 Every row not met, and every part not built yet, stands in signoff/pending with its reason.
