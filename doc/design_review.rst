@@ -60,7 +60,7 @@ run showed, at the corners it was run at.
        with bcs rppd puts Q5 at 1.50 V.
      - Vce limit fails
      - Both DACs are constant-sum, so the output common mode does not move with code.
-     - stress bench with codes at both ends. The output common mode holds, but the output follower Q7 reaches 1.88 V of Vce at ss_cold, −20 °C and 3.0 V, on the output's fast falling edges (see R19), so the row stands in the pending list.
+     - stress bench with codes at both ends. The output common mode holds, but the output follower Q7 reaches 1.77 V of Vce at ss_cold, −20 °C and 3.0 V (1.74 V at tt, 1.68 V at ff_hot, extracted core, CI run), on the output's fast falling edges (see R19), so the row stands in the pending list.
    * - R7
      - At ss_cold 3.0 V with the input at its negative peak, the stage-1 base must lie between
        1.30 V and 1.70 V, which no whole number of Vbe drops gives.
@@ -152,7 +152,7 @@ run showed, at the corners it was run at.
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
      - No bootstrap. Q7 is four units a side on split sinks at l = 1 um, and its base span fits the collector window at DC. Q7's current is not constant, though: each output step draws up to about 1 mA through it into the load.
-     - stress bench at ss_cold with the top codes, follower_vbc row: Q7 reaches 1.88 V of Vce and +0.52 V of Vbc at ss_cold (schematic core, signoff sim). It cuts off on fast falling output edges and surges on rising ones, so both rows stand in the pending list with three attempts.
+     - stress bench at ss_cold with the top codes, follower_vbc row: Q7 reaches 1.77 V of Vce and +0.47 V of Vbc at ss_cold, and +0.56 V of Vbc at ff_hot (extracted core, CI run). It cuts off on fast falling output edges and surges on rising ones, so both rows stand in the pending list with three attempts.
    * - R20
      - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
        collector drop forward-biases its inner junction.
