@@ -48,11 +48,11 @@ bcs ones at 3.6 V and 85 °C.
 | offset after trim, 16 seeds | within ±1 mV | −0.61 to +0.69 mV | −0.85 to +0.65 mV, seed 6 hangs | −0.78 to +0.47 mV | extracted core, CI | 47 of 48, pending |
 | offset before trim, 16 seeds | reported | σ 43.3 mV | σ 44.5 mV (15 seeds) | σ 40.7 mV | extracted core, CI | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
-| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.033 % | not run outside CI | not run outside CI | extracted core, signoff sim | met at tt |
-| self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | | | extracted core, signoff sim | printed |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.033 % | 0.261 % | 0.040 % | extracted core, CI | not met at ss_cold, pending |
+| self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | 2.55 %, 11.1 ns | 2.49 %, 11.2 ns | extracted core, CI | printed |
 | power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.10 % | 0.10 % | 0.12 % | extracted core, signoff sim | met |
 | first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.11 % | 0.11 % | 0.11 % | extracted core, signoff sim | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.74 V | 1.77 V | 1.68 V | extracted core, CI | not met, pending |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.74 V | 1.77 V | 1.68 V | undrawn blocks only (the core's probes fail on its extraction), CI | not met, pending |
 | highest Vbc of Q3 and Q7 | ≤ 0 V (own row) | +0.52 V | +0.47 V | +0.56 V | extracted core, CI | not met, pending |
 | model against transistors | ≤ 0.05 dB | not built | | | | pending |
 
