@@ -142,4 +142,4 @@ design work.
 
 `.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
 `signoff run` on every configuration in signoff/, prints the run time of every bench by corner
-and the CPU time of the whole run, and prints signoff/pending. The whole run takes about 75 minutes on 8 cores and far more than the 200 CPU-minutes aimed at, mostly in the 16-seed trim and offset rows, so it would not land within 120 minutes on a 2-core machine. That stands in the pending list.
+and the CPU time of the whole run, and prints signoff/pending. The whole run took 70 minutes on 8 cores and 495 CPU-minutes (CI run of 382491c), far more than the 200 CPU-minutes aimed at, mostly in the 16-seed trim and offset rows, so it would not land within 120 minutes on a 2-core machine. That stands in the pending list.
