@@ -109,7 +109,7 @@ run showed, at the corners it was run at.
        125 uA with the signal.
      - held value moves in hold
      - Every large sink on a signal node is split into instances of 20 to 54 um at l = 1 or 2 um, with a gate RC of a few ps. LU2 is fed from a 1 mA PMOS source whose gate is driven by an NPN follower. Q3 runs at a constant 1 mA on a Vbe-tracking collector cascode, with no bypass capacitor on its collector.
-     - settling row (settling bench) and follower_vbc row (stress bench). Settling reads 0.033 % of the step at tt with the core extracted (signoff sim); follower_vbc fails on Q7 only (R19).
+     - settling row (settling bench) and follower_vbc row (stress bench). Settling reads 0.033 % of the step at tt and 0.040 % at ff_hot but 0.261 % at ss_cold with the core extracted (CI run), which stands in the pending list; follower_vbc fails on Q7 only (R19).
    * - R13
      - H's common mode steps up 95 mV at the hold edge, because stage 1 turns off before B
        falls.
@@ -164,7 +164,7 @@ run showed, at the corners it was run at.
        and acquisition leaves 0.26 % of a full-scale jump in the next held sample.
      - a row measured wrongly
      - The reference is the same run's settled level plus its self-heating tail, fitted from 1 to 25 ns after each step, so it has the same power history. The tail is printed apart.
-     - settling bench at every corner: 0.033 % at tt with the core extracted, and a self-heating tail of 2.56 % with an 11.2 ns time constant printed apart (signoff sim).
+     - settling bench at every corner: 0.033 % at tt, 0.261 % at ss_cold and 0.040 % at ff_hot with the core extracted, and a self-heating tail of 2.5 to 2.6 % with an 11.2 ns time constant printed apart (CI run). The ss_cold figure stands in the pending list.
    * - R22
      - As planned, the next landing would cost 490 to 590 CPU-minutes.
      - CI time
