@@ -248,3 +248,13 @@ any wiring capacitance the schematic figure returns, and b and H cost about 0.6 
 free spine places beside the axis once the hold buffer's cascode added the net q. The axis gap
 is now 27 um, which adds two places a side and keeps one spare.
 
+**Settling at ss_cold on the extracted core.** The settling row reads 0.261 % of the step at
+ss_cold with the core extracted, against 0.069 % on the schematic, while tt and ff_hot stay at
+0.033 and 0.040 %. The core's own output already reads 0.144 % there, so the extracted wiring on
+b and H slows acquisition at the cold corner. It stands in the pending list.
+
+**Stress probes on the extracted core.** The stress bench probes every HBT by its schematic
+nets. On the extracted core the inner nets of th_core (v(xdut.xcore.xsp.b) and the like) are
+not found, so the stress runs give no figure in the sign-off. The undrawn blocks' values,
+Q7 among them, still appear in the run logs. The probes need the extracted names.
+
