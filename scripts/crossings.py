@@ -102,8 +102,7 @@ def main():
              "| crossing | bench | figures | failure |",
              "|---|---|---|---|"]
     missed = 0
-    for (key, label, _), bench in jobs:
-        _, _, figures, failure = next(r for r in results if r[0] == key and r[1] == bench)
+    for ((_, label, _), bench), (_, _, figures, failure) in zip(jobs, results):
         shown = []
         for name in ("held_error_pct", "edge_gap_min_ps", "h_cm_step_mv", "vce_max_v",
                      "vce_min_v", "vbc_max_v", "follower_vbc_v"):
