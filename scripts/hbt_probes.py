@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,15 +59,20 @@ def is_follower(cell, name):
     return False
 
 
-def flatten(subcircuits, cell, path, nets, found):
+def flatten(subcircuits, cell, path, nets, found, drawn, depth=None):
+    """Walk the hierarchy. A drawn cell is extracted flat, so below it x1/n becomes x1_n;
+    depth counts the levels below the drawn cell, None outside one."""
     ports, instances = subcircuits[cell]
+    separator = "_" if depth else "."
     for name, nodes, model in instances:
-        full = f"{path}.{name}"
+        full = f"{path}{separator}{name}"
 
         def net(node):
             if node in GROUND:
                 return "0"
-            return nets.get(node, f"{path}.{node}")
+            if node in nets:
+                return nets[node]
+            return f"{path}{separator}{node}"
 
         if model == HBT:
             if len(nodes) != 4:
@@ -77,8 +83,24 @@ def flatten(subcircuits, cell, path, nets, found):
             child_ports = subcircuits[model][0]
             if len(child_ports) != len(nodes):
                 sys.exit(f"hbt_probes: {full}: {len(nodes)} nodes for {model}'s {len(child_ports)} ports")
-            flatten(subcircuits, model, full, {p: net(n) for p, n in zip(child_ports, nodes)}, found)
+            child_nets = {p: net(n) for p, n in zip(child_ports, nodes)}
+            if depth is not None:
+                child_depth = depth + 1
+            else:
+                child_depth = 0 if model in drawn else None
+            flatten(subcircuits, model, full, child_nets, found, drawn, child_depth)
     return found
+
+
+def drawn_cells(config):
+    """Cells that the sign-off configuration simulates from their extracted layout."""
+    if not config.is_file():
+        sys.exit(f"hbt_probes: no configuration {config}")
+    try:
+        cells = tomllib.loads(config.read_text()).get("cell", [])
+    except tomllib.TOMLDecodeError as error:
+        sys.exit(f"hbt_probes: {config}: {error}")
+    return {c["name"].lower() for c in cells if c.get("layout")}
 
 
 def voltage(node):
@@ -95,6 +117,9 @@ def main():
     parser.add_argument("--probes", type=Path, default=ROOT / "benches" / "stress_probes.inc")
     parser.add_argument("--saves", type=Path, default=ROOT / "benches" / "stress_saves.inc")
     parser.add_argument("--blocks", type=Path, default=ROOT / "blocks", help="folder of block netlists")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "cirtrak.toml",
+                        help="sign-off configuration whose cells with a layout are probed by extracted names")
+    parser.add_argument("--drawn", help="drawn cells, with commas between them, in place of the configuration's")
     parser.add_argument("--check", action="store_true", help="fail if the files are out of date")
     args = parser.parse_args()
 
@@ -106,7 +131,8 @@ def main():
     if len(pins) != len(top_ports):
         sys.exit(f"hbt_probes: {len(pins)} bench nets for {len(top_ports)} ports of {args.top}")
     nets = {p: ("0" if n in GROUND else n) for p, n in zip(top_ports, pins)}
-    hbts = flatten(subcircuits, args.top, args.instance, nets, [])
+    drawn = set(args.drawn.lower().split(",")) - {""} if args.drawn is not None else drawn_cells(args.config)
+    hbts = flatten(subcircuits, args.top, args.instance, nets, [], drawn)
     if not hbts:
         sys.exit("hbt_probes: no npn13G2 found")
 

@@ -84,6 +84,21 @@ def inline(deck, seen=None):
     return "\n".join(out)
 
 
+def replace_cell(deck, cell, path):
+    """Swap a subcircuit's schematic in the deck for its extracted netlist."""
+    if not path.is_file():
+        sys.exit(f"run_deck: no extracted netlist {path}")
+    extracted = path.read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", extracted, re.IGNORECASE | re.MULTILINE):
+        sys.exit(f"run_deck: {path} holds no subcircuit {cell}")
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$",
+                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    found = pattern.findall(deck)
+    if len(found) != 1:
+        sys.exit(f"run_deck: the deck defines {cell} {len(found)} times, not once")
+    return pattern.sub(lambda _: extracted.strip(), deck)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
@@ -94,6 +109,8 @@ def main():
     parser.add_argument("--mos", help="MOS corner in place of the process's (tt, ss, ff)")
     parser.add_argument("--passives", help="resistor and capacitor corner (typ, wcs, bcs)")
     parser.add_argument("--hbt", help="HBT corner (typ, wcs, bcs)")
+    parser.add_argument("--extracted", action="append", default=[], metavar="CELL=FILE",
+                        help="simulate CELL from this extracted netlist (signoff extract writes one)")
     parser.add_argument("--out", type=Path, required=True, help="run folder, emptied first")
     parser.add_argument("--timeout", type=int, default=3600)
     args = parser.parse_args()
@@ -102,6 +119,11 @@ def main():
         sys.exit(f"run_deck: no deck {args.deck}")
     body = inline(args.deck.resolve()).splitlines()
     title, rest = body[0], "\n".join(body[1:])
+    for item in args.extracted:
+        cell, _, path = item.partition("=")
+        if not cell or not path:
+            sys.exit(f"run_deck: --extracted wants CELL=FILE, not '{item}'")
+        rest = replace_cell(rest, cell, Path(path).resolve())
 
     if args.out.exists():
         shutil.rmtree(args.out)

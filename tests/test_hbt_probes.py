@@ -7,11 +7,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def generate(blocks, tmp_path):
+def generate(blocks, tmp_path, drawn=""):
     probes, saves = tmp_path / "probes.inc", tmp_path / "saves.inc"
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "hbt_probes.py"),
                              "--blocks", str(blocks), "--pins", "inp outp vcc 0",
-                             "--probes", str(probes), "--saves", str(saves)],
+                             "--probes", str(probes), "--saves", str(saves), "--drawn", drawn],
                             capture_output=True, text=True)
     return result, probes
 
@@ -53,3 +53,30 @@ def test_missing_folder_fails(tmp_path):
     result, probes = generate(tmp_path / "none", tmp_path)
     assert result.returncode != 0
     assert not probes.exists()
+
+
+def test_drawn_cell_children_take_extracted_names(tmp_path):
+    result, probes = generate(CASES / "probes_drawn", tmp_path, drawn="core")
+    assert result.returncode == 0, result.stderr
+    text = probes.read_text()
+    assert follower_probes(text) == [
+        ("v(xdut.x) - v(xdut.xc.xb_c3)", "xdut.xc.xb_xq3a"),
+        ("v(xdut.x) - v(xdut.xg.k)", "xdut.xg.xq7p1"),
+    ]
+    assert "v(xdut.xc.xb_c3) - v(xdut.xc.mid)" in text
+
+
+def test_undrawn_cell_keeps_hierarchical_names(tmp_path):
+    result, probes = generate(CASES / "probes_drawn", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert follower_probes(probes.read_text())[0] == ("v(xdut.x) - v(xdut.xc.xb.c3)", "xdut.xc.xb.xq3a")
+
+
+def test_missing_configuration_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "hbt_probes.py"),
+                             "--blocks", str(CASES / "probes_drawn"), "--pins", "inp outp vcc 0",
+                             "--probes", str(tmp_path / "p.inc"), "--saves", str(tmp_path / "s.inc"),
+                             "--config", str(tmp_path / "none.toml")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no configuration" in result.stderr
