@@ -25,7 +25,8 @@ signoff:
 	signoff run signoff/cirtrak.toml
 
 # function and stress at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings:
+crossings: layout
+	signoff extract signoff/cirtrak.toml th_core
 	$(PYTHON) scripts/crossings.py --jobs 4
 
 trim-sweep model-check:
