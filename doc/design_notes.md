@@ -253,8 +253,15 @@ ss_cold with the core extracted, against 0.069 % on the schematic, while tt and 
 0.033 and 0.040 %. The core's own output already reads 0.144 % there, so the extracted wiring on
 b and H slows acquisition at the cold corner. It stands in the pending list.
 
-**Stress probes on the extracted core.** The stress bench probes every HBT by its schematic
-nets. On the extracted core the inner nets of th_core (v(xdut.xcore.xsp.b) and the like) are
-not found, so the stress runs give no figure in the sign-off. The undrawn blocks' values,
-Q7 among them, still appear in the run logs. The probes need the extracted names.
+**Stress probes on the extracted core.** The stress bench probed every HBT by its schematic
+nets, and on the extracted core the inner nets of th_core (v(xdut.xcore.xsp.b) and the like)
+were not found, so the stress runs gave no figure in the sign-off. The extraction is flat and
+names a net x1/n as x1_n. scripts/hbt_probes.py now reads which cells have a layout in the
+sign-off configuration and writes their children's nets by those names (xdut.xcore.xsp_b), so
+the bench runs on the extracted core only. `make crossings` swaps in the extracted core too.
 
+**The clamp fault caught nothing.** With the clamp diode's emitter on A instead of B, the
+schematic core's function transient stopped and feedthrough moved from −82.8 to −70.2 dB,
+inside its limit. On the extracted core the function bench runs through with it, and H dips 291 to 460 mV at the
+track edge against the hold_dip row's 100 mV (signoff sim of the function bench at each corner,
+on a copy with the patch applied). The fault is aimed at that row.
