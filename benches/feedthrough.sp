@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * live input
-tran 2p 13.6n 0 5p
+tran 2p 13.6n 0 10p
 let vin = v(inp)-v(inn)
 let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)
@@ -42,7 +42,7 @@ wrdata live.txt vin clk vout vh
 
 * frozen input
 alter vsel dc = 1
-tran 2p 13.6n 0 5p
+tran 2p 13.6n 0 10p
 let vin = v(inp)-v(inn)
 let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)

@@ -55,7 +55,7 @@ foreach code 0 255
     alter vocode dc = 1023
   end
   alter vgcode dc = $code
-  tran 2p 22.6n 0 5p
+  tran 2p 22.6n 0 10p
   let supply = v(vcc)
   let clk = v(clkp) - v(clkn)
   let vout = v(outp) - v(outn)

@@ -21,7 +21,7 @@ BCKN ckn_emf 0 v = (v(park) > 0.5 && time > 2.65n && time < 6.0n) ? {vdd-0.3+0.4
 set num_threads=1
 
 * clocked throughout
-tran 2p 7.8n 0 5p
+tran 2p 7.8n 0 10p
 let vout = v(outp) - v(outn)
 meas tran free_first find vout at=6.915n
 meas tran free_second find vout at=7.715n
@@ -32,7 +32,7 @@ set second = "$&level"
 
 * parked hold, then the first two held samples, 300 ps into hold
 alter vpark dc = 1
-tran 2p 7.8n 0 5p
+tran 2p 7.8n 0 10p
 let vout = v(outp) - v(outn)
 meas tran parked_first find vout at=6.915n
 meas tran parked_second find vout at=7.715n

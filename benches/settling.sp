@@ -18,7 +18,7 @@ VINN inn_emf 0 dc {vdd-0.75} pwl(0 {low_p} 4.53n {low_p} 4.56n {high_p} 30.13n {
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 2p 56.2n 0 5p
+tran 2p 56.2n 0 10p
 
 set wr_singlescale
 set wr_vecnames

@@ -265,3 +265,12 @@ schematic core's function transient stopped and feedthrough moved from −82.8 t
 inside its limit. On the extracted core the function bench runs through with it, and H dips 291 to 460 mV at the
 track edge against the hold_dip row's 100 mV (signoff sim of the function bench at each corner,
 on a copy with the patch applied). The fault is aimed at that row.
+
+**CI time of the clocked benches.** The last CI run took 495 CPU-minutes against the 200 aimed.
+Past about 10 ps the transient's own error control sets the step, so the step limit of the
+function, feedthrough, supply-rejection, recovery and settling benches went from 5 to 10 ps.
+A 9 ns run of the power bench took 100, 64 and 56 CPU-seconds at 5, 10 and 20 ps. At tt, on the
+extracted core, the figures at 10 ps against the CI run at 5 ps are: held error 0.1858 against
+0.186 %, switch gap 9.47 against 9.5 ps, H dip 64 against 67 mV, feedthrough −69.52 against
+−69.4 dB, supply rejection 45.06 against 44.8 dB, recovery 0.111 against 0.11 %, settling 0.030
+against 0.033 %, thermal tail 2.55 % and 11.17 ns against 2.56 % and 11.2 ns.
