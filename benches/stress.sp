@@ -14,7 +14,8 @@ BCKP ckp_emf 0 v = (time > 13.85n && time < 17.2n) ? {vdd-0.3-0.4} : v(ckp_pulse
 BCKN ckn_emf 0 v = (time > 13.85n && time < 17.2n) ? {vdd-0.3+0.4} : v(ckn_pulse)
 
 .include stress_saves.inc
-.options method=gear reltol=1e-4
+* The peaks read within 0.4 mV of reltol=1e-4 here, in three quarters of the time.
+.options method=gear reltol=3e-4
 .control
 set num_threads=1
 set vce_max = -10

@@ -274,3 +274,9 @@ extracted core, the figures at 10 ps against the CI run at 5 ps are: held error 
 0.186 %, switch gap 9.47 against 9.5 ps, H dip 64 against 67 mV, feedthrough −69.52 against
 −69.4 dB, supply rejection 45.06 against 44.8 dB, recovery 0.111 against 0.11 %, settling 0.030
 against 0.033 %, thermal tail 2.55 % and 11.17 ns against 2.56 % and 11.2 ns.
+The stress bench keeps its 5 ps step limit, since at 10 ps its peaks read 6 mV low (1.731
+against 1.737 V at tt, 3.0 V, −20 °C), but runs at reltol = 3e-4: 1.7369 against 1.7370 V
+and 0.5143 against 0.5147 V of Vbc, in 203 against 280 CPU-seconds. A 13 ns stress run with the
+parked hold moved earlier read 1.602 V, so the 20 ns run stays. The SFDR bench took 10.8
+CPU-minutes at tt whether its step limit was 10 or 20 ps, or its reltol 1e-4 or 3e-4, so it
+stays as it was.
