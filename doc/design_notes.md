@@ -278,5 +278,5 @@ The stress bench keeps its 5 ps step limit, since at 10 ps its peaks read 6 mV l
 against 1.737 V at tt, 3.0 V, −20 °C), but runs at reltol = 3e-4: 1.7369 against 1.7370 V
 and 0.5143 against 0.5147 V of Vbc, in 203 against 280 CPU-seconds. A 13 ns stress run with the
 parked hold moved earlier read 1.602 V, so the 20 ns run stays. The SFDR bench took 10.8
-CPU-minutes at tt whether its step limit was 10 or 20 ps, or its reltol 1e-4 or 3e-4, so it
-stays as it was.
+CPU-minutes at tt with its step limit at 20 ps (63.06 dB, 63.2 dB in CI at 10 ps) and about as
+long at reltol = 3e-4 (tt, 3.0 V, −20 °C), so it stays as it was.
