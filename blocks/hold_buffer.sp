@@ -27,10 +27,6 @@ XMF O pg VCC VCC sg13_hv_pmos w=66u l=0.5u ng=6 as=19.8p ad=19.8p ps=132.6u pd=1
 XMM pm pmg VCC VCC sg13_hv_pmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ master, 100 uA
 XDX pm pm pmg GND npn13G2 Nx=1  $ 100 uA
 XMNM pmg NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
-* QF's base current pays for every kick that O gives pg, and it comes out of pm. The master
-* answers through MM's small gm, so with the drawn wiring on pm and pmg the feed current kept
-* a signal-dependent error for most of a clock period. The bypass takes that charge instead.
-XCpm pmg VCC cap_cmim w=26u l=26u  $ 1 pF
 XQF VCC pm pg GND npn13G2 Nx=1  $ gate follower
 XMNF pg NB GND GND sg13_hv_nmos w=100u l=2u ng=10 as=30p ad=30p ps=200.6u pd=200.6u  $ 250 uA, 100 ohm at the gate
 

@@ -234,7 +234,6 @@ HALF = {
     "MM": ("pmos", 8, 0.5, 1, {"D": "pm", "G": "pmg", "S": "VCC"}),
     "DX": ("npn", {"C": "pm", "B": "pm", "E": "pmg"}),
     "MNM": ("nmos", 40, 2, 4, {"D": "pmg", "G": "NB", "S": "GND"}),
-    "Cpm": ("cap", 26, {"PLUS": "pmg", "MINUS": "VCC"}),
     "QF": ("npn", {"C": "VCC", "B": "pm", "E": "pg"}),
     "MNF": ("nmos", 100, 2, 10, {"D": "pg", "G": "NB", "S": "GND"}),
 }
@@ -254,23 +253,22 @@ SHARED = {
 PORTS = {"P": {"A": "AP", "H": "HP", "O": "OP"}, "N": {"A": "AN", "H": "HN", "O": "ON"}}
 GLOBAL = {"VCC", "GND", "NB", "CLKTP", "CLKTN", "CLKHP", "CLKHN", "vcl", "vg", "vk"}
 
-# Rows from the bottom, each listed from the axis outwards on the left. The devices on b, H and O
-# sit next to the matched units near the axis, which keeps those nets short. A name with a half
+# Rows from the bottom, each listed from the axis outwards on the left. A name with a half
 # (_P, _N) is mirrored to the other half; a matched unit a is mirrored to its unit b of the same
 # half, so that both halves share one centroid on the axis. Shared devices go at the row's ends.
 ROWS = [
     {"left": [f"MS{k}_P" for k in range(1, 9)] + [f"MH{k}_P" for k in range(1, 7)], "ends": ([], [])},
     {"left": ["MKz_P", "MGR_P", "MG_P", "MKy_P", "MKx_P", "MNL_P", "MNQ_P", "MNM_P", "MNF_P"] + [f"MT{k}_P" for k in range(1, 9)],
      "ends": ([], ["Mk"])},
-    {"left": ["Q2a_N", "Q2a_P", "D1_P", "DC_P", "QDa_N", "QDa_P", "QTa_N", "QTa_P", "DK_P", "QR_P", "QP_P", "Dda_P", "Ddb_P"],
+    {"left": ["Q2a_N", "Q2a_P", "QDa_N", "QDa_P", "QTa_N", "QTa_P", "QR_P", "QP_P", "Dda_P", "Ddb_P", "DK_P", "DC_P", "D1_P"],
      "ends": ([], [])},
-    {"left": ["MF_P", "Rc_P", "MP1_P", "MPL_P", "MM_P"], "ends": (["Rcl"], ["Rvg", "Rk"])},
-    {"left": ["Q3a_N", "Q3a_P", "Rg_P", "DUa_P", "DUb_P", "RU_P", "QCa_P", "QCb_P", "QF_P", "DX_P", "RQ_P"], "ends": ([], [])},
-    {"left": ["ARRAY", "Cc2_P", "Cpl_P", "Cpm_P"], "ends": (["Cg"], ["Ck"])},
+    {"left": ["Rc_P", "MP1_P", "MPL_P", "MF_P", "MM_P"], "ends": (["Rcl"], ["Rvg", "Rk"])},
+    {"left": ["Q3a_N", "Q3a_P", "QCa_P", "QCb_P", "DUa_P", "DUb_P", "QF_P", "DX_P", "Rg_P", "RQ_P", "RU_P"], "ends": ([], [])},
+    {"left": ["ARRAY", "Cc2_P", "Cpl_P"], "ends": (["Cg"], ["Ck"])},
 ]
 # The axis gap leaves each spine corridor a spare place, because the core_layout fault adds a
 # riser there and the build must still finish for LVS to catch it.
-AXIS_GAP = 33.0
+AXIS_GAP = 27.0
 SPACING = 2.0
 
 
@@ -416,30 +414,18 @@ for side in free:
         if all(abs(side * x - r) > 0.75 for r in risers):
             free[side].append(side * x)
         x += SPINE_PITCH
-# The nets that acquisition waits for (B, e2, the follower's emitter and the output) keep an
-# empty place on each side of their spines, since a spine's neighbours add most of its load,
-# and e2 then stays clear of the c2 spine beside it.
-SPACED = {"OP", "ON", "b_P", "b_N", "e2_P", "e2_N", "o1_P", "o1_N"}
 for net in sorted(channels_of):
     if net in CENTER:
         spine_x[net] = CENTER[net]
     elif len(channels_of[net]) > 1:
-        places = free[side_of(net)]
-        if net in SPACED:
-            places.pop(0)
-        spine_x[net] = [places.pop(0)]
-        if net in SPACED:
-            places.pop(0)
+        spine_x[net] = [free[side_of(net)].pop(0)]
 
-# tracks: each channel packs its nets' spans, shielded nets first between grounded shields
+# tracks: each channel packs its nets' spans, clocks first between grounded shields
 SIGNAL_WIDTH, SUPPLY_WIDTH, TRACK_SPACE = 0.5, 1.2, 0.6
 # clock lines and the held nodes run between grounded shield tracks; the clock lines and their
 # shields take Metal2, which no other track of their channel uses
-# Q2's emitter e2 is the held node's other end through Rg, and Q2's collector node c2 is still
-# settling from the last acquisition when the sample is read, so e2 is shielded too. It goes
-# first, nearest its row, which keeps its risers short beside the c2 risers of the same devices.
 CLOCKS = ["CLKTP", "CLKTN", "CLKHP", "CLKHN"]
-SHIELDED = ["e2_P", "e2_N"] + CLOCKS + ["HP", "HN"]
+SHIELDED = CLOCKS + ["HP", "HN"]
 channels = []
 for index, row in enumerate(rows):
     spans = {}

@@ -258,28 +258,3 @@ nets. On the extracted core the inner nets of th_core (v(xdut.xcore.xsp.b) and t
 not found, so the stress runs give no figure in the sign-off. The undrawn blocks' values,
 Q7 among them, still appear in the run logs. The probes need the extracted names.
 
-
-**The feed master kept a memory of each step.** Each step of O kicks the LU2 feed's gate line
-pg through the Cgd of MF. QF restores pg, and the base current it needs comes out of pm. The
-master only answers through the gm of MM, and with the drawn wiring on pm and pmg (about 45 and
-75 fF) it was still about 1 mV off at the next read, so the feed current and O carried part of
-the previous step (ss_cold, self-heating off in a scratch copy of the settling deck). A 1 pF
-bypass from pmg to VCC now takes that charge, and the master stays within about 0.1 mV. We
-tried grounded shields along pm, pmg, q, pl and pg first. They stopped the coupling from the
-neighbouring lines but added ground capacitance to the master, which then recovered even more
-slowly, and the core's first-sample error grew from 0.18 to 0.32 % in the same scratch run.
-
-**Q2's collector node reached the held node.** c2 dips while Q2 recharges Ch, and it is still
-about 18 mV from its steady level when the next sample is read. The c2 and e2 risers of the Q2
-and dump transistors and their spines ran side by side (7 to 9 fF), and H sees e2 through Rg.
-Zeroing the couplings of c2 in a scratch copy removed the core's error at H. e2 now runs between
-grounded shields, first in its channels, and its spine keeps an empty place on each side, which
-leaves 4 to 5 fF.
-
-**Acquisition waited for B and O.** On the extracted core the held output crossed 90 % of a
-step about 65 ps later than on the schematic at ss_cold, and the gain cell had that much less
-time before the read. B, e2, H, o1 and O carry most of it. D1, DC, the catch diode, Rg, the LU2
-diodes and MF now sit next to the matched units near the axis, and the spines of b, e2, o1 and O
-keep an empty place on each side. O fell from 37 to 26 fF, o1 from 125 to 112 fF, b from 81 to
-73 fF and H from 71 to 64 fF, and the settling row reads 0.079 % at ss_cold (settling bench,
-extracted core). The core's own output still reads 0.147 % there.
