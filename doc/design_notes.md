@@ -258,3 +258,39 @@ nets. On the extracted core the inner nets of th_core (v(xdut.xcore.xsp.b) and t
 not found, so the stress runs give no figure in the sign-off. The undrawn blocks' values,
 Q7 among them, still appear in the run logs. The probes need the extracted names.
 
+
+**Settling on the extracted core is a balance of three errors.** We split the first held sample
+after a step in scratch copies of the settling deck (ss_cold, self-heating off), zeroing groups
+of extracted capacitances. The held nodes themselves fall about 0.16 % of the step short of their
+settled value (H differential in the settling bench, extracted core: +0.16 % at ss_cold, +0.17 %
+at tt). Zeroing every coupling of c2 removes it. c2 dips while Q2 recharges Ch and is still
+about 18 mV off at the next read, but shielding e2 from c2 (9 fF down to 4 fF) left the error as
+it was, so the path is not found yet. The hold buffer adds an error of the other sign. Each step
+of O kicks pg through the Cgd of MF, QF restores pg with base current drawn from pm, and the
+feed master answers only through the gm of MM, so with the drawn wiring on pm and pmg the feed
+current is still about 1 mV of gate voltage off at the next read. A 1 pF bypass from pmg to VCC
+removes it. The gain cell adds a third part that grows as the core's output arrives later. At
+ss_cold the extracted core's output crosses 90 % of the step about 65 ps after the schematic's,
+mostly through the wiring of B, e2, H, o1 and O. With the first layout the three nearly cancel
+at tt and ff_hot, but not at ss_cold.
+
+**Attempts at the ss_cold settling, all taken back.** Each row is the settling bench on the
+extracted core; the last column is the core's own output at ss_cold.
+
+| change to the first layout | ss_cold | tt | ff_hot | core, ss_cold |
+|---|---|---|---|---|
+| none (CI run of 382491c) | 0.261 % | 0.033 % | 0.040 % | 0.144 % |
+| 1 pF bypass on pmg, e2 between grounded shields | 0.107 % | not run | not run | 0.147 % |
+| the same, plus D1, DC, DK, Rg, the LU2 diodes, RU and MF next to the matched units and a free place beside the spines of b, e2, o1 and O | 0.079 % | 0.180 % | 0.201 % | 0.147 % |
+| the same layout without the bypass | 0.108 % | 0.139 % | not run | 0.048 % |
+
+The third row cut the wiring of O from 37 to 26 fF, o1 from 117 to 112 fF, b from 79 to 73 fF
+and H from 69 to 64 fF. It raised the core's bandwidth to 4.74, 4.39 and 4.97 GHz (tt, ss_cold,
+ff_hot, th_core sign-off) and the whole circuit's to 5.26 GHz at tt and 4.74 GHz at ss_cold
+(bandwidth bench), kept feedthrough at −68.8 dB at tt and −66.3 dB at ss_cold, and left the function
+row at 0.234 % at tt and 0.240 % at ss_cold, with a hold dip of 55 and 33 mV. Grounded shields along
+pl, pm, pmg, q and pg were tried in a scratch run only. They cut the coupling from the
+neighbouring lines but added ground capacitance to the feed master, which then recovered more
+slowly, and the core's first-sample error grew from 0.18 to 0.32 %. The held nodes' own 0.16 %
+has to be found and removed first. Until then any layout change moves the balance at one
+corner or another.
