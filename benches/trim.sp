@@ -1,4 +1,4 @@
-Cirtrak gain trim: track gain at the coarse and fine codes, held gain at both ends and mid code
+Cirtrak gain trim: track gain at 14 codes, held gain at both ends
 .include blocks.inc
 .param gain_code=0 ofs_code=512 ripple=0 fripple=100e6
 .param gain_step=0 ofs_step=0 code_time=1
@@ -10,48 +10,79 @@ BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
 .include clock.inc
 
-.save v(outp) v(outn) v(vcc) v(vddd)
+.save v(outp) v(outn)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
+* solver settings
+* Every operating point here needs gmin stepping, so we skip the Newton pass that always fails
+* first. With 20 iterations a gmin step rather than 50, an operating point takes about 280
+* iterations instead of 710 and lands on the same solution (tt).
+option noopiter itl2=20
+
 * input levels, +-50 mV per side
-op
-let level = v(vcc) - 0.6 + 0.05
+let level = @vcc[dc] - 0.6 + 0.05
 set vhi = "$&level"
-let level = v(vcc) - 0.6 - 0.05
+let level = @vcc[dc] - 0.6 - 0.05
 set vlo = "$&level"
 echo "kind code gain" > trim.txt
 
 * track gain, clock parked in track
-* Every code is its own operating point, which costs about 3 s here, so we take the 16
-* coarse codes, the 15 fine codes under coarse 0 and code 255. scripts/trim.py builds the
-* other codes from these by superposition of the cascoded DAC cells. Superposing the four fine
-* bits alone read the largest step 0.007 dB low, since the fine section's mirror ratio moves
-* with its current. The second input level of each code is a DC sweep step from the first,
-* which converges in a few iterations.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
+* scripts/trim.py fits the bit weights of each nibble to these codes and fills in the rest.
+* A new code never converges from the last code's solution, so each code is a fresh operating
+* point, and the second input level is a DC sweep step from the first. Codes 0 and 255 come
+* from the held runs below.
+foreach code 1 2 4 7 8 15 16 32 64 112 128 240
   alter vgcode dc = $code
+  set before = "$curplot"
   dc vinp $vlo $vhi 0.1
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    echo "Error: no DC sweep at gain code $code"
+    quit 1
+  end
   let vout = v(outp) - v(outn)
+  if length(vout) < 2
+    echo "Error: DC sweep at gain code $code stopped early"
+    quit 1
+  end
   let gain = (vout[1] - vout[0])/0.2
   echo "track $code $&gain" >> trim.txt
 end
 
 * held gain, clocked, read 300 ps into the second hold phase
+* The first point of each run is its operating point in track, which gives the track gain too.
+* A 10 ps step limit moves the held gain by 0.003 dB from 5 ps and saves a third of the run.
 * Each code has its own measure names, since a failed measure keeps an old value.
-foreach code 0 128 255
+foreach code 0 255
   alter vgcode dc = $code
   alter vinp dc = $vhi
-  tran 2p 2.2n 0 5p
+  set before = "$curplot"
+  tran 2p 2.2n 0 10p
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    echo "Error: no transient at gain code $code"
+    quit 1
+  end
   let vout = v(outp) - v(outn)
+  let level = vout[0]
+  set track_up = "$&level"
   meas tran up_$code find vout at=2.1n
   let level = up_$code
   set held_up = "$&level"
   alter vinp dc = $vlo
-  tran 2p 2.2n 0 5p
+  set before = "$curplot"
+  tran 2p 2.2n 0 10p
+  strcmp same "$curplot" "$before"
+  if $same = 0
+    echo "Error: no transient at gain code $code"
+    quit 1
+  end
   let vout = v(outp) - v(outn)
   meas tran down_$code find vout at=2.1n
+  let gain = ($track_up - vout[0])/0.2
+  echo "track $code $&gain" >> trim.txt
   let gain = ($held_up - down_$code)/0.2
   echo "held $code $&gain" >> trim.txt
 end

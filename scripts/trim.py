@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Gain trim figures from the trim bench: every code's gain, corrected to held gain.
 
-The bench measures the track gain at the 16 coarse codes, the 15 fine codes under coarse 0
-and code 255. The DAC's cells are cascoded current switches, so a fine code adds the same
-current at every coarse code. We add each fine code's gain change, scaled by the local slope
-of the coarse curve against its slope at coarse 0, to each coarse code. Code 255 is measured
-as well, and its prediction error is printed as a check of that superposition.
+The bench measures the track gain at 14 codes and the held gain at codes 0 and 255. A code's
+gain follows the DAC current, which is a sum of bit weights, so we fit each nibble's four
+weights and a low-order curvature to the measured codes and fill in the 16 coarse codes and the
+15 fine codes under coarse 0. The fine cells are cascoded current switches, so a fine code adds
+the same current at every coarse code. We add each fine code's gain change, scaled by the local
+slope of the coarse curve against its slope at coarse 0, to each coarse code. Code 255 is
+measured as well, and its prediction error is printed as a check of that superposition.
 """
 import argparse
 import math
@@ -18,8 +20,14 @@ import numpy
 CODES = 256
 COARSE = tuple(range(0, CODES, 16))
 FINE = tuple(range(16))
-MEASURED = tuple(sorted(set(COARSE) | set(FINE) | {255}))
-HELD_CODES = (0, 128, 255)
+
+# nibble fits: one code a bit, the full nibble, and one more for each curvature term
+COARSE_MEASURED = (16, 32, 64, 112, 128, 240)
+COARSE_DEGREE = 3
+FINE_MEASURED = (1, 2, 4, 7, 8, 15)
+FINE_DEGREE = 3
+MEASURED = tuple(sorted({0, 255} | set(COARSE_MEASURED) | set(FINE_MEASURED)))
+HELD_CODES = (0, 255)
 
 
 def fail(message):
@@ -58,9 +66,52 @@ def read(path):
     return track, held
 
 
+def nibble_model(measured, codes, shift, degree):
+    """Gain of a code from one nibble: g0 + x + a2 x^2 + ..., x the sum of its bits' weights.
+
+    The fit has as many unknowns as codes, so it must land on every code exactly.
+    """
+    gain0 = measured[0]
+    bits = numpy.array([[code >> (shift + j) & 1 for j in range(4)] for code in codes], float)
+    target = numpy.array([measured[code] - gain0 for code in codes])
+    powers = numpy.arange(2, degree + 1)
+    params = numpy.concatenate([target[[codes.index(1 << (shift + j)) for j in range(4)]],
+                                numpy.zeros(len(powers))])
+
+    def evaluate(params, bits):
+        x = bits @ params[:4]
+        curve = params[4:]
+        value = x + (curve * x[:, None] ** powers).sum(axis=1)
+        slope = 1 + (curve * powers * x[:, None] ** (powers - 1)).sum(axis=1)
+        jacobian = numpy.hstack([bits * slope[:, None], x[:, None] ** powers])
+        return value, jacobian
+
+    for _ in range(50):
+        value, jacobian = evaluate(params, bits)
+        residual = value - target
+        if numpy.max(numpy.abs(residual)) < 1e-12:
+            break
+        try:
+            params = params - numpy.linalg.solve(jacobian, residual)
+        except numpy.linalg.LinAlgError:
+            fail(f"the bit-weight fit of codes {codes} has no unique answer")
+    else:
+        fail(f"the bit-weight fit of codes {codes} did not converge")
+    if not numpy.all(numpy.isfinite(params)):
+        fail(f"the bit-weight fit of codes {codes} did not converge")
+
+    def gain(code):
+        row = numpy.array([[code >> (shift + j) & 1 for j in range(4)]], float)
+        return gain0 + float(evaluate(params, row)[0][0])
+    return gain
+
+
 def every_code(track):
-    """Track gain at all 256 codes from the coarse and fine codes."""
-    coarse = [track[c] for c in COARSE]
+    """Track gain at all 256 codes from the measured codes."""
+    coarse_model = nibble_model(track, COARSE_MEASURED, 4, COARSE_DEGREE)
+    fine_model = nibble_model(track, FINE_MEASURED, 0, FINE_DEGREE)
+    coarse = [track[0]] + [coarse_model(c) for c in COARSE[1:]]
+    fine = [track[0]] + [fine_model(f) for f in FINE[1:]]
     # local slope from a quadratic through the coarse codes, so that a mismatched coarse
     # weight is not taken for a change of slope
     a, b, _ = numpy.polyfit(range(16), coarse, 2)
@@ -69,13 +120,13 @@ def every_code(track):
         fail("the coarse codes do not raise the gain, so the fine steps can't be scaled")
     gains = []
     for k in range(16):
-        for fine in FINE:
-            gains.append(coarse[k] + (track[fine] - track[0]) * slope[k] / slope[0])
+        for f in FINE:
+            gains.append(coarse[k] + (fine[f] - fine[0]) * slope[k] / slope[0])
     return gains
 
 
 def held_ratio(code, held, track):
-    """Held-to-track ratio, piecewise linear between the held codes."""
+    """Held-to-track ratio, linear between the held codes."""
     points = [(c, held[c] / track[c]) for c in HELD_CODES]
     for (c0, r0), (c1, r1) in zip(points, points[1:]):
         if c0 <= code <= c1:
@@ -99,7 +150,6 @@ def figures(measured, held):
         "track_down_db": -20 * math.log10(measured[0]),
         "track_up_db": 20 * math.log10(measured[255]),
         "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
-        "held_track_128_db": 20 * math.log10(held[128] / measured[128]),
         "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
         "superposition_255_db": 20 * math.log10(track[255] / measured[255]),
     }

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-MEASURED = sorted(set(range(0, 256, 16)) | set(range(16)) | {255})
+MEASURED = [0, 1, 2, 4, 7, 8, 15, 16, 32, 64, 112, 128, 240, 255]
 
 
 def run(path):
@@ -21,7 +21,7 @@ def run(path):
     return result.returncode, figures, result.stderr
 
 
-def write(path, gain, held_ratio=1.0, codes=MEASURED, held_codes=(0, 128, 255)):
+def write(path, gain, held_ratio=1.0, codes=MEASURED, held_codes=(0, 255)):
     rows = ["kind code gain"]
     rows += [f"track {c} {gain(c)!r}" for c in codes]
     rows += [f"held {c} {gain(c) * held_ratio!r}" for c in held_codes]
@@ -29,8 +29,8 @@ def write(path, gain, held_ratio=1.0, codes=MEASURED, held_codes=(0, 128, 255)):
     return path
 
 
-def dac_gain(coarse_error=None, fine_error=None):
-    """Gain linear in a DAC current: coarse bits 16 units each, fine bits 1, one bit's weight off."""
+def dac_gain(coarse_error=None, fine_error=None, curve=0.0):
+    """Gain of a DAC current, bits weighted 2**bit units with some off, bent by curve."""
     coarse_error = coarse_error or {}
     fine_error = fine_error or {}
 
@@ -40,7 +40,7 @@ def dac_gain(coarse_error=None, fine_error=None):
             if code >> bit & 1:
                 weight = 2 ** bit
                 current += weight * (1 + (coarse_error if bit >= 4 else fine_error).get(bit, 0.0))
-        return 0.85 + 0.002 * current
+        return 0.85 + 0.002 * current + curve * current ** 2
     return gain
 
 
@@ -82,6 +82,28 @@ def test_carry_stepping_down_is_found(tmp_path, bit, carry):
     assert f["gain_step_min_db"] < 0
 
 
+def test_fine_carry_stepping_down_is_found(tmp_path):
+    # fine bit 3 1.5 units short: 7 to 8 steps down half a unit, lowest in dB at coarse 0
+    gain = dac_gain(fine_error={3: -1.5 / 8})
+    _, f, _ = run(write(tmp_path / "t.txt", gain))
+    assert f["gain_step_min_code"] == 7
+    assert f["gain_step_min_db"] == pytest.approx(db(gain(8) / gain(7)), abs=2e-4)
+
+
+def test_bent_gain_known_answer(tmp_path):
+    # gain bends with the DAC current as a whole, and coarse bit 7 is 3 units heavy; the
+    # bend is 15 % of the range, and scaling the fine steps by the coarse slope is then
+    # good to about 0.001 dB
+    gain = dac_gain(coarse_error={7: 3 / 128}, curve=2e-6)
+    steps = [db(gain(c + 1) / gain(c)) for c in range(255)]
+    code, f, err = run(write(tmp_path / "t.txt", gain))
+    assert code == 0, err
+    assert f["gain_step_max_code"] == steps.index(max(steps)) == 127
+    assert f["gain_step_max_db"] == pytest.approx(max(steps), abs=1.2e-3)
+    assert f["gain_step_min_db"] == pytest.approx(min(steps), abs=1.2e-3)
+    assert f["gain_up_db"] == pytest.approx(db(gain(255)), abs=1e-6)
+
+
 @pytest.mark.parametrize("big, small, carry", [(6, 4, 63), (4, 6, 15)])
 def test_largest_step_in_both_orders(tmp_path, big, small, carry):
     # two coarse bits heavy, one by 5 units and one by 2: the heavier one's carry is picked
@@ -110,8 +132,22 @@ def test_bad_input_fails(case):
 
 
 def test_missing_held_code_fails(tmp_path):
-    code, f, err = run(write(tmp_path / "t.txt", dac_gain(), held_codes=(0, 255)))
+    code, f, err = run(write(tmp_path / "t.txt", dac_gain(), held_codes=(0,)))
     assert code != 0 and not f and "held gain" in err
+
+
+def test_old_code_set_fails(tmp_path):
+    old = sorted(set(range(0, 256, 16)) | set(range(16)) | {255})
+    code, f, err = run(write(tmp_path / "t.txt", dac_gain(), codes=old, held_codes=(0, 128, 255)))
+    assert code != 0 and not f and "unexpected" in err
+
+
+def test_flat_fine_codes_fail(tmp_path):
+    # no single fine bit moves the gain while codes 7 and 15 do, so the fine fit has no answer
+    def gain(code):
+        return 0.85 + 0.002 * (code & 0xF0) + (0.001 if (code & 0x0F) in (7, 15) else 0)
+    code, f, err = run(write(tmp_path / "t.txt", gain))
+    assert code != 0 and not f and "fit" in err
 
 
 def test_coarse_curve_not_rising_fails(tmp_path):

@@ -103,8 +103,10 @@ crashed ngspice on the third or fourth point. Benches keep loop values in `set` 
 **Code sweeps needed gmin stepping at every point.** The DAC switches change state completely
 from one code to the next, and Newton's method does not converge from the previous solution, so
 every code costs a full operating point (about 3 s for the whole circuit). The trim bench
-therefore measures 32 codes and builds the rest by superposition, and the second input level of
-each gain measurement is a DC sweep step, which converges in a few iterations.
+therefore measures 14 codes and builds the rest from fitted bit weights and superposition, and
+the second input level of each gain measurement is a DC sweep step, which converges in a few
+iterations. Even one offset LSB (code 512 to 513, tt) does not converge from the previous
+solution.
 
 **Offset DAC narrow-width error.** A single 12.9 µm master against 0.5 µm units gave units 22 %
 low. The master is now 25 unit-width fingers.
@@ -166,8 +168,9 @@ during it. The held samples then agree within 0.003 % at tt.
 **Fine bits do not superpose.** To save operating points we tried building the fine codes of
 the trim sweep from the four fine bits alone. It read the largest step 0.065 dB against
 0.072 dB from the 15 measured fine codes, and the smallest 0.0073 dB against 0.0092 dB (tt,
-extracted core), since the fine section's 2:1 mirror ratio moves with its current. The trim
-bench keeps measuring every fine code under coarse 0.
+extracted core), since the fine section's 2:1 mirror ratio moves with its current. A cubic in
+the summed fine weights, fitted to codes 1, 2, 4, 7, 8 and 15, follows that drift (see the trim
+bench's run time below).
 
 **Output follower Vce at the top codes.** With gain code 255 and offset code 1023 the output
 swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −20 °C and 3.0 V
