@@ -145,7 +145,7 @@ set trim_code = $ofs_code
 * final code from the held offset
 * The offset pair acts after the hold, so a code change moves the held and the track output
 * alike, and the held offset at the final code is its track operating point plus the pedestal.
-* A second clocked pass at that code read within 0.02 mV of this (offset, tt).
+* A second clocked pass at that code read within 0.07 mV of this (tt, and ss_cold seed 6).
 let next = floor($ofs_code - offset/($slope) + 0.5)
 if next > 1023
   let next = 1023
@@ -166,6 +166,8 @@ if next <> $ofs_code
     echo "Error: no operating point at offset code $trim_code"
     quit 1
   end
+  * A DC solution after a transient can land on the circuit's second state (clock lines low),
+  * so the point must sit on the slope.
   let track = v(outp) - v(outn)
   let expected = ($trimmed) - ($pedestal) + ($trim_code - $ofs_code)*($slope)
   if abs(track - expected) > 5e-3

@@ -125,8 +125,8 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 | feedthrough | clocked, 600 MHz, twice: once live, once with the input frozen by a bench sample-and-hold from 100 ps after each hold edge to the next track edge. The difference of the outputs in hold is regressed on the input's motion since the freeze, delayed by 55 ps, with an intercept per hold, and referred to the held gain. The held nodes of the two runs must agree within 0.01 % of full scale at the freeze |
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
-| trim | track gain at 32 codes by operating points, every other code by superposition of the DAC cells, corrected by the held gain measured clocked at codes 0, 128 and 255 |
-| offset | gain code for unity from three codes, offset slope from two track-mode operating points, then at most two clocked passes |
+| trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
+| offset | gain code for unity from three codes, offset slope from a DC sweep of the offset code, one clocked pass for the pedestal, then the track operating point at the final code |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7 |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |

@@ -177,6 +177,35 @@ swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −2
 (stress). A larger collector drop would saturate Q7 on the other side, so the fix needs a
 collector load that tracks the output or a clamp on the gain cell's swing.
 
+**The offset bench stalled at ss_cold, seed 6.** After the operating point at offset code 512
+had converged (gain code 92), the one at code 768 stayed in ngspice's dynamic gmin stepping for
+over 18 CPU-minutes, and the 12-minute limit ended the run (CI run of 382491c; repeated in a
+scratch deck, still in gmin stepping after 10 CPU-minutes). Solved fresh in a deck of its own,
+the same point converged in 1058 iterations, so the stall depends on what the previous analysis
+left in the solver. The slope now comes from one DC sweep of the offset code from 512 to 768.
+Its second point still falls back to gmin stepping, but from the converged first point, and the
+run trims to −0.29 mV at code 381 (scratch deck, ss_cold, seed 6).
+
+**The trim and offset benches took 343 of CI's 495 CPU-minutes.** A fresh operating point
+needed about 900 Newton iterations, nearly all of them dynamic gmin stepping, and the device
+evaluation is 80 % of each iteration, so the run time follows the count of operating points and
+transient steps. The trim bench made 38 operating points and six 2.2 ns transients at a 5 ps
+step limit, and the offset bench ten operating points and two 3.8 ns transients. We changed
+four things:
+
+- Gmin steps are limited to 20 iterations (ngspice's `itl2`, 50 by default) and the Newton pass
+  that always failed is skipped (`noopiter`). A DC sweep's first point takes 680 iterations
+  instead of about 900, and the solution is unchanged.
+- The trim bench measures 14 codes and fits each nibble's four bit weights and a curvature to
+  them (a cubic for both nibbles). Over the 17 tt runs of the 32-code bench the fit moves the
+  largest step by at most 0.00003 dB and the smallest by at most 0.00045 dB.
+- The held gain is taken at codes 0 and 255 only. In those 17 runs the held-to-track ratio at
+  code 128 lay 0.0025 to 0.0034 dB below the straight line between the ends, which moves any
+  step by less than 0.0001 dB. The held runs use a 10 ps step limit, which moves the held gain
+  by 0.003 dB from 5 ps, and their first points give the track gain at both ends.
+- The offset bench makes one clocked pass. The offset pair acts after the hold, so the held
+  offset at the final code is the pass's pedestal plus the track operating point at that code.
+
 ## Post-hold followers
 
 **The held output moved 7 % through the hold.** The hold buffer's sink was one hv NMOS of
