@@ -17,9 +17,10 @@ set num_threads=1
 
 * solver settings
 * Every operating point here needs gmin stepping, so we skip the Newton pass that always fails
-* first. With 20 iterations a gmin step rather than 50, an operating point takes about 280
-* iterations instead of 710 and lands on the same solution (tt).
-option noopiter itl2=20
+* first. With at most 20 iterations a gmin step (not 50) and gmin cut by 3 a step (not 10), a DC
+* sweep of the input takes 490 iterations instead of 1040 at tt, 1460 instead of 1630 at
+* ss_cold and 830 instead of 920 at ff_hot, and lands on the same solution.
+option noopiter itl2=20 gminfactor=3
 
 * input levels, +-50 mV per side
 let level = @vcc[dc] - 0.6 + 0.05

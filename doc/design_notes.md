@@ -187,20 +187,22 @@ Its second point still falls back to gmin stepping, but from the converged first
 run trims to −0.29 mV at code 381 (scratch deck, ss_cold, seed 6).
 
 **The trim and offset benches took 343 of CI's 495 CPU-minutes.** A fresh operating point
-needed about 900 Newton iterations, nearly all of them dynamic gmin stepping, and the device
-evaluation is 80 % of each iteration, so the run time follows the count of operating points and
+needed about 1000 Newton iterations, nearly all of them dynamic gmin stepping, and the device
+evaluation is three quarters of each iteration, so the run time follows the count of operating points and
 transient steps. The trim bench made 38 operating points and six 2.2 ns transients at a 5 ps
 step limit, and the offset bench ten operating points and two 3.8 ns transients. We changed
 four things:
 
-- Gmin steps are limited to 20 iterations (ngspice's `itl2`, 50 by default) and the Newton pass
-  that always failed is skipped (`noopiter`). A DC sweep's first point takes 680 iterations
-  instead of about 900, and the solution is unchanged.
+- Gmin steps are limited to 20 iterations (ngspice's `itl2`, 50 by default), gmin is cut by 3
+  a step rather than 10 (`gminfactor`), and the Newton pass that always failed is skipped
+  (`noopiter`). A DC sweep of the input takes 490 iterations instead of 1040 at tt, and the
+  solution is unchanged. The count moves erratically with these settings (at ff_hot a limit of 20
+  alone cost more than 50), so we chose them from sweeps at all three corners.
 - The trim bench measures 14 codes and fits each nibble's four bit weights and a curvature to
   them (a cubic for both nibbles). Over the 17 tt runs of the 32-code bench the fit moves the
   largest step by at most 0.00003 dB and the smallest by at most 0.00045 dB.
 - The held gain is taken at codes 0 and 255 only. In those 17 runs the held-to-track ratio at
-  code 128 lay 0.0025 to 0.0034 dB below the straight line between the ends, which moves any
+  code 128 lay 0.0016 to 0.0034 dB below the straight line between the ends, which moves any
   step by less than 0.0001 dB. The held runs use a 10 ps step limit, which moves the held gain
   by 0.003 dB from 5 ps, and their first points give the track gain at both ends.
 - The offset bench makes one clocked pass. The offset pair acts after the hold, so the held
