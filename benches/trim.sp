@@ -54,7 +54,7 @@ end
 
 * held gain, clocked, read 300 ps into the second hold phase
 * The first point of each run is its operating point in track, which gives the track gain too.
-* A 10 ps step limit moves the held gain by 0.003 dB from 5 ps and saves a third of the run.
+* A 10 ps step limit moves the held gain by 0.003 dB from 5 ps and saves a third of the steps.
 * Each code has its own measure names, since a failed measure keeps an old value.
 foreach code 0 255
   alter vgcode dc = $code

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Gain trim figures from the trim bench: every code's gain, corrected to held gain.
-
-The bench measures the track gain at 14 codes and the held gain at codes 0 and 255. A code's
-gain follows the DAC current, which is a sum of bit weights, so we fit each nibble's four
-weights and a low-order curvature to the measured codes and fill in the 16 coarse codes and the
-15 fine codes under coarse 0. The fine cells are cascoded current switches, so a fine code adds
-the same current at every coarse code. We add each fine code's gain change, scaled by the local
-slope of the coarse curve against its slope at coarse 0, to each coarse code. Code 255 is
-measured as well, and its prediction error is printed as a check of that superposition.
-"""
+"""Gain trim figures from the trim bench: every code's gain, corrected to held gain."""
 import argparse
 import math
 import os
@@ -22,6 +13,8 @@ COARSE = tuple(range(0, CODES, 16))
 FINE = tuple(range(16))
 
 # nibble fits: one code a bit, the full nibble, and one more for each curvature term
+# The fine nibble needs its curvature because the fine section's 2:1 mirror ratio moves with its
+# current. The four fine bits alone read the largest step 0.007 dB low.
 COARSE_MEASURED = (16, 32, 64, 112, 128, 240)
 COARSE_DEGREE = 3
 FINE_MEASURED = (1, 2, 4, 7, 8, 15)
@@ -69,7 +62,8 @@ def read(path):
 def nibble_model(measured, codes, shift, degree):
     """Gain of a code from one nibble: g0 + x + a2 x^2 + ..., x the sum of its bits' weights.
 
-    The fit has as many unknowns as codes, so it must land on every code exactly.
+    A code's gain follows the DAC current, which is a sum of bit weights. The fit has as many
+    unknowns as codes, so it must land on every code exactly.
     """
     gain0 = measured[0]
     bits = numpy.array([[code >> (shift + j) & 1 for j in range(4)] for code in codes], float)
@@ -107,7 +101,12 @@ def nibble_model(measured, codes, shift, degree):
 
 
 def every_code(track):
-    """Track gain at all 256 codes from the measured codes."""
+    """Track gain at all 256 codes from the measured codes.
+
+    The fine cells are cascoded current switches, so a fine code adds the same current at every
+    coarse code. We add each fine code's gain change, scaled by the local slope of the coarse
+    curve against its slope at coarse 0, to each coarse code.
+    """
     coarse_model = nibble_model(track, COARSE_MEASURED, 4, COARSE_DEGREE)
     fine_model = nibble_model(track, FINE_MEASURED, 0, FINE_DEGREE)
     coarse = [track[0]] + [coarse_model(c) for c in COARSE[1:]]
@@ -151,6 +150,7 @@ def figures(measured, held):
         "track_up_db": 20 * math.log10(measured[255]),
         "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
         "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
+        # code 255 is measured too, as a check of the fit and the superposition
         "superposition_255_db": 20 * math.log10(track[255] / measured[255]),
     }
 
