@@ -186,12 +186,12 @@ left in the solver. The slope now comes from one DC sweep of the offset code fro
 Its second point still falls back to gmin stepping, but from the converged first point, and the
 run trims to −0.29 mV at code 381 (scratch deck, ss_cold, seed 6).
 
-**The trim and offset benches took 343 of CI's 495 CPU-minutes.** A fresh operating point
-needed about 1000 Newton iterations, nearly all of them dynamic gmin stepping, and the device
-evaluation is three quarters of each iteration, so the run time follows the count of operating points and
-transient steps. The trim bench made 38 operating points and six 2.2 ns transients at a 5 ps
-step limit, and the offset bench ten operating points and two 3.8 ns transients. We changed
-four things:
+**The trim and offset benches took 343 of CI's 495 CPU-minutes.** A fresh operating point needed
+about 1000 Newton iterations, nearly all of them dynamic gmin stepping, and the device
+evaluation is three quarters of each iteration, so the run time follows the count of operating
+points and transient steps. The trim bench made 38 operating points and six 2.2 ns transients at
+a 5 ps step limit, and the offset bench ten operating points and two 3.8 ns transients. We
+changed four things:
 
 - Gmin steps are limited to 20 iterations (ngspice's `itl2`, 50 by default), gmin is cut by 3
   a step rather than 10 (`gminfactor`), and the Newton pass that always failed is skipped
@@ -207,6 +207,14 @@ four things:
   by 0.003 dB from 5 ps, and their first points give the track gain at both ends.
 - The offset bench makes one clocked pass. The offset pair acts after the hold, so the held
   offset at the final code is the pass's pedestal plus the track operating point at that code.
+
+Per nominal run, in CPU seconds on the shared machine at low load with the old bench's in
+brackets, the trim bench now takes 183 at tt, 286 (890) at ss_cold and 193 (587) at ff_hot, and
+its 17 tt runs average 182. The offset bench takes 60 (177) at tt, 105 (181) at ss_cold and 80
+(168) at ff_hot. Over the 17 tt runs the gain at the end codes moved by at most 0.0031 dB, the
+largest step by 0.00002 dB and the smallest by 0.00046 dB, and the trimmed offset moved by
+0.21 mV at tt and less at the other corners. That is about a third of the old time for the trim
+bench and about half for the offset bench, short of the 35 and 45 CI minutes aimed at.
 
 ## Post-hold followers
 
