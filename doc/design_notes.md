@@ -209,7 +209,7 @@ changed four things:
   offset at the final code is the pass's pedestal plus the track operating point at that code.
 
 Per nominal run, in CPU seconds on the shared machine at low load with the old bench's in
-brackets, the trim bench now takes 183 at tt, 286 (890) at ss_cold and 193 (587) at ff_hot, and
+brackets, the trim bench now takes 183 (606) at tt, 286 (890) at ss_cold and 193 (587) at ff_hot, and
 its 17 tt runs average 182. The offset bench takes 60 (177) at tt, 105 (181) at ss_cold and 80
 (168) at ff_hot. Over the 17 tt runs the gain at the end codes moved by at most 0.0031 dB, the
 largest step by 0.00002 dB and the smallest by 0.00046 dB, and the trimmed offset moved by
