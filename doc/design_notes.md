@@ -103,8 +103,10 @@ crashed ngspice on the third or fourth point. Benches keep loop values in `set` 
 **Code sweeps needed gmin stepping at every point.** The DAC switches change state completely
 from one code to the next, and Newton's method does not converge from the previous solution, so
 every code costs a full operating point (about 3 s for the whole circuit). The trim bench
-therefore measures 32 codes and builds the rest by superposition, and the second input level of
-each gain measurement is a DC sweep step, which converges in a few iterations.
+therefore measures 14 codes and builds the rest from fitted bit weights and superposition, and
+the second input level of each gain measurement is a DC sweep step, which converges in a few
+iterations. Even one offset LSB (code 512 to 513, tt) does not converge from the previous
+solution.
 
 **Offset DAC narrow-width error.** A single 12.9 µm master against 0.5 µm units gave units 22 %
 low. The master is now 25 unit-width fingers.
@@ -166,13 +168,53 @@ during it. The held samples then agree within 0.003 % at tt.
 **Fine bits do not superpose.** To save operating points we tried building the fine codes of
 the trim sweep from the four fine bits alone. It read the largest step 0.065 dB against
 0.072 dB from the 15 measured fine codes, and the smallest 0.0073 dB against 0.0092 dB (tt,
-extracted core), since the fine section's 2:1 mirror ratio moves with its current. The trim
-bench keeps measuring every fine code under coarse 0.
+extracted core), since the fine section's 2:1 mirror ratio moves with its current. A cubic in
+the summed fine weights, fitted to codes 1, 2, 4, 7, 8 and 15, follows that drift (see the trim
+bench's run time below).
 
 **Output follower Vce at the top codes.** With gain code 255 and offset code 1023 the output
 swing and the offset add on one side, and Q7 reaches Vce 1.66 V at ss_cold, −20 °C and 3.0 V
 (stress). A larger collector drop would saturate Q7 on the other side, so the fix needs a
 collector load that tracks the output or a clamp on the gain cell's swing.
+
+**The offset bench stalled at ss_cold, seed 6.** After the operating point at offset code 512
+had converged (gain code 92), the one at code 768 stayed in ngspice's dynamic gmin stepping for
+over 18 CPU-minutes, and the 12-minute limit ended the run (CI run of 382491c; repeated in a
+scratch deck, still in gmin stepping after 10 CPU-minutes). Solved fresh in a deck of its own,
+the same point converged in 1058 iterations, so the stall depends on what the previous analysis
+left in the solver. The slope now comes from one DC sweep of the offset code from 512 to 768.
+Its second point still falls back to gmin stepping, but from the converged first point, and the
+run trims to −0.29 mV at code 381 (scratch deck, ss_cold, seed 6).
+
+**The trim and offset benches took 343 of CI's 495 CPU-minutes.** A fresh operating point needed
+about 1000 Newton iterations, nearly all of them dynamic gmin stepping, and the device
+evaluation is three quarters of each iteration, so the run time follows the count of operating
+points and transient steps. The trim bench made 38 operating points and six 2.2 ns transients at
+a 5 ps step limit, and the offset bench ten operating points and two 3.8 ns transients. We
+changed four things:
+
+- Gmin steps are limited to 20 iterations (ngspice's `itl2`, 50 by default), gmin is cut by 3
+  a step rather than 10 (`gminfactor`), and the Newton pass that always failed is skipped
+  (`noopiter`). A DC sweep of the input takes 490 iterations instead of 1040 at tt, and the
+  solution is unchanged. The count moves erratically with these settings (at ff_hot a limit of 20
+  alone cost more than 50), so we chose them from sweeps at all three corners.
+- The trim bench measures 14 codes and fits each nibble's four bit weights and a curvature to
+  them (a cubic for both nibbles). Over the 17 tt runs of the 32-code bench the fit moves the
+  largest step by at most 0.00003 dB and the smallest by at most 0.00045 dB.
+- The held gain is taken at codes 0 and 255 only. In those 17 runs the held-to-track ratio at
+  code 128 lay 0.0016 to 0.0034 dB below the straight line between the ends, which moves any
+  step by less than 0.0001 dB. The held runs use a 10 ps step limit, which moves the held gain
+  by 0.003 dB from 5 ps, and their first points give the track gain at both ends.
+- The offset bench makes one clocked pass. The offset pair acts after the hold, so the held
+  offset at the final code is the pass's pedestal plus the track operating point at that code.
+
+Per nominal run, in CPU seconds on the shared machine at low load with the old bench's in
+brackets, the trim bench now takes 183 (606) at tt, 286 (890) at ss_cold and 193 (587) at ff_hot, and
+its 17 tt runs average 182. The offset bench takes 60 (177) at tt, 105 (181) at ss_cold and 80
+(168) at ff_hot. Over the 17 tt runs the gain at the end codes moved by at most 0.0031 dB, the
+largest step by 0.00002 dB and the smallest by 0.00046 dB, and the trimmed offset moved by
+0.21 mV at tt and less at the other corners. That is about a third of the old time for the trim
+bench and about half for the offset bench, short of the 35 and 45 CI minutes aimed at.
 
 ## Post-hold followers
 
