@@ -12,7 +12,7 @@ XQ4N1 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N2 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N3 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N4 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
-XRE EP EN GND rppd w=2u l=6.37u  $ R_E, 860 ohm, centres the trim range on unity for the whole chain
+XRE EP EN GND rppd w=2u l=6.7u  $ R_E, about 900 ohm, trims the top gain code down to fit the collector swing to Q7
 * Each tail is twenty instances: the kit's gate resistance is per instance, and one 400 um
 * device's gate RC of about 0.15 ns lets an emitter step move its current for that long.
 XMT1P1 EP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA each, 1 mA a side, gate RC a few ps
@@ -139,13 +139,38 @@ XQB D D VB GND npn13G2 Nx=1  $ level with the output pair bases
 XMB VB NB GND GND sg13_hv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
 
 * output followers
-* Each sink is sixteen l=1u instances, for a gate RC of a few ps and less capacitance on
-* the output, whose slewing current passes through the collector drop.
-XQ7P1 KP RP OUTP GND npn13G2 Nx=1  $ 0.375 mA a unit, low Vbe for Vce at the cold corner
-XQ7P2 KP RP OUTP GND npn13G2 Nx=1
-XQ7P3 KP RP OUTP GND npn13G2 Nx=1
-XQ7P4 KP RP OUTP GND npn13G2 Nx=1
-XRCP VCC KP GND rppd w=4u l=4.86u  $ 0.5 V collector drop
+* Both followers share the collector node K, bypassed to VCC. The current that slews the
+* output loads surges or stops on every edge, and a resistor drop alone followed it by 0.5 V.
+* Each sink is sixteen l=1u instances, for a gate RC of a few ps.
+XQ7P1 K RP OUTP GND npn13G2 Nx=1  $ 94 uA a unit, sixteen units keep Vbe low at the cold corner
+XQ7P2 K RP OUTP GND npn13G2 Nx=1
+XQ7P3 K RP OUTP GND npn13G2 Nx=1
+XQ7P4 K RP OUTP GND npn13G2 Nx=1
+XQ7P5 K RP OUTP GND npn13G2 Nx=1
+XQ7P6 K RP OUTP GND npn13G2 Nx=1
+XQ7P7 K RP OUTP GND npn13G2 Nx=1
+XQ7P8 K RP OUTP GND npn13G2 Nx=1
+XQ7P9 K RP OUTP GND npn13G2 Nx=1
+XQ7P10 K RP OUTP GND npn13G2 Nx=1
+XQ7P11 K RP OUTP GND npn13G2 Nx=1
+XQ7P12 K RP OUTP GND npn13G2 Nx=1
+XQ7P13 K RP OUTP GND npn13G2 Nx=1
+XQ7P14 K RP OUTP GND npn13G2 Nx=1
+XQ7P15 K RP OUTP GND npn13G2 Nx=1
+XQ7P16 K RP OUTP GND npn13G2 Nx=1
+* K must sit above RP's top and within 1.5 V less Q7's Vbe of RP's bottom. Part of the drop
+* is rhigh, whose wider spread and negative TC lift K at the fast corners, where RP's top
+* comes closer, and when hot, where Q7's lower Vbe leaves Vce to spare.
+XRC1 VCC KR GND rppd w=8u l=1.75u  $ with XRC2, about 0.37 V at 3 mA, tt 27 C
+XRC2 KR K GND rhigh w=26u l=0.96u  $ 56 ohm
+XCK1 K VCC cap_cmim w=30u l=30u  $ 1.35 pF a unit, 10.8 pF holds K within a few mV
+XCK2 K VCC cap_cmim w=30u l=30u
+XCK3 K VCC cap_cmim w=30u l=30u
+XCK4 K VCC cap_cmim w=30u l=30u
+XCK5 K VCC cap_cmim w=30u l=30u
+XCK6 K VCC cap_cmim w=30u l=30u
+XCK7 K VCC cap_cmim w=30u l=30u
+XCK8 K VCC cap_cmim w=30u l=30u
 XMOP1 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 94 uA each, 1.5 mA; l=1u halves the load on OUTP
 XMOP2 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 XMOP3 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
@@ -162,11 +187,22 @@ XMOP13 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6
 XMOP14 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 XMOP15 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 XMOP16 OUTP NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-XQ7N1 KN RN OUTN GND npn13G2 Nx=1  $ 0.375 mA a unit, low Vbe for Vce at the cold corner
-XQ7N2 KN RN OUTN GND npn13G2 Nx=1
-XQ7N3 KN RN OUTN GND npn13G2 Nx=1
-XQ7N4 KN RN OUTN GND npn13G2 Nx=1
-XRCN VCC KN GND rppd w=4u l=4.86u  $ 0.5 V collector drop
+XQ7N1 K RN OUTN GND npn13G2 Nx=1  $ 94 uA a unit
+XQ7N2 K RN OUTN GND npn13G2 Nx=1
+XQ7N3 K RN OUTN GND npn13G2 Nx=1
+XQ7N4 K RN OUTN GND npn13G2 Nx=1
+XQ7N5 K RN OUTN GND npn13G2 Nx=1
+XQ7N6 K RN OUTN GND npn13G2 Nx=1
+XQ7N7 K RN OUTN GND npn13G2 Nx=1
+XQ7N8 K RN OUTN GND npn13G2 Nx=1
+XQ7N9 K RN OUTN GND npn13G2 Nx=1
+XQ7N10 K RN OUTN GND npn13G2 Nx=1
+XQ7N11 K RN OUTN GND npn13G2 Nx=1
+XQ7N12 K RN OUTN GND npn13G2 Nx=1
+XQ7N13 K RN OUTN GND npn13G2 Nx=1
+XQ7N14 K RN OUTN GND npn13G2 Nx=1
+XQ7N15 K RN OUTN GND npn13G2 Nx=1
+XQ7N16 K RN OUTN GND npn13G2 Nx=1
 XMON1 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 94 uA each
 XMON2 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 XMON3 OUTN NB GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
@@ -193,7 +229,7 @@ Cw_CN CN GND 2f
 Cw_RP RP GND 2f
 Cw_RN RN GND 2f
 Cw_VB VB GND 2f
-Cw_KP KP GND 2f
-Cw_KN KN GND 2f
+Cw_K K GND 2f
+Cw_KR KR GND 2f
 
 .ends gain_cell

@@ -214,6 +214,27 @@ ss_cold with its base span inside the window. Split sinks at l = 1 um and four Q
 took off 0.1 V. The rest needs a smaller output step or a collector load that stays stiff
 against these surges.
 
+**Q7's collector followed its slewing current.** With a plain resistor drop, Q7's collector
+rose to VCC whenever a falling edge cut Q7 off (Vce 1.77 V) and fell when a rising edge drew
+extra current (Vbc +0.46 V, both at ss_cold, 3.0 V, −20 °C, stress, extracted core). Both
+followers now share one collector node K, fed by a single resistor and bypassed to VCC by
+10.8 pF. The two sides' surges mostly cancel in K and the capacitor takes the rest, so K moves
+by a few mV. A bypass of 5.4 pF on each side's own node left 20 to 30 mV of ripple and Vbc
+at +0.09 V (scratch copy, same point).
+
+With K stiff the DC window is what is left. At the top codes RP spans 0.48 V with the signal
+and the offset code moves each side by 75 mV more, while Vbc ≤ 0 and Vce ≤ 1.5 V only allow
+1.5 V less Q7's Vbe. Sixteen Q7 units a side lowered Vbe by about 15 mV, and R_E went from
+860 to about 900 ohm to cut the signal swing by 5 %, which costs about 0.4 dB at the top
+gain code.
+
+That leaves about 0.1 V between the two limits at both cold corners, but not in the same
+place. With an rppd drop alone, a K that met Vce at ss_cold (1.45 V) let Vbc reach +0.016 V at
+ff_hot, −20 °C, 3.6 V, since RP's signal swing does not scale with the sheet resistance while
+the drops do. Part of K's drop is now rhigh, whose ±25 % spread and −2300 ppm/K lift K at the
+fast and hot corners. In scratch copies at the two cold points this moved the margins from 17
+and 12 mV to about 40 mV each.
+
 ## Supply rejection
 
 **Offset DAC current moved with VCC.** The offset DAC's full-scale current moved 12.9 %/V with
