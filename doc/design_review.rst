@@ -60,7 +60,7 @@ run showed, at the corners it was run at.
        with bcs rppd puts Q5 at 1.50 V.
      - Vce limit fails
      - Both DACs are constant-sum, so the output common mode does not move with code.
-     - stress bench with codes at both ends. The output common mode holds, but the output follower Q7 reaches 1.77 V of Vce at ss_cold, −20 °C and 3.0 V (1.74 V at tt, 1.68 V at ff_hot, extracted core, CI run), on the output's fast falling edges (see R19), so the row stands in the pending list.
+     - stress bench with codes at both ends. The output common mode holds. The output follower Q7 reached 1.77 V of Vce on the output's fast falling edges (ss_cold, −20 °C, 3.0 V, extracted core, CI run) and now reads at most 1.465 V (see R19).
    * - R7
      - At ss_cold 3.0 V with the input at its negative peak, the stage-1 base must lie between
        1.30 V and 1.70 V, which no whole number of Vbe drops gives.
@@ -151,8 +151,8 @@ run showed, at the corners it was run at.
    * - R19
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
-     - No bootstrap. Q7 is four units a side on split sinks at l = 1 um, and its base span fits the collector window at DC. Q7's current is not constant, though: each output step draws up to about 1 mA through it into the load.
-     - stress bench at ss_cold with the top codes, follower_vbc row: Q7 reaches 1.77 V of Vce and +0.47 V of Vbc at ss_cold, and +0.56 V of Vbc at ff_hot (extracted core, CI run). It cuts off on fast falling output edges and surges on rising ones, so both rows stand in the pending list with three attempts.
+     - No bootstrap. Q7's current is not constant, since each output step draws up to about 1 mA through it into the load, so a plain resistor drop moved its collector by up to 0.5 V. Both sides now share one collector node, bypassed to VCC by 10.8 pF, whose drop is part rppd and part rhigh so that it stays between RP's top and the Vce limit over process and temperature. Q7 is sixteen units a side, and R_E is 5 % larger to narrow RP's swing at the top gain code.
+     - stress bench at every corner with codes at both ends, and the follower_vbc row. The highest Vce is 1.465 V at ss_cold, 1.462 V at tt and 1.446 V at ff_hot, each on Q7 at −20 °C and 3.0 V, and the highest follower Vbc is −0.060 V, −0.052 V and −0.042 V (extracted core, signoff sim). It was 1.77 V and +0.56 V with the plain drop (CI run).
    * - R20
      - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
        collector drop forward-biases its inner junction.

@@ -229,11 +229,21 @@ and the offset code moves each side by 75 mV more, while Vbc ≤ 0 and Vce ≤ 1
 gain code.
 
 That leaves about 0.1 V between the two limits at both cold corners, but not in the same
-place. With an rppd drop alone, a K that met Vce at ss_cold (1.45 V) let Vbc reach +0.016 V at
-ff_hot, −20 °C, 3.6 V, since RP's signal swing does not scale with the sheet resistance while
-the drops do. Part of K's drop is now rhigh, whose ±25 % spread and −2300 ppm/K lift K at the
-fast and hot corners. In scratch copies at the two cold points this moved the margins from 17
-and 12 mV to about 40 mV each.
+place, because RP's signal swing does not scale with the sheet resistance while the drops do.
+With an rppd drop alone, a K that met Vce at ss_cold (1.448 V) let Vbc reach +0.017 V at
+ff_hot, −20 °C, 3.6 V (stress, extracted core). K placed 35 mV higher (scratch copies) left
+17 mV of Vce margin at ss_cold and 12 mV of Vbc margin at ff_hot. Part of K's drop is now rhigh, whose ±25 % spread and −2300 ppm/K
+lift K at the fast and hot corners. The stress bench then reads as below (extracted core, each
+corner at 3.0 and 3.6 V and at −20 and 85 °C, highest of the four points).
+
+| corner | highest Vce | where | highest follower Vbc | where |
+|---|---|---|---|---|
+| tt | 1.462 V | Q7N, −20 °C, 3.0 V | −0.052 V | Q7P, −20 °C, 3.6 V |
+| ss_cold | 1.465 V | Q7N, −20 °C, 3.0 V | −0.060 V | Q3 at 85 °C and Q7P at −20 °C, both 3.6 V |
+| ff_hot | 1.446 V | Q7N, −20 °C, 3.0 V | −0.042 V | Q7P, −20 °C, 3.0 V |
+
+Vce stays above the 1.4 V aimed at. A lower figure needs a narrower RP window, that is less
+gain range or less offset range, or a lower Vbe for Q7.
 
 ## Supply rejection
 
