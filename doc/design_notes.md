@@ -217,24 +217,25 @@ against these surges.
 **Q7's collector followed its slewing current.** With a plain resistor drop, Q7's collector
 rose to VCC whenever a falling edge cut Q7 off (Vce 1.77 V) and fell when a rising edge drew
 extra current (Vbc +0.46 V, both at ss_cold, 3.0 V, −20 °C, stress, extracted core). Both
-followers now share one collector node K, fed by a single resistor and bypassed to VCC by
+followers now share one collector node K, fed by one resistor drop and bypassed to VCC by
 10.8 pF. The two sides' surges mostly cancel in K and the capacitor takes the rest, so K moves
 by a few mV. A bypass of 5.4 pF on each side's own node left 20 to 30 mV of ripple and Vbc
 at +0.09 V (scratch copy, same point).
 
 With K stiff the DC window is what is left. At the top codes RP spans 0.48 V with the signal
 and the offset code moves each side by 75 mV more, while Vbc ≤ 0 and Vce ≤ 1.5 V only allow
-1.5 V less Q7's Vbe. Sixteen Q7 units a side lowered Vbe by about 15 mV, and R_E went from
-860 to about 900 ohm to cut the signal swing by 5 %, which costs about 0.4 dB at the top
-gain code.
+1.5 V less Q7's Vbe. Sixteen Q7 units a side take 40 mV off the highest Vce against eight
+(1.465 V against 1.505 V at ss_cold, −20 °C, 3.0 V), and R_E went from 860 to about 900 ohm
+to cut the signal swing by 5 %, which costs about 0.4 dB at the top gain code.
 
 That leaves about 0.1 V between the two limits at both cold corners, but not in the same
 place, because RP's signal swing does not scale with the sheet resistance while the drops do.
 With an rppd drop alone, a K that met Vce at ss_cold (1.448 V) let Vbc reach +0.017 V at
 ff_hot, −20 °C, 3.6 V (stress, extracted core). K placed 35 mV higher (scratch copies) left
-17 mV of Vce margin at ss_cold and 12 mV of Vbc margin at ff_hot. Part of K's drop is now rhigh, whose ±25 % spread and −2300 ppm/K
-lift K at the fast and hot corners. The stress bench then reads as below (extracted core, each
-corner at 3.0 and 3.6 V and at −20 and 85 °C, highest of the four points).
+17 mV of Vce margin at ss_cold and 12 mV of Vbc margin at ff_hot. Part of K's drop is now
+rhigh, whose ±25 % spread and −2300 ppm/K lift K at the fast and hot corners. The stress bench
+then reads as below (extracted core, each corner at 3.0 and 3.6 V and at −20 and 85 °C,
+highest of the four points).
 
 | corner | highest Vce | where | highest follower Vbc | where |
 |---|---|---|---|---|
@@ -244,6 +245,30 @@ corner at 3.0 and 3.6 V and at −20 and 85 °C, highest of the four points).
 
 Vce stays above the 1.4 V aimed at. A lower figure needs a narrower RP window, that is less
 gain range or less offset range, or a lower Vbe for Q7.
+
+The rows that the change could move were run again at tt only (extracted core, signoff sim,
+without mismatch samples). Settling is the one that moved.
+
+| row | limit | before | after |
+|---|---|---|---|
+| held error, function | ≤ 0.5 % | 0.186 % (CI) | 0.182 % |
+| switch order gap | ≥ 0 ps | 9.5 ps (CI) | 9.45 ps |
+| dip of H | ≤ 100 mV | 67 mV (CI) | 67.4 mV |
+| power | ≤ 100 mW | 88.1 mW (CI) | 88.09 mW |
+| supply rejection | ≥ 40 dB | 44.8 dB (CI) | 47.4 dB |
+| settling, 300 ps into hold | ≤ 0.1 % | −0.033 % | +0.060 % |
+| gain at code 0 | ≤ −1 dB | −1.91 dB (CI) | −2.34 dB |
+| gain at code 255 | ≥ +1 dB | +1.92 dB (CI) | +1.50 dB |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (CI) | 0.072 dB |
+| smallest gain step | ≥ 0 dB | 0.0092 dB (CI) | 0.0092 dB |
+
+The settling figure before the change comes from the same bench on the previous netlist
+(signoff sim, tt). The sixteen Q7 units cause the change. With four units a side and
+everything else kept the bench reads 0.035 %, with eight 0.037 %, and with the bypass cut to
+2.7 pF it still reads 0.060 % (scratch copies, tt). The self-heating tail that the bench fits
+also moves, from 2.58 % to 2.30 %. Eight units are not enough for the stress row, as above.
+The stress bench was not run with mismatch samples, and the rows in the second table were not
+run at ss_cold or ff_hot.
 
 ## Supply rejection
 
