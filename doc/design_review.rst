@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corner. A second reading of the plan added two cases (R9 and R10).
-The first landing was then reviewed from its netlists and waveforms (R11 to R18), and the plan
-for the corners, the layout and the model once more (R19 to R23). Each case below held for the
+The first landing was then reviewed from its netlists and waveforms (R11 to R18), the plan
+for the corners, the layout and the model once more (R19 to R23), and the change of Q7's
+collector load that departs from R19 by a reviewer who had no part in it (R24 and R25). Each case below held for the
 plan or the landed circuit. The last column names the bench or run that covers it and what that
 run showed, at the corners it was run at.
 
@@ -141,8 +142,14 @@ run showed, at the corners it was run at.
    * - R17
      - One ff_hot seed of the offset bench (12) did not converge at its third pass.
      - a binding row gives no figure
-     - The offset slope comes from two track-mode operating points, and each clocked pass starts from an operating point at its own code, which converged for the seed that had failed. Every analysis is checked for a new plot and a readable output vector, and a failed one stops the run without a figure.
-     - offset bench, 16 seeds at each corner. In the CI run of commit 3fb5bca 47 of 48 seeds trimmed to within -0.85 to +0.69 mV, and ss_cold seed 6 hung in gmin stepping at its second slope point, so the row stands in the pending list with its attempts.
+     - The offset slope comes from one DC sweep of the code from a converged point, and one
+       clocked pass gives the pedestal, the held offset less the track operating point at the
+       same code. The final code's held offset is its operating point plus that pedestal, and
+       an operating point more than 5 mV off the slope stops the run. A second clocked pass at
+       the final code agreed within 0.066 mV (tt) and 0.056 mV (ss_cold seed 6). Every
+       analysis is checked for a new plot and a readable output vector.
+     - offset bench, 16 seeds at each corner. ss_cold seed 6, which hung in gmin stepping in
+       the CI run of 382491c, trims to −0.29 mV in a scratch copy of its deck.
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time
@@ -168,9 +175,13 @@ run showed, at the corners it was run at.
    * - R22
      - As planned, the next landing would cost 490 to 590 CPU-minutes.
      - CI time
-     - Offset slope from two track-mode operating points and at most two clocked passes;
-       stress in 12 ns; SFDR at a 10 ps step limit (62.32 dB against 62.26 dB at tt, 512 s
-       against 413 s); every bench's run time by corner printed by CI.
+     - The offset bench takes its slope from one DC sweep of the code and runs one clocked
+       pass, which gives the pedestal, and the trim bench fits each bit's weight to 14 codes
+       and takes held gain at the end codes only (0.30 and 0.47 of their old CPU time, figures
+       within 0.003 dB and 0.2 mV). The function, feedthrough, supply-rejection, recovery and
+       settling benches run at a 10 ps step limit, the stress bench at reltol = 3e-4, and SFDR
+       at 10 ps. A 12 ns stress run missed the worst case (1.60 against 1.74 V), so the stress
+       run stays at 20 ns. Every bench's run time by corner is printed.
      - CI log, which prints every bench's run time by corner. The whole run still costs far more than 200 CPU-minutes (the trim bench alone about 170 and the offset bench about 170 on a fully loaded 8-core machine), which stands in the pending list.
    * - R23
      - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
@@ -179,4 +190,24 @@ run showed, at the corners it was run at.
      - Each hold capacitor is four 50 fF lines (w = l = 5.72 um), the dummies around the array
        have both plates on GND, and every HBT is an Nx = 1 line.
      - LVS of th_core in the th_core sign-off: 136 devices and 11 ports matched.
-
+   * - R24
+     - Q7's shared, bypassed collector node K moved the settling error at tt from 0.033 % to
+       0.060 % of the step (limit 0.1 %). At ff_hot, which read 0.040 % before, the same
+       shift in the same direction would read about 0.13 %.
+     - settling margin, ff_hot not run
+     - The shift comes from the sixteen Q7 units' capacitance, not from K (four units read
+       0.035 %, eight 0.037 %, and a 2.7 pF bypass still 0.060 %), and eight units miss Vce
+       (1.505 V at ss_cold). The review found the differential charge into K zero, K's common
+       mode excursion about 13 mV, and its conversion to the differential output about
+       0.003 % of the step.
+     - settling bench at every corner in CI.
+   * - R25
+     - The crossings record predates the change and still shows Q7 past its limits. K's window
+       depends on Q7's Vbe against the resistor corner, which no crossing separates.
+     - stale record
+     - Rerun at the crossings with the extracted core. A crossing of HBTs against passives
+       (wcs HBTs with bcs resistors and the reverse) is worked by hand in the review at
+       Vce 1.45 to 1.47 V and Vbc −0.05 to −0.06 V, and is not simulated.
+     - `make crossings` on commit 9a7d6b2 (doc/crossings.md): function and stress met at all
+       four crossings, Vce 1.40 to 1.45 V and follower Vbc −0.03 to −0.13 V, held error 0.17
+       to 0.19 % (extracted core).

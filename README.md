@@ -128,7 +128,7 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 | trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
 | offset | gain code for unity from three codes, offset slope from a DC sweep of the offset code, one clocked pass for the pedestal, then the track operating point at the final code |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
-| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7 |
+| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn core's inner nets are probed by their extracted names (x1/n becomes x1_n), so it runs on the extracted core only |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
 | powerup | VCC from 0 V in 100 ns with input and clock levels following it, clock parked in track until 1 µs after the ramp; six held samples against a settled run |
 | recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park |
@@ -136,7 +136,8 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 The core alone is judged by `signoff/th_core.toml`: DRC, LVS and its track bandwidth
 (core_bandwidth bench, the clock driver parking the lines in track, the gain cell's input pair as
 its load). The block benches in benches/blocks run one block with its neighbours' loads, for
-design work.
+design work. `make crossings` runs the function and stress benches at the crossings with the
+core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for its netlist).
 
 ## Continuous integration
 
