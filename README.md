@@ -90,7 +90,8 @@ make crossings                         # function and stress at the crossings of
 ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
 folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
 CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
-`make crossings` writes doc/crossings.md. `make trim-sweep` and `make model-check` are not built
+`make crossings` writes doc/crossings.md; on commit 9a7d6b2 the function and stress benches met
+their rows at all four crossings (Vce 1.40 to 1.45 V, extracted core). `make trim-sweep` and `make model-check` are not built
 yet.
 
 After power-up the circuit needs about 125 to 200 ns after VCC reaches its final value before its
