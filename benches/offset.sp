@@ -145,16 +145,23 @@ set trim_code = $ofs_code
 
 * final code from the held offset
 * The offset pair acts after the hold, so a code change moves the held and the track output
-* alike, and the held offset at the final code is its track operating point plus the pedestal.
-* A second clocked pass at that code read within 0.07 mV of this (tt, and ss_cold seed 6).
+* alike, and the held offset at a code is its track operating point plus the pedestal.
+* A second clocked pass at the final code read within 0.07 mV of this (tt, and ss_cold seed 6).
+* The slope is a chord from 512 to 768, and a mismatched DAC's steps bend away from it by up to
+* 1 mV over a long move, so up to three operating points walk the code in.
+set last_code = $ofs_code
 let next = floor($ofs_code - offset/($slope) + 0.5)
-if next > 1023
-  let next = 1023
-end
-if next < 0
-  let next = 0
-end
-if next <> $ofs_code
+set round = 0
+while $round < 3
+  if next > 1023
+    let next = 1023
+  end
+  if next < 0
+    let next = 0
+  end
+  if next = $last_code
+    break
+  end
   set trim_code = "$&next"
   alter vocode dc = $trim_code
   set before = "$curplot"
@@ -170,13 +177,17 @@ if next <> $ofs_code
   * A DC solution after a transient can land on the circuit's second state (clock lines low),
   * so the point must sit on the slope.
   let track = v(outp) - v(outn)
-  let expected = ($trimmed) - ($pedestal) + ($trim_code - $ofs_code)*($slope)
+  let expected = ($trimmed) - ($pedestal) + ($trim_code - $last_code)*($slope)
   if abs(track - expected) > 5e-3
     echo "Error: operating point at offset code $trim_code is off the slope by more than 5 mV"
     quit 1
   end
   let value = track + ($pedestal)
   set trimmed = "$&value"
+  set last_code = $trim_code
+  let next = floor($trim_code - value/($slope) + 0.5)
+  let count = $round + 1
+  set round = "$&count"
 end
 let mv = ($trimmed)*1e3
 echo "trimmed_mv = $&mv"

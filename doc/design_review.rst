@@ -144,12 +144,15 @@ run showed, at the corners it was run at.
      - a binding row gives no figure
      - The offset slope comes from one DC sweep of the code from a converged point, and one
        clocked pass gives the pedestal, the held offset less the track operating point at the
-       same code. The final code's held offset is its operating point plus that pedestal, and
-       an operating point more than 5 mV off the slope stops the run. A second clocked pass at
+       same code. Up to three operating points then walk the code in, each read as held by adding
+       that pedestal, and an operating point more than 5 mV off the slope stops the run. A second clocked pass at
        the final code agreed within 0.066 mV (tt) and 0.056 mV (ss_cold seed 6). Every
        analysis is checked for a new plot and a readable output vector.
      - offset bench, 16 seeds at each corner. ss_cold seed 6, which hung in gmin stepping in
-       the CI run of 382491c, trims to −0.29 mV in a scratch copy of its deck.
+       the CI run of 382491c, trims to −0.29 mV in a scratch copy of its deck. In the CI run of
+       9a7d6b2, 47 of 48 seeds trimmed to within −0.94 to +0.97 mV with one code from the slope,
+       and ss_cold seed 11 stalled in gmin stepping at its first analysis, so the row stands in
+       the pending list with its attempts.
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time

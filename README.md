@@ -24,37 +24,41 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
 and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
 layout through Magic); the other blocks are simulated from their schematics with estimated wire
-loads. The figures marked CI come from two runs of the whole sign-off (`bash .ci/run`, commits
-3fb5bca and 382491c, 2026-12-21, both with this tree's netlists), and the others from
-`signoff sim` runs of single benches on the same netlists. Corners: tt is
-3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
-bcs ones at 3.6 V and 85 °C.
+loads. The figures marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit
+9a7d6b2, 2026-12-21, whose netlists this tree keeps. The offset row's CI figures come from that
+run's bench, which took one code from the slope after its clocked pass; the bench now walks the
+code in by up to three operating points (see Benches), which was run on two seeds' decks only. Corners: tt is 3.3 V and 27 °C,
+ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at
+3.6 V and 85 °C.
 
 | figure | limit | tt | ss_cold | ff_hot | source, run | status |
 |---|---|---|---|---|---|---|
-| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.186 % | 0.175 % | 0.189 % | extracted core, CI | met |
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.181 % | 0.179 % | 0.176 % | extracted core, CI | met |
 | switch order gap, both edges | ≥ 0 ps (own row) | 9.5 ps | 10.3 ps | 8.7 ps | extracted core, CI | met |
-| dip of H at the track edge | ≤ 100 mV (own row) | 67 mV | 44 mV | 83 mV | extracted core, CI | met |
-| H common-mode step at the hold edge | printed | 88 mV | 86 mV | 94 mV | extracted core, CI | printed |
-| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 63.2 dB | 64.5 dB | 60.6 dB | extracted core, CI | met |
-| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −69.4 dB | −67.1 dB | −71.3 dB | extracted core, CI | met |
-| track bandwidth, whole circuit | ≥ 2 GHz | 4.89 GHz | 4.41 GHz | 5.27 GHz | extracted core, CI | met |
+| dip of H at the track edge | ≤ 100 mV (own row) | 64 mV | 43 mV | 79 mV | extracted core, CI | met |
+| H common-mode step at the hold edge | printed | 89 mV | 87 mV | 95 mV | extracted core, CI | printed |
+| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 63.0 dB | 64.3 dB | 60.4 dB | extracted core, CI | met |
+| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −70.7 dB | −68.7 dB | −72.0 dB | extracted core, CI | met |
+| track bandwidth, whole circuit | ≥ 2 GHz | 4.35 GHz | 3.99 GHz | 4.59 GHz | extracted core, CI | met |
 | track bandwidth, core alone | ≥ 2 GHz | 3.99 GHz | 3.71 GHz | 4.19 GHz | extracted, th_core sign-off | met |
-| supply rejection, 100 MHz | ≥ 40 dB | 44.8 dB | 44.1 dB | 47.5 dB | extracted core, CI | met |
-| gain at code 0 (held) | ≤ −1 dB | −1.91 dB | −1.81 dB | −2.07 dB | extracted core, CI | met |
-| gain at code 255 (held) | ≥ +1 dB | +1.92 dB | +1.80 dB | +1.84 dB | extracted core, CI | met |
+| supply rejection, 100 MHz | ≥ 40 dB | 47.5 dB | 44.8 dB | 50.2 dB | extracted core, CI | met |
+| gain at code 0 (held) | ≤ −1 dB | −2.34 dB | −2.23 dB | −2.50 dB | extracted core, CI | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI | met |
 | largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
-| smallest gain step | ≥ 0 dB | 0.0092 dB (0.0089 dB over 16 seeds) | 0.0089 dB | 0.0093 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.61 to +0.69 mV | −0.85 to +0.65 mV, seed 6 hangs | −0.78 to +0.47 mV | extracted core, CI | 47 of 48, pending |
-| offset before trim, 16 seeds | reported | σ 43.3 mV | σ 44.5 mV (15 seeds) | σ 40.7 mV | extracted core, CI | reported |
+| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0085 dB | 0.0091 dB | extracted core, CI | met |
+| offset after trim, 16 seeds | within ±1 mV | −0.94 to +0.51 mV | −0.93 to +0.97 mV, seed 11 stopped after 12 minutes | −0.37 to +0.36 mV | extracted core, CI | 47 of 48, pending |
+| offset before trim, 16 seeds | reported | σ 43.2 mV | σ 45.7 mV (15 seeds) | σ 40.6 mV | extracted core, CI | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
-| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.033 % | 0.261 % | 0.040 % | extracted core, CI | not met at ss_cold, pending |
-| self-heating tail after a full-scale step | printed | 2.56 %, 11.2 ns | 2.55 %, 11.1 ns | 2.49 %, 11.2 ns | extracted core, CI | printed |
-| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.10 % | 0.10 % | 0.12 % | extracted core, signoff sim | met |
-| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.11 % | 0.11 % | 0.11 % | extracted core, signoff sim | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.74 V | 1.77 V | 1.68 V | undrawn blocks only (the core's probes fail on its extraction), CI | not met, pending |
-| highest Vbc of Q3 and Q7 | ≤ 0 V (own row) | +0.52 V | +0.47 V | +0.56 V | extracted core, CI | not met, pending |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.058 % | 0.187 % | 0.023 % | extracted core, CI | not met at ss_cold, pending |
+| self-heating tail after a full-scale step | printed | 2.30 %, 11.2 ns | 2.30 %, 11.2 ns | 2.22 %, 11.3 ns | extracted core, CI | printed |
+| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.12 % | extracted core, CI | met |
+| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.12 % | 0.13 % | 0.11 % | extracted core, CI | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI | met |
+| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.052 V | −0.060 V | −0.042 V | extracted core, CI | met |
 | model against transistors | ≤ 0.05 dB | not built | | | | pending |
+
+The highest Vce and Vbc are each at −20 °C, on Q7. At the four crossings of the ranges the
+function and stress rows are met as well (doc/crossings.md, extracted core).
 
 Every row not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -127,7 +131,7 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
 | trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
-| offset | gain code for unity from three codes, offset slope from a DC sweep of the offset code, one clocked pass for the pedestal, then the track operating point at the final code |
+| offset | gain code for unity from three codes, offset slope from a DC sweep of the offset code, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn core's inner nets are probed by their extracted names (x1/n becomes x1_n), so it runs on the extracted core only |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
@@ -144,4 +148,4 @@ core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for 
 
 `.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
 `signoff run` on every configuration in signoff/, prints the run time of every bench by corner
-and the CPU time of the whole run, and prints signoff/pending. The whole run took 70 minutes on 8 cores and 495 CPU-minutes (CI run of 382491c), far more than the 200 CPU-minutes aimed at, mostly in the 16-seed trim and offset rows, so it would not land within 120 minutes on a 2-core machine. That stands in the pending list.
+and the CPU time of the whole run, and prints signoff/pending. The whole run on commit 9a7d6b2 took 50 minutes on 8 cores and 313 CPU-minutes, against the 200 CPU-minutes aimed at, so it would not land within 120 minutes on a 2-core machine. The offset rows (86 minutes of runs), trim (70), SFDR (44) and stress (40) cost most. That stands in the pending list.

@@ -414,3 +414,13 @@ neighbouring lines but added ground capacitance to the feed master, which then r
 slowly, and the core's first-sample error grew from 0.18 to 0.32 %. The held nodes' own 0.16 %
 has to be found and removed first. Until then any layout change moves the balance at one
 corner or another.
+
+**Offset trim at the edge of its window.** With one code taken from the 512-to-768 chord after
+the clocked pass, tt seed 5 moved 68 codes and landed at −0.94 mV, and ss_cold seed 12 at
++0.97 mV (CI run of 9a7d6b2), because a mismatched DAC's steps bend away from the chord. The
+bench now walks the code in by up to three operating points, each read as held by adding the
+pedestal. Scratch copies of those two decks trim to +0.04 and −0.10 mV. The same CI run lost
+ss_cold seed 11 to a stall in gmin stepping at its very first analysis. An operating point at
+the start codes first converged, but the DC sweep after it stayed in gmin stepping for over 10
+minutes, optran from a 100 ns supply ramp stopped with timestep too small, and the default
+solver options stalled too (scratch copies of seed 11's deck). The row stands in the pending list.
