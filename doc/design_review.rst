@@ -102,7 +102,7 @@ run showed, at the corners it was run at.
        Both runs must hold the same samples (held node within 0.01 % of full scale at the
        freeze), or the bench gives no figure.
      - feedthrough bench and its script tests (a settling-only pair reads below -100 dB, known
-       couplings within 0.5 dB, unequal held samples fail). With the core extracted it reads -69.4 dB at tt, -67.1 dB at ss_cold and -71.3 dB at ff_hot, and the held nodes of the two runs agree within 0.0031 % (signoff sim, feedthrough bench).
+       couplings within 0.5 dB, unequal held samples fail). With the core extracted it reads −70.7 dB at tt, −68.7 dB at ss_cold and −72.0 dB at ff_hot (CI runs of 9a7d6b2 and d4a2235), and the held nodes of the two runs agree within 0.0031 % (signoff sim, feedthrough bench).
    * - R12
      - The output moved 7 % of the held value from 150 ps to 1 ns into hold. The hold
        buffer's 1000 um sink kicks its own gate through Cgd, and its gate resistance into
@@ -110,7 +110,7 @@ run showed, at the corners it was run at.
        125 uA with the signal.
      - held value moves in hold
      - Every large sink on a signal node is split into instances of 20 to 54 um at l = 1 or 2 um, with a gate RC of a few ps. LU2 is fed from a 1 mA PMOS source whose gate is driven by an NPN follower. Q3 runs at a constant 1 mA on a Vbe-tracking collector cascode, with no bypass capacitor on its collector.
-     - settling row (settling bench) and follower_vbc row (stress bench). Settling reads 0.033 % of the step at tt and 0.040 % at ff_hot but 0.261 % at ss_cold with the core extracted (CI run), which stands in the pending list; follower_vbc fails on Q7 only (R19).
+     - settling row (settling bench) and follower_vbc row (stress bench). Settling reads 0.058 % of the step at tt and 0.023 % at ff_hot but 0.187 % at ss_cold with the core extracted (CI runs of 9a7d6b2 and d4a2235), which stands in the pending list; follower_vbc is met (R19).
    * - R13
      - H's common mode steps up 95 mV at the hold edge, because stage 1 turns off before B
        falls.
@@ -123,7 +123,7 @@ run showed, at the corners it was run at.
        full-scale current moves about 13 %/V with VCC at 100 MHz.
      - binding row fails
      - An RC of about 2 MHz (60 kohm and 2 pF) between the offset DAC's masters and each of its gate lines. The full-scale current now moves 0.91 %/V with VCC at 100 MHz at tt, from 12.9 %/V.
-     - psrr bench, codes at both ends: 44.8 dB at tt, 44.1 dB at ss_cold and 47.5 dB at ff_hot with the core extracted (CI run of commit 3fb5bca), each at the bottom codes.
+     - psrr bench, codes at both ends: 47.5 dB at tt, 44.8 dB at ss_cold and 50.2 dB at ff_hot with the core extracted (CI runs of 9a7d6b2 and d4a2235).
    * - R15
      - With VCC ramped in 100 ns the bias line NB charges at about 6 mV/ns, and the output
        starts to follow about 300 ns after the ramp.
@@ -151,8 +151,9 @@ run showed, at the corners it was run at.
      - offset bench, 16 seeds at each corner. ss_cold seed 6, which hung in gmin stepping in
        the CI run of 382491c, trims to −0.29 mV in a scratch copy of its deck. In the CI run of
        9a7d6b2, 47 of 48 seeds trimmed to within −0.94 to +0.97 mV with one code from the slope,
-       and ss_cold seed 11 stalled in gmin stepping at its first analysis, so the row stands in
-       the pending list with its attempts.
+       and in that of d4a2235, with the code walked in, to within −0.16 to +0.14 mV. ss_cold seed
+       11 stalled in gmin stepping at its first analysis in both, so the row stands in the
+       pending list with its attempts.
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time
@@ -174,7 +175,7 @@ run showed, at the corners it was run at.
        and acquisition leaves 0.26 % of a full-scale jump in the next held sample.
      - a row measured wrongly
      - The reference is the same run's settled level plus its self-heating tail, fitted from 1 to 25 ns after each step, so it has the same power history. The tail is printed apart.
-     - settling bench at every corner: 0.033 % at tt, 0.261 % at ss_cold and 0.040 % at ff_hot with the core extracted, and a self-heating tail of 2.5 to 2.6 % with an 11.2 ns time constant printed apart (CI run). The ss_cold figure stands in the pending list.
+     - settling bench at every corner: 0.058 % at tt, 0.187 % at ss_cold and 0.023 % at ff_hot with the core extracted, and a self-heating tail of 2.2 to 2.3 % with an 11.2 ns time constant printed apart (CI runs of 9a7d6b2 and d4a2235). The ss_cold figure stands in the pending list.
    * - R22
      - As planned, the next landing would cost 490 to 590 CPU-minutes.
      - CI time
@@ -183,9 +184,11 @@ run showed, at the corners it was run at.
        and takes held gain at the end codes only (0.30 and 0.47 of their old CPU time, figures
        within 0.003 dB and 0.2 mV). The function, feedthrough, supply-rejection, recovery and
        settling benches run at a 10 ps step limit, the stress bench at reltol = 3e-4, and SFDR
-       at 10 ps. A 12 ns stress run missed the worst case (1.60 against 1.74 V), so the stress
+       at 10 ps. A 13 ns stress run missed the worst case (1.60 against 1.74 V), so the stress
        run stays at 20 ns. Every bench's run time by corner is printed.
-     - CI log, which prints every bench's run time by corner. The whole run still costs far more than 200 CPU-minutes (the trim bench alone about 170 and the offset bench about 170 on a fully loaded 8-core machine), which stands in the pending list.
+     - CI log, which prints every bench's run time by corner. The CI run of d4a2235 took 311
+       CPU-minutes and 45 minutes on 8 cores, from 495 in that of 382491c, still past 200, which
+       stands in the pending list.
    * - R23
      - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
        drawn as one single-emitter cell passes LVS at half size.

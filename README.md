@@ -24,10 +24,10 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
 and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
 layout through Magic); the other blocks are simulated from their schematics with estimated wire
-loads. The figures marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit
-9a7d6b2, 2026-12-21, whose netlists this tree keeps. The offset row's CI figures come from that
-run's bench, which took one code from the slope after its clocked pass; the bench now walks the
-code in by up to three operating points (see Benches), which was run on two seeds' decks only. Corners: tt is 3.3 V and 27 °C,
+loads. The figures marked CI come from the runs of the whole sign-off (`bash .ci/run`) on commits
+9a7d6b2 and d4a2235, 2026-12-21, whose netlists this tree keeps. The two runs differ only in the
+offset bench, which in d4a2235 walks the code in by up to three operating points after its
+clocked pass, and the offset figures are d4a2235's. Corners: tt is 3.3 V and 27 °C,
 ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at
 3.6 V and 85 °C.
 
@@ -46,7 +46,7 @@ ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff wi
 | gain at code 255 (held) | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI | met |
 | largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
 | smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0085 dB | 0.0091 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.94 to +0.51 mV | −0.93 to +0.97 mV, seed 11 stopped after 12 minutes | −0.37 to +0.36 mV | extracted core, CI | 47 of 48, pending |
+| offset after trim, 16 seeds | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV, seed 11 stopped after 12 minutes | −0.11 to +0.11 mV | extracted core, CI | 47 of 48, pending |
 | offset before trim, 16 seeds | reported | σ 43.2 mV | σ 45.7 mV (15 seeds) | σ 40.6 mV | extracted core, CI | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
 | held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.058 % | 0.187 % | 0.023 % | extracted core, CI | not met at ss_cold, pending |
@@ -148,4 +148,4 @@ core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for 
 
 `.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
 `signoff run` on every configuration in signoff/, prints the run time of every bench by corner
-and the CPU time of the whole run, and prints signoff/pending. The whole run on commit 9a7d6b2 took 50 minutes on 8 cores and 313 CPU-minutes, against the 200 CPU-minutes aimed at, so it would not land within 120 minutes on a 2-core machine. The offset rows (86 minutes of runs), trim (70), SFDR (44) and stress (40) cost most. That stands in the pending list.
+and the CPU time of the whole run, and prints signoff/pending. The whole run on commit d4a2235 took 45 minutes on 8 cores and 311 CPU-minutes, against the 200 CPU-minutes aimed at, so it would not land within 120 minutes on a 2-core machine. The offset rows (89 minutes of runs), trim (58), stress (41) and SFDR (36) cost most. That stands in the pending list.
