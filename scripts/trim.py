@@ -133,9 +133,13 @@ def held_ratio(code, held, track):
     fail(f"code {code} outside the held codes")
 
 
+def held_gains(measured, held):
+    """Held gain at every code: the track gain of every code times its held-to-track ratio."""
+    return [g * held_ratio(c, held, measured) for c, g in enumerate(every_code(measured))]
+
+
 def figures(measured, held):
-    track = every_code(measured)
-    gains = [g * held_ratio(c, held, measured) for c, g in enumerate(track)]
+    gains = held_gains(measured, held)
     steps = [20 * math.log10(b / a) for a, b in zip(gains, gains[1:])]
     worst_up = max(range(len(steps)), key=lambda k: steps[k])
     worst_down = min(range(len(steps)), key=lambda k: steps[k])
@@ -151,7 +155,7 @@ def figures(measured, held):
         "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
         "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
         # code 255 is measured too, as a check of the fit and the superposition
-        "superposition_255_db": 20 * math.log10(track[255] / measured[255]),
+        "superposition_255_db": 20 * math.log10(every_code(measured)[255] / measured[255]),
     }
 
 

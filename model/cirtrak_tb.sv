@@ -1,0 +1,141 @@
+// Cirtrak model testbench: held gain at every gain code, with checks on offset, supply and x
+`timescale 1ps / 1fs
+
+module cirtrak_tb;
+
+  localparam real PERIOD_PS = 800.0;
+  localparam real READ_PS = 285.0;
+  localparam real LEVEL = 0.1;
+  localparam real COMMON = 2.7;
+
+  real inp = COMMON;
+  real inn = COMMON;
+  real vcc = 3.3;
+  real outp;
+  real outn;
+  logic clkp = 1'b1;
+  logic clkn = 1'b0;
+  logic [7:0] gain = 8'd128;
+  logic [9:0] ofs = 10'd512;
+
+  cirtrak #(
+`include "cirtrak_params.svh"
+  ) dut (
+    .inp(inp), .inn(inn), .clkp(clkp), .clkn(clkn), .outp(outp), .outn(outn),
+    .gain(gain), .ofs(ofs), .vcc(vcc)
+  );
+
+  integer errors;
+  real held_high;
+  real held_low;
+  real gains [0:255];
+  real value;
+  real reference;
+  real middle;
+  real upper;
+  real lower;
+  real coupling_middle;
+  real coupling_top;
+  integer code;
+
+  // outputs never unknown or NaN
+  always @(outp or outn) begin
+    if ($time > 0 && (outp != outp || outn != outn)) begin
+      $display("Error: output unknown at %0t ps", $time);
+      errors = errors + 1;
+    end
+  end
+
+  task automatic drive(input real differential);
+    inp = COMMON + differential / 2.0;
+    inn = COMMON - differential / 2.0;
+  endtask
+
+  // one clock period from a track edge, read READ_PS after the hold edge
+  task automatic held_sample(output real sample);
+    clkp = 1'b1;
+    clkn = 1'b0;
+    #(PERIOD_PS / 2.0);
+    clkp = 1'b0;
+    clkn = 1'b1;
+    #(READ_PS);
+    sample = outp - outn;
+    #(PERIOD_PS / 2.0 - READ_PS);
+  endtask
+
+  initial begin
+    errors = 0;
+
+    // held gain at every code
+    for (code = 0; code < 256; code = code + 1) begin
+      gain = code[7:0];
+      drive(LEVEL);
+      held_sample(held_high);
+      held_sample(held_high);
+      drive(-LEVEL);
+      held_sample(held_low);
+      held_sample(held_low);
+      gains[code] = (held_high - held_low) / (2.0 * LEVEL);
+      $display("held %0d %.9e", code, gains[code]);
+    end
+
+    // the fine and coarse steps all raise the gain
+    for (code = 1; code < 256; code = code + 1)
+      if (!(gains[code] > gains[code - 1])) begin
+        $display("Error: held gain falls from code %0d to %0d", code - 1, code);
+        errors = errors + 1;
+      end
+
+    // offset codes about 512 move the output equally each way, upward for the higher code
+    gain = 8'd128;
+    drive(0.0);
+    ofs = 10'd512;
+    held_sample(middle);
+    held_sample(middle);
+    ofs = 10'd768;
+    held_sample(upper);
+    ofs = 10'd256;
+    held_sample(lower);
+    if (!(upper > middle) || (upper + lower - 2.0 * middle) > 1.0e-6 * (upper - middle)
+        || (upper + lower - 2.0 * middle) < -1.0e-6 * (upper - middle)) begin
+      $display("Error: offset codes 256, 512 and 768 give %.6e, %.6e and %.6e V", lower, middle,
+               upper);
+      errors = errors + 1;
+    end
+
+    // VCC moves the output through the offset DAC, so far more at code 1023 than at 512
+    ofs = 10'd512;
+    vcc = 3.4;
+    held_sample(value);
+    coupling_middle = (value - middle) / 0.1;
+    vcc = 3.3;
+    ofs = 10'd1023;
+    held_sample(reference);
+    vcc = 3.4;
+    held_sample(value);
+    coupling_top = (value - reference) / 0.1;
+    vcc = 3.3;
+    ofs = 10'd512;
+    $display("offset_1023_v = %.9e", reference - middle);
+    $display("supply_1023_v_per_v = %.9e", coupling_top);
+    $display("supply_512_v_per_v = %.9e", coupling_middle);
+    if (coupling_middle > 0.05 * coupling_top || coupling_middle < -0.05 * coupling_top) begin
+      $display("Error: VCC coupling %.3e V/V at offset code 512 against %.3e V/V at 1023",
+               coupling_middle, coupling_top);
+      errors = errors + 1;
+    end
+
+    // output common mode follows VCC
+    held_sample(value);
+    if ((outp + outn) / 2.0 > vcc || (outp + outn) / 2.0 < vcc - 3.0) begin
+      $display("Error: output common mode %.3f V", (outp + outn) / 2.0);
+      errors = errors + 1;
+    end
+
+    if (errors > 0)
+      $fatal(1, "cirtrak_tb: %0d errors", errors);
+    $display("cirtrak_tb: passed");
+    $finish;
+  end
+
+endmodule
