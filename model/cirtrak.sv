@@ -15,9 +15,11 @@ module cirtrak #(
   parameter real TRACK_BW_HZ = 4.0e9,
   parameter real FRONT_GAIN = 0.925,
 
-  // gain cell law, G = CELL_GAIN * k (1 + CELL_A) / (1 + CELL_A k), k = tail / CELL_NOMINAL_A
+  // gain cell law, G = CELL_GAIN k (1 + CELL_A) / (1 + a k), k = tail / CELL_NOMINAL_A,
+  // a = CELL_A + CELL_A_PER_K (k - 1)
   parameter real CELL_GAIN = 1.0,
   parameter real CELL_A = 0.3,
+  parameter real CELL_A_PER_K = 0.0,
   parameter real CELL_NOMINAL_A = 1.0e-3,
 
   // gain DAC: fixed part, coarse unit, fine cell and the fine section's mirror ratio
@@ -36,8 +38,9 @@ module cirtrak #(
   parameter real OFFSET_SUPPLY_PER_V = 0.009,
   parameter real VCC_NOMINAL = 3.3,
 
-  // hold mode
-  parameter real HELD_RATIO = 0.965,
+  // hold mode, the held-to-track ratio at CELL_NOMINAL_A and its slope against the tail
+  parameter real HELD_RATIO = 0.96,
+  parameter real HELD_RATIO_PER_A = 0.0,
   parameter real DROOP_V_PER_S = 0.0,
   parameter real DROOP_PER_S = 0.0,
   parameter real FEEDTHROUGH = 3.0e-4,
@@ -71,10 +74,16 @@ module cirtrak #(
                    + GAIN_FINE_CELL_A * GAIN_FINE_RATIO * real'(code[3:0]);
   endfunction
 
-  function automatic real cell_gain(input real tail);
+  function automatic real cell_gain(input real current);
     real k;
-    k = tail / CELL_NOMINAL_A;
-    cell_gain = CELL_GAIN * k * (1.0 + CELL_A) / (1.0 + CELL_A * k);
+    real a;
+    k = current / CELL_NOMINAL_A;
+    a = CELL_A + CELL_A_PER_K * (k - 1.0);
+    cell_gain = CELL_GAIN * k * (1.0 + CELL_A) / (1.0 + a * k);
+  endfunction
+
+  function automatic real held_ratio(input real current);
+    held_ratio = HELD_RATIO + HELD_RATIO_PER_A * (current - CELL_NOMINAL_A);
   endfunction
 
   // offset DAC, offset binary
@@ -92,6 +101,7 @@ module cirtrak #(
   real motion_at_edge;
   real vin;
   real vin_last;
+  real tail;
   real differential;
   real common;
   logic holding;
@@ -129,8 +139,9 @@ module cirtrak #(
       held = held + (vin - held) * STEP_S / TAU_S;
 
     // gain, offset and supply coupling
-    differential = FRONT_GAIN * cell_gain(tail_current(gain))
-                   * (holding ? HELD_RATIO * (held + motion - motion_at_edge) : held)
+    tail = tail_current(gain);
+    differential = FRONT_GAIN * cell_gain(tail)
+                   * (holding ? held_ratio(tail) * (held + motion - motion_at_edge) : held)
                    + OFFSET_OHM * offset_current(ofs)
                      * (1.0 + OFFSET_SUPPLY_PER_V * (vcc - VCC_NOMINAL));
     common = vcc - OUT_DROP_V;

@@ -26,14 +26,15 @@ NOMINAL_TAIL_A = 1.0e-3
 FINE_CELLS_PER_COARSE = {"gain": 10, "offset": 16}
 
 # clock of the core run: second hold edge at 1.815 ns, held values read at 2.1 ns as in the
-# trim bench, the parked hold read for droop once the pedestal has settled and for feedthrough
-# from the freeze
+# trim bench, and the parked hold after it read for droop once the pedestal has settled; the
+# sine runs park the first hold instead and are read for feedthrough from the freeze
 HOLD_EDGE_S = 1.815e-9
 READ_S = 2.1e-9
 DROOP_BEGIN_S = 2.4e-9
-DROOP_END_S = 3.0e-9
-FREEZE_S = 1.915e-9
-SINE_END_S = 3.0e-9
+DROOP_END_S = 2.8e-9
+FREEZE_S = 1.115e-9
+SINE_END_S = 2.2e-9
+MODEL_STEP_PS = 2.0
 FEEDTHROUGH_HZ = 600e6
 LEVEL_V = 0.1
 
@@ -148,15 +149,23 @@ def waveform(path):
 # ---- parameters ----
 
 def gain_dac_terms(currents):
-    """Fixed part, coarse unit and fine cell of the gain DAC from its currents at codes 0, 15, 240."""
-    fixed = currents[0]
-    coarse = (currents[240] - currents[0]) / 15
+    """Fixed part, coarse unit and fine cell of the gain DAC from its currents at measured codes.
+
+    The coarse codes (fine code 0, at least three) give the fixed part and the coarse unit by a
+    straight-line fit, since the coarse array bows by about 0.1 % of its current at mid scale; the
+    fine unit is the step from code 0 to code 15.
+    """
+    coarse_codes = sorted(code for code in currents if code % 16 == 0)
+    if len(coarse_codes) < 3 or 0 not in currents or 15 not in currents:
+        fail("the gain DAC needs codes 0 and 15 and three or more coarse codes")
+    coarse, fixed = numpy.polyfit([code >> 4 for code in coarse_codes],
+                                  [currents[code] for code in coarse_codes], 1)
     fine = (currents[15] - currents[0]) / 15
     if not (fixed > 0 and coarse > 0 and fine > 0):
         fail(f"gain DAC currents do not rise with code: {currents}")
     cell = coarse / FINE_CELLS_PER_COARSE["gain"]
-    return {"GAIN_FIXED_A": fixed, "GAIN_COARSE_A": coarse, "GAIN_FINE_CELL_A": cell,
-            "GAIN_FINE_RATIO": fine / cell}
+    return {"GAIN_FIXED_A": float(fixed), "GAIN_COARSE_A": float(coarse),
+            "GAIN_FINE_CELL_A": float(cell), "GAIN_FINE_RATIO": float(fine / cell)}
 
 
 def offset_dac_terms(differences):
@@ -183,23 +192,26 @@ def supply_coupling(dc_low, dc_high, ac_low, ac_high):
 
 
 def fit_law(tails, gains, nominal=NOMINAL_TAIL_A):
-    """CELL_GAIN and CELL_A of G = CELL_GAIN k (1 + a)/(1 + a k), k = tail/nominal.
+    """CELL_GAIN, CELL_A and CELL_A_PER_K of the gain cell's law, and its largest residual in dB.
 
-    k/G is a straight line in k, p + q k with a = q/p and CELL_GAIN = 1/(p (1 + a)), which we fit
-    by least squares.
+    G = CELL_GAIN k (1 + a0)/(1 + a k), k = tail/nominal, a = a0 + a1 (k - 1). With a constant
+    a, k/G would be a straight line in k, but on the transistors it bends (0.013 dB from the
+    line at tt), so we let a move with the tail: k/G = p + q k + r k^2, a1 = r/p, a0 = (q + r)/p
+    and CELL_GAIN = 1/(p (1 + a0)), fitted by least squares.
     """
     k = numpy.asarray(tails, float) / nominal
     gains = numpy.asarray(gains, float)
-    if len(k) < 3 or len(k) != len(gains) or numpy.any(k <= 0) or numpy.any(gains <= 0):
-        fail("the gain cell's law needs three or more positive tail currents and gains")
-    q, p = numpy.polyfit(k, k / gains, 1)
+    if len(k) < 4 or len(k) != len(gains) or numpy.any(k <= 0) or numpy.any(gains <= 0):
+        fail("the gain cell's law needs four or more positive tail currents and gains")
+    r, q, p = numpy.polyfit(k, k / gains, 2)
     if p <= 0:
         fail("the gain cell's law does not fit: k/G falls through zero")
-    a = q / p
-    gain = 1 / (p * (1 + a))
-    model = gain * k * (1 + a) / (1 + a * k)
+    a1 = r / p
+    a0 = (q + r) / p
+    gain = 1 / (p * (1 + a0))
+    model = gain * k * (1 + a0) / (1 + (a0 + a1 * (k - 1)) * k)
     residual = float(numpy.max(numpy.abs(20 * numpy.log10(model / gains))))
-    return gain, a, residual
+    return gain, a0, a1, residual
 
 
 def at(wave, name, when):
@@ -215,12 +227,11 @@ def slope(wave, name, begin, end):
     return float(numpy.polyfit(wave["time"][inside], wave[name][inside], 1)[0])
 
 
-def hold_terms(high, low, level=LEVEL_V):
+def hold_terms(high, low, level=LEVEL_V, droop=True):
     """Held-to-track ratio, droop and the core's held gain from the runs at +level and -level.
 
     The ratio is read at the chip side (the gain cell's output) at READ_S and the droop on the core's
-    output over the parked hold. The model droops from its hold edge, so the ratio is divided by its
-    own droop up to the read to land on the measured value there.
+    output over the parked hold, once its pedestal has settled.
     """
     track = high["vout"][0] - low["vout"][0]
     if track == 0:
@@ -229,15 +240,29 @@ def hold_terms(high, low, level=LEVEL_V):
     core_held = at(high, "vo", READ_S) - at(low, "vo", READ_S)
     if core_held == 0:
         fail("the level runs give no held difference at the core")
-    per_volt = core_held / (2 * level)
-    rate_high = slope(high, "vo", DROOP_BEGIN_S, DROOP_END_S)
-    rate_low = slope(low, "vo", DROOP_BEGIN_S, DROOP_END_S)
-    droop_per_s = -(rate_high - rate_low) / core_held
-    droop_v_per_s = (rate_high + rate_low) / 2 / per_volt
-    core_gain_a = core_held / (at(high, "va", READ_S) - at(low, "va", READ_S))
-    return {"HELD_RATIO": ratio / (1 - droop_per_s * (READ_S - HOLD_EDGE_S)),
-            "DROOP_V_PER_S": droop_v_per_s, "DROOP_PER_S": droop_per_s,
-            "held_ratio_db": 20 * math.log10(ratio), "core_held_gain": core_gain_a}
+    terms = {"ratio": ratio,
+             "core_held_gain": core_held / (at(high, "va", READ_S) - at(low, "va", READ_S))}
+    if droop:
+        rate_high = slope(high, "vo", DROOP_BEGIN_S, DROOP_END_S)
+        rate_low = slope(low, "vo", DROOP_BEGIN_S, DROOP_END_S)
+        terms["droop_per_s"] = -(rate_high - rate_low) / core_held
+        terms["droop_v_per_s"] = (rate_high + rate_low) / 2 / (core_held / (2 * level))
+    return terms
+
+
+def held_ratio_terms(tails, ratios, droop_per_s, nominal=NOMINAL_TAIL_A):
+    """HELD_RATIO at the nominal tail and its slope against the tail, from two codes' ratios.
+
+    The model droops from its hold edge, so each ratio is divided by the model's own droop up to
+    the read, to land on the measured value there.
+    """
+    (tail_low, tail_high), (ratio_low, ratio_high) = tails, ratios
+    if tail_high <= tail_low:
+        fail("the held ratio needs two codes with rising tail current")
+    scale = 1 / (1 - droop_per_s * (READ_S - HOLD_EDGE_S))
+    per_a = (ratio_high - ratio_low) * scale / (tail_high - tail_low)
+    return {"HELD_RATIO": ratio_low * scale + per_a * (nominal - tail_low),
+            "HELD_RATIO_PER_A": per_a}
 
 
 def feedthrough_terms(live, frozen, core_held_gain, begin=FREEZE_S, end=SINE_END_S,
@@ -374,10 +399,10 @@ def parameters(folder, header, netlist, vdd):
                        folder)
     front = figures(text, front_names)
     middle = len(LAW_CODES) // 2
-    cell_gain, cell_a, law_residual = fit_law(
+    cell_gain, cell_a, cell_a_per_k, law_residual = fit_law(
         [tails[c] for c in LAW_CODES], [front[f"cell_gain_{k}"] for k in range(len(LAW_CODES))])
     params.update({"FRONT_GAIN": front[f"front_gain_{middle}"], "CELL_GAIN": cell_gain,
-                   "CELL_A": cell_a, "CELL_NOMINAL_A": NOMINAL_TAIL_A,
+                   "CELL_A": cell_a, "CELL_A_PER_K": cell_a_per_k, "CELL_NOMINAL_A": NOMINAL_TAIL_A,
                    "OFFSET_OHM": front["offset_ohm"], "VCC_NOMINAL": vdd,
                    "OUT_DROP_V": front["out_drop_v"]})
     loads = {name: front[name] for name in ("ig_v", "igd_v", "iop_v", "ion_v")}
@@ -388,13 +413,22 @@ def parameters(folder, header, netlist, vdd):
                                                     core_params), folder)
     core = figures(text, ["core_f3db_hz"])
     params["TRACK_BW_HZ"] = core["core_f3db_hz"]
-    hold = hold_terms(waveform(folder_core / "level_1"), waveform(folder_core / "level_-1"))
+    hold = {code: hold_terms(waveform(folder_core / f"level_{code}_1"),
+                             waveform(folder_core / f"level_{code}_-1"), droop=code == 255)
+            for code in (0, 255)}
+    droop_per_s = hold[255]["droop_per_s"]
+    params.update(held_ratio_terms((tails[0], tails[255]),
+                                   (hold[0]["ratio"], hold[255]["ratio"]), droop_per_s))
+    params["DROOP_PER_S"] = droop_per_s
+    params["DROOP_V_PER_S"] = hold[255]["droop_v_per_s"]
     ft = feedthrough_terms(waveform(folder_core / "sine_1"), waveform(folder_core / "sine_2"),
-                           hold["core_held_gain"])
-    params.update({k: v for k, v in hold.items() if k.isupper()})
+                           hold[255]["core_held_gain"])
     params.update({k: v for k, v in ft.items() if k.isupper()})
     params["FEEDTHROUGH_HZ"] = FEEDTHROUGH_HZ
-    printed = {"law_residual_db": law_residual, "held_ratio_db": hold["held_ratio_db"],
+    params["STEP_PS"] = MODEL_STEP_PS
+    printed = {"law_residual_db": law_residual,
+               "held_ratio_0_db": 20 * math.log10(hold[0]["ratio"]),
+               "held_ratio_255_db": 20 * math.log10(hold[255]["ratio"]),
                "feedthrough_db": ft["feedthrough_db"], "dac_load_moved_v": moved}
     return params, printed
 

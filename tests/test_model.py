@@ -19,7 +19,8 @@ def db(ratio):
 # ---- DAC terms ----
 
 def gain_dac(fixed=800e-6, coarse=32e-6, fine=1.6e-6):
-    return {code: fixed + coarse * (code >> 4) + fine * (code & 15) for code in (0, 15, 240)}
+    return {code: fixed + coarse * (code >> 4) + fine * (code & 15)
+            for code in (0, 15, 64, 128, 240)}
 
 
 def test_gain_dac_known_answer():
@@ -38,6 +39,13 @@ def test_gain_dac_mirror_made_one_to_one():
 def test_gain_dac_falling_current_fails():
     with pytest.raises(bench.BenchError):
         bench.gain_dac_terms(gain_dac(coarse=-32e-6))
+
+
+def test_gain_dac_missing_code_fails():
+    currents = gain_dac()
+    del currents[15]
+    with pytest.raises(bench.BenchError):
+        bench.gain_dac_terms(currents)
 
 
 def offset_dac(coarse=4e-6, fine=0.125e-6, sign=1):
@@ -75,37 +83,39 @@ def test_supply_coupling_without_span_fails():
 
 # ---- gain cell's law ----
 
-def law(tails, gain=1.1, a=0.3, nominal=1e-3):
+def law(tails, gain=1.1, a=0.3, a_per_k=0.0, nominal=1e-3):
     k = numpy.asarray(tails) / nominal
-    return gain * k * (1 + a) / (1 + a * k)
+    return gain * k * (1 + a) / (1 + (a + a_per_k * (k - 1)) * k)
 
 
 TAILS = [0.8e-3, 0.925e-3, 1.05e-3, 1.17e-3, 1.29e-3]
 
 
 def test_law_known_answer():
-    gain, a, residual = bench.fit_law(TAILS, law(TAILS))
+    gain, a, a_per_k, residual = bench.fit_law(TAILS, law(TAILS, a_per_k=0.05))
     assert gain == pytest.approx(1.1, rel=1e-9)
     assert a == pytest.approx(0.3, rel=1e-9)
+    assert a_per_k == pytest.approx(0.05, rel=1e-6)
     assert residual < 1e-9
 
 
 def test_law_twice_the_gain():
-    gain, a, _ = bench.fit_law(TAILS, 2 * law(TAILS))
+    gain, a, a_per_k, _ = bench.fit_law(TAILS, 2 * law(TAILS))
     assert gain == pytest.approx(2.2, rel=1e-9)
     assert a == pytest.approx(0.3, rel=1e-9)
+    assert a_per_k == pytest.approx(0, abs=1e-9)
 
 
 def test_law_residual_shows_a_bent_point():
     gains = law(TAILS)
     gains[2] *= 1.01
-    _, _, residual = bench.fit_law(TAILS, gains)
+    _, _, _, residual = bench.fit_law(TAILS, gains)
     assert 0.02 < residual < db(1.01)
 
 
-def test_law_needs_three_points():
+def test_law_needs_four_points():
     with pytest.raises(bench.BenchError):
-        bench.fit_law(TAILS[:2], law(TAILS[:2]))
+        bench.fit_law(TAILS[:3], law(TAILS[:3]))
 
 
 # ---- core runs ----
@@ -122,25 +132,41 @@ def level_run(sign, ratio=0.96, droop_per_s=2e6, level=0.1, cell=1.04, core=0.94
 
 def test_hold_terms_known_answer():
     terms = bench.hold_terms(level_run(1), level_run(-1))
-    assert terms["DROOP_PER_S"] == pytest.approx(2e6 / (1 - 2e6 * (bench.READ_S - bench.HOLD_EDGE_S)),
+    read = 0.96 * (1 - 2e6 * (bench.READ_S - bench.HOLD_EDGE_S))
+    assert terms["ratio"] == pytest.approx(read, rel=1e-9)
+    assert terms["droop_per_s"] == pytest.approx(2e6 / (1 - 2e6 * (bench.READ_S - bench.HOLD_EDGE_S)),
                                                  rel=1e-6)
-    assert terms["DROOP_V_PER_S"] == pytest.approx(0, abs=1e-6)
-    # the model's own droop up to the read lands it on the measured ratio
-    read = terms["HELD_RATIO"] * (1 - terms["DROOP_PER_S"] * (bench.READ_S - bench.HOLD_EDGE_S))
-    assert read == pytest.approx(0.96 * (1 - 2e6 * (bench.READ_S - bench.HOLD_EDGE_S)), rel=1e-9)
+    assert terms["droop_v_per_s"] == pytest.approx(0, abs=1e-6)
     assert terms["core_held_gain"] == pytest.approx(read * 0.94, rel=1e-9)
 
 
 def test_hold_terms_swapped_levels_keep_the_ratio():
     straight = bench.hold_terms(level_run(1), level_run(-1))
     swapped = bench.hold_terms(level_run(-1), level_run(1))
-    assert swapped["HELD_RATIO"] == pytest.approx(straight["HELD_RATIO"])
-    assert swapped["DROOP_PER_S"] == pytest.approx(straight["DROOP_PER_S"])
+    assert swapped["ratio"] == pytest.approx(straight["ratio"])
+    assert swapped["droop_per_s"] == pytest.approx(straight["droop_per_s"])
 
 
 def test_hold_terms_without_difference_fail():
     with pytest.raises(bench.BenchError):
         bench.hold_terms(level_run(1), level_run(1))
+
+
+def test_held_ratio_terms_known_answer():
+    terms = bench.held_ratio_terms((0.8e-3, 1.3e-3), (0.962, 0.957), 0.0)
+    assert terms["HELD_RATIO_PER_A"] == pytest.approx(-0.005 / 0.5e-3)
+    assert terms["HELD_RATIO"] == pytest.approx(0.962 - 0.005 * 0.4)
+    # the model's droop up to the read brings it back to the measured ratios
+    droop = 1e6
+    terms = bench.held_ratio_terms((0.8e-3, 1.3e-3), (0.962, 0.957), droop)
+    kept = 1 - droop * (bench.READ_S - bench.HOLD_EDGE_S)
+    at_low = terms["HELD_RATIO"] + terms["HELD_RATIO_PER_A"] * (0.8e-3 - 1e-3)
+    assert at_low * kept == pytest.approx(0.962)
+
+
+def test_held_ratio_terms_codes_swapped_fail():
+    with pytest.raises(bench.BenchError):
+        bench.held_ratio_terms((1.3e-3, 0.8e-3), (0.957, 0.962), 0.0)
 
 
 def sine_runs(magnitude=3e-4, degrees=60.0, gain=0.9):

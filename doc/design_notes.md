@@ -424,3 +424,43 @@ ss_cold seed 11 to a stall in gmin stepping at its very first analysis. An opera
 the start codes first converged, but the DC sweep after it stayed in gmin stepping for over 10
 minutes, optran from a 100 ns supply ramp stopped with timestep too small, and the default
 solver options stalled too (scratch copies of seed 11's deck). The row stands in the pending list.
+
+## Model
+
+The model bench (scripts/model_bench.py) takes the model's parameters from block decks in
+benches/model and compares its held gain at every code with the trim bench's build. Figures
+below are its gain_error_db at tt unless stated (signoff sim, th_core extracted).
+
+**The gain cell stalled when driven from ideal sources.** A deck with the gain cell's inputs on
+two behavioural sources at the core's output level never reached an operating point: every
+point stalled in gmin stepping on the V-to-I pair (timestep too small), with or without the
+bench's solver options, for 5.5 CPU-minutes. Driven by the input buffer and the core, as in the
+circuit, each point converges in a few seconds, so the gain cell's law is measured in that
+chain, at the gain cell's own ports.
+
+**Offset currents were guessed.** With 125 µA on each offset input (a guess) against the
+64 µA that the offset DAC gives at code 512, the track gain from the blocks missed the whole
+circuit's by −0.016 dB at code 0 and −0.022 dB at code 255. With the DAC run's own currents
+the misses are 0.002 and 0.003 dB, so every deck now takes its DAC currents from the DAC run.
+
+**Held ratio on bench currents.** Read 285 ps into hold at the chip side, the held-to-track
+ratio was −0.376 dB with bench currents into the gain cell, −0.352 dB with the two DACs in
+their place and −0.339 dB with the top cell's 10 fF loads between blocks added as well (scratch
+copy, mid code), against −0.333 dB at code 0 and −0.346 dB at code 255 in the trim bench's
+clocked runs. The gain cell's output is still on a slope of about 1.4 % per 100 ps there, so
+its load decides the figure. The core deck now has the DACs, the wire loads, and runs at codes
+0 and 255, and reads −0.334 and −0.346 dB.
+
+**A behavioural clock changed the core.** Picking one of two clock waveforms with a behavioural
+source cut the core's AC bandwidth from 3.77 to 3.66 GHz and moved the held ratio to −0.41 dB,
+with the same DC levels and edges. The clock is a plain PWL source again, its edges moved by
+alterparam between the two kinds of run.
+
+**Verilator wrapped a large parameter.** A parameter list written as `.TRACK_BW_HZ(4070980000)`
+was read by Verilator as a 32-bit integer, wrapped negative, and the model's track pole
+diverged (held gain near 1e249 at code 255), while Icarus read it right. Every value is now
+written with an exponent.
+
+**$isunknown in Icarus.** `$isunknown({clkp, clkn, gain, ofs})` inside the model's loop read 1
+at two instants where every bit was known (Icarus 13), which made the outputs NaN. A reduction
+XOR compared with x does the same check and reads right. The case was not reduced further.
