@@ -1,10 +1,10 @@
 // Cirtrak, real-number model of the track-and-hold with its gain and offset trims
 //
-// In track the held node follows the differential input through one pole at the core's tracked
+// In track the held node follows the differential input through one pole at the core's
 // bandwidth. From the hold edge (CLKP falling below CLKN) it stands still but for its droop, and
-// the output is that value scaled by the held-to-track ratio plus the feedthrough of the input's
-// motion since the edge. The offset DAC's term carries its supply coupling. Gain and offset follow the two DACs' cell
-// currents through the gain cell's law.
+// the output is that value times the held-to-track ratio plus the feedthrough of the input's
+// motion since the edge. Gain and offset follow the two DACs' cell currents, the gain through
+// the gain cell's law, and the offset DAC's current carries its supply coupling.
 `timescale 1ps / 1fs
 
 module cirtrak #(

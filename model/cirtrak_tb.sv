@@ -41,7 +41,7 @@ module cirtrak_tb;
   // outputs never unknown or NaN
   always @(outp or outn) begin
     if ($time > 0 && (outp != outp || outn != outn)) begin
-      $display("Error: output unknown at %0t ps", $time);
+      $display("Error: output unknown at %.1f ps", $realtime);
       errors = errors + 1;
     end
   end

@@ -376,17 +376,13 @@ def parameters(folder, header, netlist, vdd):
                  + [f"gain_dump_a_{c}" for c in (0, 15, 64, 128, 192, 240, 255)]
                  + [f"offset_dac_a_{c}" for c in (0, 31, 512, 1023)] + ["offset_side_a_512"]
                  + [f"offset_ac_{part}_{c}" for part in ("re", "im") for c in (0, 1023)])
+    # The DACs run first at levels from the design, so that the gain cell gets their currents,
+    # and again at the gain cell's own levels. Their DC currents hardly move (0.04 % at ss_cold
+    # for 0.12 V), but the offset DAC's supply coupling moves by a quarter.
     guess = {"ig_v": vdd - 1.75, "igd_v": vdd - 1.7, "iop_v": vdd - 1.77, "ion_v": vdd - 1.77}
     _, text = simulate("dacs", block_deck(DECKS / "dacs.sp", header, netlist, guess), folder)
     dac = figures(text, dac_names)
     tails = {c: dac[f"gain_dac_a_{c}"] for c in (0, 15, 64, 128, 192, 240, 255)}
-    params = {}
-    params.update(gain_dac_terms(tails))
-    params.update(offset_dac_terms({c: dac[f"offset_dac_a_{c}"] for c in (0, 31, 1023)}))
-    params["OFFSET_SUPPLY_PER_V"] = supply_coupling(
-        dac["offset_dac_a_0"], dac["offset_dac_a_1023"],
-        complex(dac["offset_ac_re_0"], dac["offset_ac_im_0"]),
-        complex(dac["offset_ac_re_1023"], dac["offset_ac_im_1023"]))
 
     front_params = {f"tail_a_{k}": tails[c] for k, c in enumerate(LAW_CODES)}
     front_params["sum_a"] = dac["gain_dac_a_0"] + dac["gain_dump_a_0"]
@@ -401,12 +397,23 @@ def parameters(folder, header, netlist, vdd):
     middle = len(LAW_CODES) // 2
     cell_gain, cell_a, cell_a_per_k, law_residual = fit_law(
         [tails[c] for c in LAW_CODES], [front[f"cell_gain_{k}"] for k in range(len(LAW_CODES))])
+    loads = {name: front[name] for name in ("ig_v", "igd_v", "iop_v", "ion_v")}
+    moved = max(abs(loads[name] - guess[name]) for name in guess)
+    _, text = simulate("dacs_loaded", block_deck(DECKS / "dacs.sp", header, netlist, loads),
+                       folder)
+    dac = figures(text, dac_names)
+    tails = {c: dac[f"gain_dac_a_{c}"] for c in (0, 15, 64, 128, 192, 240, 255)}
+    params = {}
+    params.update(gain_dac_terms(tails))
+    params.update(offset_dac_terms({c: dac[f"offset_dac_a_{c}"] for c in (0, 31, 1023)}))
+    params["OFFSET_SUPPLY_PER_V"] = supply_coupling(
+        dac["offset_dac_a_0"], dac["offset_dac_a_1023"],
+        complex(dac["offset_ac_re_0"], dac["offset_ac_im_0"]),
+        complex(dac["offset_ac_re_1023"], dac["offset_ac_im_1023"]))
     params.update({"FRONT_GAIN": front[f"front_gain_{middle}"], "CELL_GAIN": cell_gain,
                    "CELL_A": cell_a, "CELL_A_PER_K": cell_a_per_k, "CELL_NOMINAL_A": NOMINAL_TAIL_A,
                    "OFFSET_OHM": front["offset_ohm"], "VCC_NOMINAL": vdd,
                    "OUT_DROP_V": front["out_drop_v"]})
-    loads = {name: front[name] for name in ("ig_v", "igd_v", "iop_v", "ion_v")}
-    moved = max(abs(loads[name] - guess[name]) for name in guess)
 
     core_params = {"a_common_v": front["a_common_v"], "buffer_gain": front["buffer_gain"]}
     folder_core, text = simulate("core", block_deck(DECKS / "core.sp", header, netlist,
