@@ -378,7 +378,7 @@ def parameters(folder, header, netlist, vdd):
                  + [f"offset_ac_{part}_{c}" for part in ("re", "im") for c in (0, 1023)])
     # The DACs run first at levels from the design, so that the gain cell gets their currents,
     # and again at the gain cell's own levels. Their DC currents hardly move (0.04 % at ss_cold
-    # for 0.12 V), but the offset DAC's supply coupling moves by a quarter.
+    # for 0.12 V), but the offset DAC's supply coupling moves by over a third.
     guess = {"ig_v": vdd - 1.75, "igd_v": vdd - 1.7, "iop_v": vdd - 1.77, "ion_v": vdd - 1.77}
     _, text = simulate("dacs", block_deck(DECKS / "dacs.sp", header, netlist, guess), folder)
     dac = figures(text, dac_names)

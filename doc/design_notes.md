@@ -451,6 +451,35 @@ clocked runs. The gain cell's output is still on a slope of about 1.4 % per 100 
 its load decides the figure. The core deck now has the DACs, the wire loads, and runs at codes
 0 and 255, and reads −0.334 and −0.346 dB.
 
+**The DACs ran at guessed load levels.** The DAC deck first held its outputs at levels from
+the design, which at ss_cold were 0.12 V above the gain cell's own (0.16 V at ff_hot). The DC
+currents moved by only 0.04 % when the levels were put right (scratch copy, ss_cold), but the
+offset DAC's coupling from VCC at 100 MHz moved from 0.29 to 0.40 %/V (model bench, ss_cold). The DAC deck now
+runs a second time at the levels that the gain cell reported, and the model takes its DAC terms
+from that run.
+
+**The gain cell's law bent.** With a constant a, k/G against k is not a straight line on the
+transistors: the five tail currents of codes 0, 64, 128, 192 and 255 sit up to 0.013 dB off the
+fitted law at tt, in a bow. Letting a move linearly with the tail current (CELL_A_PER_K) leaves
+0.0007 dB at tt, 0.0009 dB at ss_cold and 0.0005 dB at ff_hot. The fitted a itself comes out
+near zero at the nominal tail (0.011 at tt), well below the 0.3 to 0.45 that the emitter
+resistance alone gives, so something else in the cell grows with the tail as well. We have not
+found what.
+
+**Attempts at the model's gain error.** Each row is the model bench's gain_error_db (the worse
+of Icarus and Verilator, which agree to the last digit).
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first cut: held ratio at code 128 from the core with the DACs, constant a, coarse unit from codes 0 and 240 | 0.0352 dB, code 115 | not run | not run |
+| the top cell's wire loads in the core deck, held ratio at codes 0 and 255 | 0.0226 dB, code 131 | not run | not run |
+| the same runs, a moving with the tail (offline, on the runs above) | 0.0100 dB | not run | not run |
+| the same runs, coarse unit by a straight-line fit over codes 0, 64, 128, 192 and 240 (offline) | 0.0067 dB | not run | not run |
+| both, as the bench now runs them | 0.0067 dB, code 131 | 0.0056 dB, code 30 | not run |
+| the DACs run again at the gain cell's own levels | 0.0068 dB, code 131 | 0.0027 dB, code 30 | 0.0145 dB, code 131 |
+
+What is left at tt is a bow of about −0.006 dB at mid codes against +0.003 dB at the ends.
+
 **A behavioural clock changed the core.** Picking one of two clock waveforms with a behavioural
 source cut the core's AC bandwidth from 3.77 to 3.66 GHz and moved the held ratio to −0.41 dB,
 with the same DC levels and edges. The clock is a plain PWL source again, its edges moved by

@@ -107,3 +107,30 @@ scripts/trim.py. The bench then runs the testbench in both simulators and prints
 `gain_error_db`, the largest |model − transistors| of held gain over all 256 codes in the worse
 simulator, `fine_step_db`, the model's mean gain change of one fine LSB, every parameter, and
 its own CPU time. The specification's limit on gain_error_db is 0.05 dB.
+
+## Results
+
+Model bench, `signoff sim -j 2 signoff/cirtrak.toml model --corner CORNER --samples 0`, with
+th_core extracted and the other blocks from their schematics. Icarus and Verilator gave the
+same figures to the last printed digit.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_error_db (limit 0.05 dB), worst code | 0.0068, code 131 | 0.0027, code 30 | 0.0145, code 131 |
+| fine_step_db | 0.0126 | 0.0120 | 0.0129 |
+| GAIN_FINE_RATIO | 0.516 | 0.522 | 0.521 |
+| held ratio at codes 0 and 255 | −0.334, −0.346 dB | −0.286, −0.300 dB | −0.368, −0.374 dB |
+| TRACK_BW_HZ | 3.77 GHz | 3.51 GHz | 3.96 GHz |
+| feedthrough at 600 MHz, core alone | −80.1 dB | −78.6 dB | −80.5 dB |
+| OFFSET_SUPPLY_PER_V | 0.91 %/V | 0.40 %/V | 1.16 %/V |
+| CPU time of the bench | 5.6 min | 8.0 min | 6.8 min |
+
+Two of these differ from the chip's own rows, and a user of the model should know it. The
+track pole is the core's with the gain cell and the top cell's wire loads on it, so it sits
+below the whole circuit's bandwidth (4.35 GHz at tt, bandwidth bench in CI). The feedthrough is the core's alone, as
+the model bench measures it, and the whole circuit's feedthrough bench reads about 10 dB more
+(−70.7 dB at tt in CI), so the model is optimistic there. DROOP_V_PER_S, the drift at zero input,
+is read 0.6 to 1.0 ns into a parked hold, and on the extracted core it is mostly the tail of a
+differential pedestal that decays over about 250 ps (a scratch run of the core deck at tt) rather
+than a leak. The offset trim
+removes it, together with the rest of the offset.
