@@ -449,15 +449,20 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        sys.exit(f"model_bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})")
+        sys.exit("model_bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+                 f"SIGNOFF_VDD ({error})")
     began = time.time()
     try:
         # the trim deck runs beside the block runs, two simulations at a time
         trim_run = start("trim", trim_deck(header, netlist), folder)
         try:
             params, printed = parameters(folder, header, netlist, vdd)
-        finally:
-            trim_folder, _ = finish(trim_run)
+        except BaseException:
+            trim_run[2].kill()
+            trim_run[2].wait()
+            trim_run[3].close()
+            raise
+        trim_folder, _ = finish(trim_run)
         (folder / "cirtrak_params.svh").write_text(parameter_file(params))
 
         track, held = trim.read(trim_folder / "trim.txt")

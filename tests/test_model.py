@@ -296,3 +296,18 @@ def test_fine_step_known_answer():
     assert bench.fine_step_db(gains) == pytest.approx(0.01)
     doubled = [10 ** ((0.07 * (code >> 4) + 0.02 * (code & 15)) / 20) for code in range(256)]
     assert bench.fine_step_db(doubled) == pytest.approx(0.02)
+
+
+# ---- runs ----
+
+def test_failed_simulation_fails(tmp_path):
+    deck = "forced failure\nV1 a 0 1\nR1 a 0 1\n.control\necho \"Error: forced\"\nquit 1\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError):
+        bench.simulate("bad", deck, tmp_path)
+
+
+def test_good_simulation_passes(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\n"
+    deck += "echo \"half = $&half\"\n.endc\n.end\n"
+    _, text = bench.simulate("good", deck, tmp_path)
+    assert bench.figures(text, ["half"])["half"] == pytest.approx(0.5)
