@@ -6,7 +6,7 @@ VCC ?= 3.3
 TEMP ?= 27
 RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
-.PHONY: sim test probes signoff crossings trim-sweep model-check layout layout-png extract clean
+.PHONY: sim test probes signoff crossings plots trim-sweep model-check layout layout-png extract clean
 
 # whole circuit, coherent FFT at any corner, supply and temperature
 sim:
@@ -28,6 +28,12 @@ signoff:
 crossings: layout
 	signoff extract signoff/cirtrak.toml th_core
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# datasheet curves and tables at tt on the extracted core, into doc/plots; outside CI, and
+# it needs matplotlib (pip install -r requirements-plots.txt)
+plots: layout
+	signoff extract signoff/cirtrak.toml th_core
+	$(PYTHON) scripts/datasheet_plots.py --jobs 2
 
 trim-sweep model-check:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
