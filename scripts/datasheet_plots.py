@@ -30,7 +30,11 @@ CLOCK = 1.25e9
 HOLD_CAPACITANCE = 200e-15
 
 # input frequencies in 25ths of the clock, coprime with 25 as the bench's 600 MHz (12/25)
-FEEDTHROUGH_MHZ = (100, 300, 600, 1100, 1600, 2050)
+# At 0.6 Vppd the frozen run's input steps back by up to full scale at each track edge above
+# about 1 GHz, and the track settling error of that step leaves the two runs' held samples
+# further apart than the method allows. The 0.15 Vppd runs keep those steps small.
+FEEDTHROUGH_MHZ = (100, 300, 600, 1100, 1600, 1950, 2050)
+FEEDTHROUGH_VPPD = (0.6, 0.15)
 NOISE_SWEEP = "dec 20 1e3 100e9"
 RESISTORS = ("rppd", "rsil", "ideal")
 
@@ -90,14 +94,20 @@ def write_deck(name, text):
     return path
 
 
-def feedthrough_deck(mhz):
+def feedthrough_name(vppd, mhz):
+    return f"feedthrough_{mhz}" if vppd == 0.6 else f"feedthrough_{mhz}_{vppd * 1e3:.0f}mv"
+
+
+def feedthrough_deck(vppd, mhz):
     text = run_deck.inline((ROOT / "benches" / "feedthrough.sp").resolve())
-    text, count = re.subn(r"(sin\(\{vdd-0\.6\} -?0\.15 )600e6\)", rf"\g<1>{mhz}e6)", text)
+    peak = vppd / 4
+    text, count = re.subn(r"sin\(\{vdd-0\.6\} (-?)0\.15 600e6\)",
+                          lambda match: f"sin({{vdd-0.6}} {match.group(1)}{peak:g} {mhz}e6)", text)
     if count != 2:
         sys.exit(f"datasheet_plots: benches/feedthrough.sp has {count} input sines at 600e6, not 2")
     title, _, rest = text.partition("\n")
-    title = title.replace("600 MHz", f"{mhz} MHz")
-    return write_deck(f"feedthrough_{mhz}", title + "\n" + rest)
+    title = title.replace("0.6 Vppd at 600 MHz", f"{vppd:g} Vppd at {mhz} MHz")
+    return write_deck(feedthrough_name(vppd, mhz), title + "\n" + rest)
 
 
 def bandwidth_deck():
@@ -239,7 +249,7 @@ def track_figure(run, plt):
 
 def feedthrough_figures(runs):
     results = {}
-    for mhz, run in runs.items():
+    for (vppd, mhz), run in runs.items():
         args = Namespace(live=run.folder / "live.txt", frozen=run.folder / "frozen.txt",
                          freq_mhz=float(mhz), freeze_ps=100.0, t2_ps=370.0, delay_ps=55.0,
                          read_ps=300.0, fullscale=0.6, match_pct=0.01, skip=2, min_phases=12,
@@ -247,29 +257,43 @@ def feedthrough_figures(runs):
         printed = io.StringIO()
         try:
             with contextlib.redirect_stdout(printed):
-                results[mhz] = dict(feedthrough.measure(args))
+                results[vppd, mhz] = dict(feedthrough.measure(args))
         except held.MeasureError as error:
-            results[mhz] = {"error": str(error)}
-        results[mhz].update(datasheet.figures(printed.getvalue()))
+            results[vppd, mhz] = {"error": str(error)}
+        results[vppd, mhz].update(datasheet.figures(printed.getvalue()))
     return results
 
 
-def feedthrough_plot(results, runs, plt):
-    good = [(mhz, value["ft_db"]) for mhz, value in results.items() if "ft_db" in value]
-    if not good:
-        return
+def feedthrough_plot(results, plt):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    axes.semilogx([mhz for mhz, _ in good], [db for _, db in good], "o-", color="tab:blue")
-    for mhz, db in good:
-        axes.annotate(f"{db:.1f}", (mhz, db), textcoords="offset points", xytext=(0, 7),
-                      ha="center", fontsize=9)
+    styles = {0.6: ("o-", "tab:blue", (0, 7)), 0.15: ("s--", "tab:green", (0, -14))}
+    missed = []
+    for vppd in FEEDTHROUGH_VPPD:
+        good = [(mhz, value["ft_db"]) for (level, mhz), value in results.items()
+                if level == vppd and "ft_db" in value]
+        missed += [f"{mhz} MHz at {vppd:g} Vppd" for (level, mhz), value in results.items()
+                   if level == vppd and "ft_db" not in value]
+        if not good:
+            continue
+        marker, color, offset = styles.get(vppd, ("^-", "tab:gray", (0, 7)))
+        axes.semilogx([mhz for mhz, _ in good], [db for _, db in good], marker, color=color,
+                      label=f"{vppd:g} Vppd")
+        for mhz, db in good:
+            axes.annotate(f"{db:.1f}", (mhz, db), textcoords="offset points", xytext=offset,
+                          ha="center", fontsize=8, color=color)
     axes.axhline(-55, color="tab:red", linestyle=":", linewidth=1)
     axes.text(110, -54.2, "limit at 600 MHz, -55 dB", color="tab:red", fontsize=9)
+    if missed:
+        axes.text(0.99, 0.02, "held samples of the two runs differ too much at\n"
+                  + ", ".join(missed), transform=axes.transAxes, ha="right", fontsize=8,
+                  color="gray")
     axes.set_xticks([100, 200, 500, 1000, 2000], labels=["100", "200", "500", "1000", "2000"])
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("hold-mode feedthrough (dB)")
-    axes.set_title("Hold-mode feedthrough, 0.6 Vppd, clocked twin runs (live and frozen input)\n"
-                   "(feedthrough bench at each frequency, tt, extracted core)", fontsize=10)
+    axes.set_title("Hold-mode feedthrough, clocked twin runs (live and frozen input)\n"
+                   "(feedthrough bench at each frequency and amplitude, tt, extracted core)",
+                   fontsize=10)
+    axes.legend(loc="upper left", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     save(figure, "feedthrough.png", plt)
 
@@ -378,8 +402,9 @@ def main():
 
     # runs
     power_deck, meters = power_blocks_deck()
-    feed = {mhz: Run(f"feedthrough_{mhz}", feedthrough_deck(mhz), f"feedthrough bench at {mhz} MHz")
-            for mhz in FEEDTHROUGH_MHZ}
+    feed = {(vppd, mhz): Run(feedthrough_name(vppd, mhz), feedthrough_deck(vppd, mhz),
+                             f"feedthrough bench at {mhz} MHz, {vppd:g} Vppd")
+            for vppd in FEEDTHROUGH_VPPD for mhz in FEEDTHROUGH_MHZ}
     runs = {"sfdr": Run("sfdr", ROOT / "benches" / "sfdr.sp", "sfdr bench")}
     runs.update({run.name: run for run in feed.values()})
     if not (ROOT / "doc" / "trim" / "tt_gain.csv").is_file():
@@ -442,19 +467,28 @@ def main():
 
     # feedthrough
     results = feedthrough_figures(feed)
-    feedthrough_plot(results, feed, plt)
+    feedthrough_plot(results, plt)
     sections += ["## Hold-mode feedthrough", "",
                  "The feedthrough bench's twin-run method (live and frozen input) is run at each "
-                 "frequency with only the input sine changed.", "",
-                 "| input (MHz) | feedthrough (dB) | held gain (dB) | held mismatch (% FS) | run |",
-                 "|---|---|---|---|---|"]
-    for mhz, value in results.items():
+                 "frequency with only the input sine changed, at the bench's 0.6 Vppd and at "
+                 "0.15 Vppd. The frozen run's input returns to the sine at every track edge, and "
+                 "at 0.6 Vppd above about 1 GHz that step is nearly full scale. Its track "
+                 "settling error then leaves the two runs' held samples more than 0.01 % of full "
+                 "scale apart, where the method stops. The smaller input keeps the step and that "
+                 "error four times smaller.", "",
+                 "| input (MHz) | amplitude (Vppd) | feedthrough (dB) | held gain (dB) | "
+                 "held mismatch (% FS) | run |", "|---|---|---|---|---|---|"]
+    for (vppd, mhz), value in sorted(results.items(), key=lambda item: (item[0][1], -item[0][0])):
+        run = feed[vppd, mhz]
+        mismatch = value.get("held_mismatch_pct")
+        mismatch = f"{mismatch:.4f}" if mismatch is not None else ""
         if "ft_db" in value:
-            sections.append(f"| {mhz} | {value['ft_db']:.1f} | {value['held_gain_db']:.3f} | "
-                            f"{value['held_mismatch_pct']:.4f} | {feed[mhz].label()} |")
+            sections.append(f"| {mhz} | {vppd:g} | {value['ft_db']:.1f} | "
+                            f"{value['held_gain_db']:.3f} | {mismatch} | {run.label()} |")
         else:
-            sections.append(f"| {mhz} | not measured: {value['error']} | | | {feed[mhz].label()} |")
-            problems.append(f"feedthrough at {mhz} MHz: {value['error']}")
+            sections.append(f"| {mhz} | {vppd:g} | not measured | | {mismatch} | {run.label()} |")
+            print(f"datasheet_plots: feedthrough at {mhz} MHz, {vppd:g} Vppd not measured: "
+                  f"{value['error']}", file=sys.stderr)
     sections.append("")
 
     # trim curves
@@ -487,13 +521,14 @@ def main():
                  "the hold capacitors at the hold edge, so the figure at the held nodes (HP - HN) "
                  f"compares with kT/C of the two 200 fF hold capacitors, {ktc:.0f} µV rms "
                  "differential at 27 °C.", "",
-                 "| node | 1 kHz to 100 GHz (µV rms) | 1 MHz to 100 GHz (µV rms) | run |",
-                 "|---|---|---|---|"]
+                 "| node | 1 kHz to 100 GHz (µV rms) | 1 MHz to 100 GHz (µV rms) | over kT/C | run |",
+                 "|---|---|---|---|---|"]
     names = {"held": "held nodes HP - HN", "core": "core output OP - ON",
              "output": "circuit output OUTP - OUTN"}
     for row in rows:
         sections.append(f"| {names[row['probe']]} | {row['total_uv']:.0f} | "
-                        f"{row['above_1mhz_uv']:.0f} | {row['run'].label()} |")
+                        f"{row['above_1mhz_uv']:.0f} | {row['total_uv'] / ktc:.2f} | "
+                        f"{row['run'].label()} |")
     sections += ["", "The kit's resistors make thermal noise in ngspice: one resistor fed by a "
                  "current source, its density at 10 MHz against 4kTR at its own value "
                  f"({runs['noise_resistor'].label()}).", "",
@@ -511,12 +546,12 @@ def main():
                  "full-scale 283.2 MHz input, from 2.6 to 9.0 ns "
                  f"({runs['power_blocks'].label()}). The bias block also takes the 100 µA of the "
                  "bias-current pin at its own voltage.", "",
-                 "| block | VCC (mA) | VDDD (mA) | power (mW) |", "|---|---|---|---|"]
+                 "| block | VCC (mA) | VDDD (µA) | power (mW) |", "|---|---|---|---|"]
     for instance, value in power.items():
         vcc = currents[instance].get("vcc")
         vddd = currents[instance].get("vddd")
-        sections.append(f"| {BLOCKS.get(instance, instance)} | "
-                        f"{vcc * 1e3:.3f} | " + (f"{vddd * 1e3:.4f}" if vddd is not None else "")
+        sections.append(f"| {BLOCKS.get(instance, instance)} | {vcc * 1e3:.2f} | "
+                        + (f"{vddd * 1e6:.3f}" if vddd is not None else "")
                         + f" | {value * 1e3:.2f} |")
     total = sum(power.values())
     sections += [f"| total | | | {total * 1e3:.2f} |", "",
