@@ -60,6 +60,7 @@ class Run:
         start = time.monotonic()
         result = subprocess.run(self.command(), capture_output=True, text=True, cwd=ROOT)
         self.seconds = time.monotonic() - start
+        (self.folder.parent / f"{self.name}.seconds").write_text(f"{self.seconds:.1f}\n")
         self.output = result.stdout
         (self.folder.parent / f"{self.name}.out").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
@@ -71,6 +72,9 @@ class Run:
         if not log.is_file():
             raise RuntimeError(f"{self.name}: no earlier run in {self.folder}")
         self.output = log.read_text()
+        seconds = self.folder.parent / f"{self.name}.seconds"
+        if seconds.is_file():
+            self.seconds = float(seconds.read_text())
 
     def label(self):
         core = "extracted core" if self.extracted else "no core"
@@ -308,7 +312,7 @@ def gain_table(trim_run):
     track, held_gain = trim.read(trim_run.folder / "trim.txt")
     gains = [g * trim.held_ratio(c, held_gain, track) for c, g in enumerate(trim.every_code(track))]
     return (np.arange(256), 20 * np.log10(np.array(gains)),
-            f"trim bench, 256 codes fitted from 14 ({trim_run.label()})")
+            f"{trim_run.label()}, 256 codes fitted from 14")
 
 
 def offset_table():
@@ -562,7 +566,7 @@ def main():
     sections += ["## Runs", "", "| run | deck | wall time (s) |", "|---|---|---|"]
     for run in runs.values():
         deck = Path(run.deck).relative_to(ROOT)
-        seconds = f"{run.seconds:.0f}" if run.seconds is not None else "earlier call"
+        seconds = f"{run.seconds:.0f}" if run.seconds is not None else "not timed"
         sections.append(f"| {run.name} | {deck} | {seconds} |")
     write_figures(PLOTS / "figures.md", sections)
 
