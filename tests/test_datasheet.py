@@ -124,7 +124,7 @@ def test_figures_from_run_output():
 
 def test_gain_table_with_comment_header():
     codes, values, column = datasheet.read_trim_table(CASES / "datasheet_gain.csv", "gain", 256)
-    assert column == "gain_db"
+    assert column == "held_gain_db"
     assert len(codes) == 256
     assert values[0] == pytest.approx(-2.34)
     assert values[255] == pytest.approx(1.50)
@@ -135,6 +135,14 @@ def test_offset_table_prefers_the_held_column():
     assert column == "held offset mV"
     assert values[512] == pytest.approx(0.0)
     assert values[1023] - values[0] == pytest.approx(204.6)
+
+
+def test_offset_table_of_the_sweep():
+    codes, values, column = datasheet.read_trim_table(CASES / "datasheet_offset_sweep.csv",
+                                                      "offset", 1024)
+    assert column == "held_offset_mv"
+    assert values[0] == pytest.approx(-102.4)
+    assert values[1023] == pytest.approx(102.2)
 
 
 def test_gain_table_missing_code_fails():
