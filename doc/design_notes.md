@@ -424,3 +424,24 @@ ss_cold seed 11 to a stall in gmin stepping at its very first analysis. An opera
 the start codes first converged, but the DC sweep after it stayed in gmin stepping for over 10
 minutes, optran from a 100 ns supply ramp stopped with timestep too small, and the default
 solver options stalled too (scratch copies of seed 11's deck). The row stands in the pending list.
+
+## Datasheet runs
+
+**Feedthrough twin runs stop above 1 GHz at full scale.** Run at 0.6 Vppd with only the input
+frequency changed, the feedthrough bench's method refused 1100, 1600 and 2050 MHz: the live and
+frozen runs' held samples were 0.019, 0.014 and 0.012 % of full scale apart at the freeze,
+against the 0.01 % it allows (tt, extracted core). The two runs already differ in track, before
+the freeze. The frozen run's input returns to the sine at every track edge with a step of up to
+0.6 V × sin(π f × 285 ps), nearly full scale above 1 GHz, and the track settling error of that
+step (0.058 % of a full-scale step at tt, settling bench) is still in the next held sample. The
+datasheet curve adds a 0.15 Vppd series, whose steps are four times smaller, and it passes the
+same check from 100 MHz to 2050 MHz.
+
+**A `.save` list leaves `.noise` without data.** The core_bandwidth bench's `.save v(op) v(on)
+v(ap) v(an)` made ngspice print "no data saved for Noise analysis; analysis not run", and the
+control block carried on without a figure. The derived noise decks drop the bench's `.save`
+lines.
+
+**`.probe` skips nested instances.** `.probe i(X1:3)` gives the current into a pin of a top-level
+instance, but `.probe i(xt.x1:3)` is dropped without a warning. The power-by-block run therefore
+rewrites the cirtrak top cell with a 0 V source in each block's VCC and VDDD connection.
