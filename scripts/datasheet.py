@@ -80,7 +80,8 @@ def integrated_noise(frequency, density):
     if np.any(density < 0):
         raise DatasheetError("negative noise density")
     power = density ** 2 * frequency
-    return math.sqrt(float(np.trapezoid(power, np.log(frequency))))
+    steps = np.diff(np.log(frequency))
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * steps)))
 
 
 def ktc_noise(capacitance, temp_c, differential=True):

@@ -549,7 +549,8 @@ def main():
                  "Mean supply current of every block in a clocked run at 1.25 GS/s with a "
                  "full-scale 283.2 MHz input, from 2.6 to 9.0 ns "
                  f"({runs['power_blocks'].label()}). The bias block also takes the 100 µA of the "
-                 "bias-current pin at its own voltage.", "",
+                 "bias-current pin at its own voltage. A DAC's output current is drawn through the "
+                 "block it steers, so it counts in the gain cell's row.", "",
                  "| block | VCC (mA) | VDDD (µA) | power (mW) |", "|---|---|---|---|"]
     for instance, value in power.items():
         vcc = currents[instance].get("vcc")
