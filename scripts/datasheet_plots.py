@@ -270,34 +270,36 @@ def feedthrough_figures(runs):
 
 def feedthrough_plot(results, plt):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    styles = {0.6: ("o-", "tab:blue", (0, 7)), 0.15: ("s--", "tab:green", (0, -14))}
-    missed = []
+    styles = {0.6: ("o", "tab:blue"), 0.15: ("s--", "tab:green")}
+    notes, values = [], []
     for vppd in FEEDTHROUGH_VPPD:
         good = [(mhz, value["ft_db"]) for (level, mhz), value in results.items()
                 if level == vppd and "ft_db" in value]
-        missed += [f"{mhz} MHz at {vppd:g} Vppd" for (level, mhz), value in results.items()
-                   if level == vppd and "ft_db" not in value]
+        missed = [mhz for (level, mhz), value in results.items()
+                  if level == vppd and "ft_db" not in value]
+        if missed:
+            notes.append(f"{vppd:g} Vppd not measured at {', '.join(map(str, missed))} MHz "
+                         f"(the two runs' held samples differ)")
         if not good:
             continue
-        marker, color, offset = styles.get(vppd, ("^-", "tab:gray", (0, 7)))
+        values += [db for _, db in good]
+        marker, color = styles.get(vppd, ("^-", "tab:gray"))
         axes.semilogx([mhz for mhz, _ in good], [db for _, db in good], marker, color=color,
                       label=f"{vppd:g} Vppd")
-        for mhz, db in good:
-            axes.annotate(f"{db:.1f}", (mhz, db), textcoords="offset points", xytext=offset,
-                          ha="center", fontsize=8, color=color)
     axes.axhline(-55, color="tab:red", linestyle=":", linewidth=1)
-    axes.text(110, -54.2, "limit at 600 MHz, -55 dB", color="tab:red", fontsize=9)
-    if missed:
-        axes.text(0.99, 0.02, "held samples of the two runs differ too much at\n"
-                  + ", ".join(missed), transform=axes.transAxes, ha="right", fontsize=8,
-                  color="gray")
+    axes.text(105, -55.8, "limit at 600 MHz, -55 dB", color="tab:red", fontsize=9)
+    if notes:
+        axes.text(0.99, 0.14, "\n".join(notes), transform=axes.transAxes, ha="right",
+                  fontsize=8, color="gray")
+    bottom = min(values, default=-75)
+    axes.set_ylim(5 * math.floor(bottom / 5) - 5, -52)
     axes.set_xticks([100, 200, 500, 1000, 2000], labels=["100", "200", "500", "1000", "2000"])
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("hold-mode feedthrough (dB)")
     axes.set_title("Hold-mode feedthrough, clocked twin runs (live and frozen input)\n"
                    "(feedthrough bench at each frequency and amplitude, tt, extracted core)",
                    fontsize=10)
-    axes.legend(loc="upper left", fontsize=9)
+    axes.legend(loc="lower left", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     save(figure, "feedthrough.png", plt)
 

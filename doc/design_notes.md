@@ -434,8 +434,9 @@ against the 0.01 % it allows (tt, extracted core). The two runs already differ i
 the freeze. The frozen run's input returns to the sine at every track edge with a step of up to
 0.6 V × sin(π f × 285 ps), nearly full scale above 1 GHz, and the track settling error of that
 step (0.058 % of a full-scale step at tt, settling bench) is still in the next held sample. The
-datasheet curve adds a 0.15 Vppd series, whose steps are four times smaller, and it passes the
-same check from 100 MHz to 2050 MHz.
+datasheet curve adds a 0.15 Vppd series, whose steps are four times smaller. It passes the same
+check from 100 to 2050 MHz (at most 0.005 % apart) and reads within 0.7 dB of 0.6 Vppd where
+both pass (doc/plots/figures.md).
 
 **A `.save` list leaves `.noise` without data.** The core_bandwidth bench's `.save v(op) v(on)
 v(ap) v(an)` made ngspice print "no data saved for Noise analysis; analysis not run", and the
