@@ -3,12 +3,23 @@
 
 Each run folder holds run.log.cmd, written as ngspice starts, and run.log, last written as it
 ends, so their times bound the run. Runs are single-threaded, so on a machine with a core for
-each run this wall time is the run's CPU time.
+each run this wall time is the run's CPU time. A command bench runs several simulations at once,
+so its time is the cpu_minutes that it prints in command.log.
 """
 import argparse
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+
+def place(folder, spec_dir, corners):
+    """(bench, corner) of a run folder."""
+    relative = folder.relative_to(spec_dir).parts
+    rest = "/".join(relative[1:])
+    corner = next((name for name in sorted(corners, key=len, reverse=True)
+                   if rest.startswith(name)), "other")
+    return relative[0], corner
 
 
 def collect(spec_dir, corners):
@@ -21,14 +32,20 @@ def collect(spec_dir, corners):
         log = start.with_name("run.log")
         if not log.is_file():
             raise ValueError(f"{start.parent}: run.log is missing, the run did not finish")
-        relative = start.parent.relative_to(spec_dir).parts
-        bench, rest = relative[0], "/".join(relative[1:])
-        corner = next((name for name in sorted(corners, key=len, reverse=True)
-                       if rest.startswith(name)), "other")
+        bench, corner = place(start.parent, spec_dir, corners)
         seconds = log.stat().st_mtime - start.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{start.parent}: run.log is older than run.log.cmd")
         times[bench][corner].append(seconds)
+    for start in sorted(spec_dir.rglob("command.log.cmd")):
+        log = start.with_name("command.log")
+        if not log.is_file():
+            raise ValueError(f"{start.parent}: command.log is missing, the run did not finish")
+        bench, corner = place(start.parent, spec_dir, corners)
+        found = re.findall(r"^cpu_minutes\s*=\s*([0-9.eE+-]+)\s*$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{log}: no single cpu_minutes line")
+        times[bench][corner].append(float(found[0]) * 60)
     if not times:
         raise ValueError(f"{spec_dir}: no simulation runs found")
     return times

@@ -52,3 +52,27 @@ def test_empty_or_missing_folder_fails(tmp_path):
         result = subprocess.run([sys.executable, "scripts/run_times.py", str(folder)], cwd=ROOT,
                                 capture_output=True, text=True)
         assert result.returncode != 0 and "run_times:" in result.stderr
+
+
+def make_command(spec, relative, text):
+    folder = spec / relative
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 scripts/model_bench.py\n")
+    (folder / "command.log").write_text(text)
+
+
+def test_command_bench_counts_its_cpu_minutes(tmp_path):
+    make_run(tmp_path, "trim/tt", 120)
+    make_command(tmp_path, "model/ss_cold", "gain_error_db = 0.01\ncpu_minutes = 7.5\nwall_minutes = 4.1\n")
+    times = run_times.collect(tmp_path, CORNERS)
+    assert times["model"]["ss_cold"] == [pytest.approx(450)]
+    _, total = run_times.table(times, CORNERS)
+    assert total == pytest.approx(9.5)
+
+
+def test_command_bench_without_cpu_minutes_fails(tmp_path):
+    make_command(tmp_path / "none", "model/tt", "gain_error_db = 0.01\nwall_minutes = 4.1\n")
+    make_command(tmp_path / "two", "model/tt", "cpu_minutes = 1\ncpu_minutes = 2\n")
+    for spec in (tmp_path / "none", tmp_path / "two"):
+        with pytest.raises(ValueError, match="cpu_minutes"):
+            run_times.collect(spec, CORNERS)
