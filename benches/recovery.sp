@@ -36,9 +36,17 @@ tran 2p 7.8n 0 10p
 let vout = v(outp) - v(outn)
 meas tran parked_first find vout at=6.915n
 meas tran parked_second find vout at=7.715n
+meas tran park_early find vout at=2.9n
+meas tran park_late find vout at=5.9n
 let error = abs(parked_first - $first)/0.6*100
 echo "first_error_pct = $&error"
 let error = abs(parked_second - $second)/0.6*100
 echo "second_error_pct = $&error"
+
+* droop of the parked hold from 300 ps to 3.3 ns into it
+let droop = (park_late - park_early)*1e3
+echo "park_droop_mv = $&droop"
+let level = park_early*1e3
+echo "park_held_mv = $&level"
 .endc
 .end

@@ -321,18 +321,18 @@ def read_held(text, source):
     return [gains[code] for code in range(CODES)]
 
 
-def run_model(folder, simulator):
+def run_model(folder, simulator, plusargs=(), output_only=False):
     folder = Path(folder)
     sources = [str(MODEL / "cirtrak.sv"), str(MODEL / "cirtrak_tb.sv")]
     work = folder / simulator
     work.mkdir(exist_ok=True)
     if simulator == "icarus":
         steps = [["iverilog", "-g2012", "-I", str(folder), "-o", str(work / "tb.vvp")] + sources,
-                 ["vvp", "-n", str(work / "tb.vvp")]]
+                 ["vvp", "-n", str(work / "tb.vvp")] + list(plusargs)]
     else:
         steps = [["verilator", "--binary", "--timing", "-Wall", f"-I{folder}",
                   "--top-module", "cirtrak_tb", "-Mdir", str(work / "obj")] + sources,
-                 [str(work / "obj" / "Vcirtrak_tb")]]
+                 [str(work / "obj" / "Vcirtrak_tb")] + list(plusargs)]
     output = ""
     for step in steps:
         result = subprocess.run(step, cwd=work, capture_output=True, text=True)
@@ -342,6 +342,8 @@ def run_model(folder, simulator):
             fail(f"{simulator}: '{step[0]}' exited {result.returncode}; see {work / 'run.log'}")
     if "cirtrak_tb: passed" not in output:
         fail(f"{simulator}: the testbench did not pass; see {work / 'run.log'}")
+    if output_only:
+        return output
     return read_held(output, simulator)
 
 
