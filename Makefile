@@ -35,9 +35,13 @@ plots: layout
 	signoff extract signoff/cirtrak.toml th_core
 	$(PYTHON) scripts/datasheet_plots.py --jobs 2
 
-trim-sweep model-check:
+trim-sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
+
+# the model against doc/trim at every code and corner, and against the transistor benches at tt
+model-check: layout
+	$(PYTHON) scripts/model_check.py
 
 # drawn core: GDS from the klayout.db script, then the kit's DRC on one thread and the LVS match
 PDK_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py

@@ -41,6 +41,7 @@ module cirtrak_tb;
   real late;
   integer code;
   integer end_code;
+  integer sweep_gain;
 
   // outputs never unknown or NaN
   always @(outp or outn) begin
@@ -135,9 +136,12 @@ module cirtrak_tb;
       errors = errors + 1;
     end
 
-    // with +sweep: every offset code, supply coupling at both code ends, droop over a park
+    // with +sweep: every offset code at gain code sweep_gain (default 128), the supply coupling
+    // at both code ends, and the droop over a parked hold
     if ($test$plusargs("sweep")) begin
-      gain = 8'd128;
+      if (!$value$plusargs("sweep_gain=%d", sweep_gain))
+        sweep_gain = 128;
+      gain = sweep_gain[7:0];
       drive(0.0);
       for (code = 0; code < 1024; code = code + 1) begin
         ofs = code[9:0];

@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""The model against the trim sweep at every code and corner, and against the transistor benches at tt."""
+import argparse
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_bench  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SIMULATORS = ("icarus", "verilator")
+GAIN_CODES = 256
+OFFSET_CODES = 1024
+GAIN_LIMIT_DB = 0.05
+CONFIG = "signoff/cirtrak.toml"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CheckError(Exception):
+    pass
+
+
+def fail(message):
+    raise CheckError(message)
+
+
+def read_sweep(path, column, count):
+    """{code: value} of one column of a trim-sweep CSV, which must hold every code once."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"no file {path}")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not rows:
+        fail(f"{path}: no header line")
+    names = rows[0].split(",")
+    if "code" not in names or column not in names:
+        fail(f"{path}: columns code and {column} needed, found {names}")
+    values = {}
+    for number, line in enumerate(rows[1:], start=2):
+        words = line.split(",")
+        if len(words) != len(names):
+            fail(f"{path}: row {number} has {len(words)} fields, not {len(names)}")
+        try:
+            code = int(words[names.index("code")])
+            value = float(words[names.index(column)])
+        except ValueError:
+            fail(f"{path}: row {number} is unreadable: '{line}'")
+        if not math.isfinite(value) or code in values or not 0 <= code < count:
+            fail(f"{path}: row {number}: code {code} repeated, out of range or not finite")
+        values[code] = value
+    if len(values) != count:
+        fail(f"{path}: {len(values)} of {count} codes")
+    return values
+
+
+def sweep_gain_code(path):
+    """Gain code of an offset sweep, from its header line."""
+    head = Path(path).read_text().splitlines()[0] if Path(path).is_file() else ""
+    match = re.search(r"gain code (\d+)", head)
+    if not match:
+        fail(f"{path}: the first line names no gain code")
+    return int(match.group(1))
+
+
+def bench_figures(text, bench, corner):
+    """{name: value} from the line that signoff sim prints for one bench run."""
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
+    if not match:
+        fail(f"signoff sim printed no figures for {bench} at {corner}")
+    figures = {}
+    for item in match.group(1).split(", "):
+        name, _, value = item.partition("=")
+        if not re.fullmatch(NUMBER, value.strip()):
+            fail(f"{bench} {corner}: unreadable figure '{item}'")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def signoff_sim(bench, corner):
+    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    print("model-check: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    figures = bench_figures(text, bench, corner)
+    return figures, ROOT / "build" / "signoff" / f"cirtrak.sim.{bench}" / "spec" / bench / corner
+
+
+def worst(model, reference, measure):
+    """(largest |measure(model, reference)|, its code) over every code."""
+    if sorted(model) != sorted(reference):
+        fail("the model and the sweep cover different codes")
+    errors = {code: abs(measure(model[code], reference[code])) for code in reference}
+    code = max(sorted(errors), key=lambda key: errors[key])
+    return errors[code], code
+
+
+def model_lines(output, kind):
+    """{code: value} of the testbench's 'kind code value' lines."""
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == kind:
+            values[int(words[1])] = float(words[2])
+    return values
+
+
+def model_run(folder, simulator, gain_code, park_out):
+    output = model_bench.run_model(folder, simulator,
+                                   ["+sweep", f"+sweep_gain={gain_code}", f"+park_out={park_out:.9g}"],
+                                   output_only=True)
+    gains = model_lines(output, "held")
+    offsets = {code: volts * 1e3 for code, volts in model_lines(output, "offset").items()}
+    if len(gains) != GAIN_CODES or len(offsets) != OFFSET_CODES:
+        fail(f"{simulator}: {len(gains)} gain and {len(offsets)} offset codes from the testbench")
+    supply = {}
+    park = None
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["supply"] and len(words) == 5:
+            supply[int(words[1])] = (float(words[3]), float(words[4]))
+        if words[:1] == ["park"] and len(words) == 3:
+            park = (float(words[1]), float(words[2]))
+    if sorted(supply) != [0, 255] or park is None:
+        fail(f"{simulator}: the testbench printed no supply or park lines")
+    return gains, offsets, supply, park
+
+
+def parameters(folder):
+    """{NAME: value} from a model bench's parameter file."""
+    text = (Path(folder) / "cirtrak_params.svh").read_text()
+    found = dict(re.findall(rf"\.(\w+)\(({NUMBER})\)", text))
+    if not found:
+        fail(f"{folder}: no parameters in cirtrak_params.svh")
+    return {name: float(value) for name, value in found.items()}
+
+
+def rejection_db(gain, coupling):
+    if coupling == 0:
+        fail("the model shows no supply coupling")
+    return 20 * math.log10(abs(gain / coupling))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim", type=Path, default=ROOT / "doc" / "trim")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_check")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "model_check.md")
+    args = parser.parse_args()
+
+    lines = []
+    missed = []
+    try:
+        args.out.mkdir(parents=True, exist_ok=True)
+        rows = []
+        tt_params = tt_model = None
+        transistors = {}
+
+        # transistor benches at tt first, for the droop level the model is parked at
+        for bench in ("bandwidth", "feedthrough", "psrr", "recovery"):
+            transistors[bench], _ = signoff_sim(bench, "tt")
+
+        for corner in CORNERS:
+            gain_csv = args.trim / f"{corner}_gain.csv"
+            offset_csv = args.trim / f"{corner}_offset.csv"
+            swept_gain = read_sweep(gain_csv, "held_gain", GAIN_CODES)
+            swept_offset = read_sweep(offset_csv, "held_offset_mv", OFFSET_CODES)
+            gain_code = sweep_gain_code(offset_csv)
+
+            figures, run = signoff_sim("model", corner)
+            folder = args.out / corner
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            shutil.copy(run / "cirtrak_params.svh", folder)
+
+            park_out = transistors["recovery"]["park_held_mv"] / 1e3
+            results = {}
+            for simulator in SIMULATORS:
+                results[simulator] = model_run(folder, simulator, gain_code, park_out)
+            gain_error = max(worst(results[s][0], swept_gain,
+                                   lambda m, t: 20 * math.log10(m / t)) for s in SIMULATORS)
+            offset_error = max(worst(results[s][1], swept_offset, lambda m, t: m - t)
+                               for s in SIMULATORS)
+            status = "met" if gain_error[0] <= GAIN_LIMIT_DB else "missed"
+            if status == "missed":
+                missed.append(corner)
+            rows.append(f"| {corner} | {gain_error[0]:.4f} dB at code {gain_error[1]} | {status} "
+                        f"| {figures.get('gain_error_db', float('nan')):.4f} dB "
+                        f"| {offset_error[0]:.2f} mV at code {offset_error[1]} |")
+            if corner == "tt":
+                tt_params, tt_model = parameters(folder), results["icarus"]
+    except (CheckError, model_bench.BenchError, OSError) as error:
+        sys.exit(f"model-check: {error}")
+
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    lines.append("# Model check")
+    lines.append("")
+    lines.append(f"Generated by scripts/model_check.py (`make model-check`) on commit {commit}"
+                 f"{' with local changes' if dirty else ''}, {when}. The model's parameters come "
+                 "from the model bench at each corner (signoff sim, core extracted), and the "
+                 "transistors' figures from the trim sweep in doc/trim and from the bandwidth, "
+                 "feedthrough, supply-rejection and recovery benches at tt (signoff sim, core "
+                 "extracted). Icarus and Verilator both run the model; the worse is shown.")
+    lines.append("")
+    lines.append("## Gain and offset against code")
+    lines.append("")
+    lines.append(f"Held gain is held to {GAIN_LIMIT_DB} dB at every code. Offset is printed, not held: "
+                 "the sweep's offset is taken at the gain code that its header names.")
+    lines.append("")
+    lines.append("| corner | gain, model against sweep | gain | model bench's own gain_error_db "
+                 "(against the trim bench's superposition) | offset, model against sweep |")
+    lines.append("|---|---|---|---|---|")
+    lines += rows
+    lines.append("")
+
+    gains, _, supply, park = tt_model
+    bandwidth_model = tt_params["TRACK_BW_HZ"] / 1e9
+    feedthrough_model = 20 * math.log10(tt_params["FEEDTHROUGH"])
+    psrr_model = {end: rejection_db(*supply[end]) for end in (0, 255)}
+    droop_model = (park[1] - park[0]) * 1e3
+    lines.append("## Dynamic figures at tt")
+    lines.append("")
+    lines.append("The model's track pole and feedthrough are its parameters, since it has one pole "
+                 "and takes its feedthrough term at 600 MHz as measured. Its supply rejection is "
+                 "its track gain over its output's change per volt of VCC at the psrr bench's two "
+                 "code pairs, and its droop is the change of its output from 300 ps to 3.3 ns into "
+                 "a parked hold that starts from the recovery bench's held level.")
+    lines.append("")
+    lines.append("| figure | model | transistors | transistor bench |")
+    lines.append("|---|---|---|---|")
+    lines.append(f"| track bandwidth | {bandwidth_model:.2f} GHz | "
+                 f"{transistors['bandwidth']['f3db_ghz']:.2f} GHz | bandwidth (whole circuit) |")
+    lines.append(f"| feedthrough, 600 MHz | {feedthrough_model:.1f} dB | "
+                 f"{transistors['feedthrough']['ft_db']:.1f} dB | feedthrough (whole circuit) |")
+    for end, name in ((0, "gain 0, offset 0"), (255, "gain 255, offset 1023")):
+        lines.append(f"| supply rejection, {name} | {psrr_model[end]:.1f} dB | "
+                     f"{transistors['psrr'][f'psrr_{end}_db']:.1f} dB | psrr |")
+    lines.append(f"| droop, 300 ps to 3.3 ns into a parked hold | {droop_model:.2f} mV | "
+                 f"{transistors['recovery']['park_droop_mv']:.2f} mV | recovery, from "
+                 f"{transistors['recovery']['park_held_mv']:.1f} mV held |")
+    lines.append("")
+    text = "\n".join(lines) + "\n"
+    args.doc.write_text(text)
+    print(text)
+    if missed:
+        sys.exit(f"model-check: gain misses {GAIN_LIMIT_DB} dB at {', '.join(missed)}")
+
+
+if __name__ == "__main__":
+    main()
