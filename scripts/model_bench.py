@@ -228,7 +228,7 @@ def slope(wave, name, begin, end):
 
 
 def hold_terms(high, low, level=LEVEL_V, droop=True):
-    """Held-to-track ratio, droop and the core's held gain from the runs at +level and -level.
+    """Held-to-track ratio, pedestal, droop and the core's held gain from the runs at +level and -level.
 
     The ratio is read at the chip side (the gain cell's output) at READ_S and the droop on the core's
     output over the parked hold, once its pedestal has settled.
@@ -240,7 +240,9 @@ def hold_terms(high, low, level=LEVEL_V, droop=True):
     core_held = at(high, "vo", READ_S) - at(low, "vo", READ_S)
     if core_held == 0:
         fail("the level runs give no held difference at the core")
-    terms = {"ratio": ratio,
+    pedestal = (at(high, "vout", READ_S) + at(low, "vout", READ_S)
+                - high["vout"][0] - low["vout"][0]) / 2
+    terms = {"ratio": ratio, "pedestal_v": pedestal, "track_gain": track / (2 * level),
              "core_held_gain": core_held / (at(high, "va", READ_S) - at(low, "va", READ_S))}
     if droop:
         rate_high = slope(high, "vo", DROOP_BEGIN_S, DROOP_END_S)
@@ -430,6 +432,13 @@ def parameters(folder, header, netlist, vdd):
                                    (hold[0]["ratio"], hold[255]["ratio"]), droop_per_s))
     params["DROOP_PER_S"] = droop_per_s
     params["DROOP_V_PER_S"] = hold[255]["droop_v_per_s"]
+
+    # The model droops from its hold edge, so its pedestal is the step left once that droop up to
+    # the read is taken off.
+    for code in (0, 255):
+        hold[code]["pedestal_v"] -= (hold[code]["track_gain"] * hold[code]["ratio"]
+                                     * params["DROOP_V_PER_S"] * (READ_S - HOLD_EDGE_S))
+    params["PEDESTAL_V"] = (hold[0]["pedestal_v"] + hold[255]["pedestal_v"]) / 2
     ft = feedthrough_terms(waveform(folder_core / "sine_1"), waveform(folder_core / "sine_2"),
                            hold[255]["core_held_gain"])
     params.update({k: v for k, v in ft.items() if k.isupper()})
@@ -438,6 +447,8 @@ def parameters(folder, header, netlist, vdd):
     printed = {"law_residual_db": law_residual,
                "held_ratio_0_db": 20 * math.log10(hold[0]["ratio"]),
                "held_ratio_255_db": 20 * math.log10(hold[255]["ratio"]),
+               "pedestal_0_mv": hold[0]["pedestal_v"] * 1e3,
+               "pedestal_255_mv": hold[255]["pedestal_v"] * 1e3,
                "feedthrough_db": ft["feedthrough_db"], "dac_load_moved_v": moved}
     return params, printed
 

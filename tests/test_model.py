@@ -120,14 +120,15 @@ def test_law_needs_four_points():
 
 # ---- core runs ----
 
-def level_run(sign, ratio=0.96, droop_per_s=2e6, level=0.1, cell=1.04, core=0.94):
+def level_run(sign, ratio=0.96, droop_per_s=2e6, level=0.1, cell=1.04, core=0.94, pedestal=0.0):
     """Track until the hold edge, then the held value decaying at droop_per_s."""
     time = numpy.linspace(0, 3e-9, 3001)
     held = numpy.where(time < bench.HOLD_EDGE_S, 1.0,
                        ratio * (1 - droop_per_s * (time - bench.HOLD_EDGE_S)))
     va = numpy.full_like(time, sign * level)
     vo = sign * level * core * held
-    return {"time": time, "va": va, "vo": vo, "vout": cell * vo}
+    step = numpy.where(time < bench.HOLD_EDGE_S, 0.0, pedestal)
+    return {"time": time, "va": va, "vo": vo, "vout": cell * vo + step}
 
 
 def test_hold_terms_known_answer():
@@ -138,6 +139,15 @@ def test_hold_terms_known_answer():
                                                  rel=1e-6)
     assert terms["droop_v_per_s"] == pytest.approx(0, abs=1e-6)
     assert terms["core_held_gain"] == pytest.approx(read * 0.94, rel=1e-9)
+    assert terms["pedestal_v"] == pytest.approx(0, abs=1e-12)
+
+
+def test_hold_terms_pedestal_known_answer_and_sign():
+    for pedestal in (-0.017, 0.034):
+        terms = bench.hold_terms(level_run(1, pedestal=pedestal), level_run(-1, pedestal=pedestal))
+        assert terms["pedestal_v"] == pytest.approx(pedestal, rel=1e-9)
+        assert terms["ratio"] == pytest.approx(0.96 * (1 - 2e6 * (bench.READ_S - bench.HOLD_EDGE_S)),
+                                               rel=1e-9)
 
 
 def test_hold_terms_swapped_levels_keep_the_ratio():
