@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import datasheet  # noqa: E402
 import model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -31,33 +32,13 @@ def fail(message):
     raise CheckError(message)
 
 
-def read_sweep(path, column, count):
-    """{code: value} of one column of a trim-sweep CSV, which must hold every code once."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"no file {path}")
-    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not rows:
-        fail(f"{path}: no header line")
-    names = rows[0].split(",")
-    if "code" not in names or column not in names:
-        fail(f"{path}: columns code and {column} needed, found {names}")
-    values = {}
-    for number, line in enumerate(rows[1:], start=2):
-        words = line.split(",")
-        if len(words) != len(names):
-            fail(f"{path}: row {number} has {len(words)} fields, not {len(names)}")
-        try:
-            code = int(words[names.index("code")])
-            value = float(words[names.index(column)])
-        except ValueError:
-            fail(f"{path}: row {number} is unreadable: '{line}'")
-        if not math.isfinite(value) or code in values or not 0 <= code < count:
-            fail(f"{path}: row {number}: code {code} repeated, out of range or not finite")
-        values[code] = value
-    if len(values) != count:
-        fail(f"{path}: {len(values)} of {count} codes")
-    return values
+def read_sweep(path, quantity, count):
+    """{code: value} of a trim-sweep CSV's held gain in dB or held offset in mV."""
+    try:
+        codes, values, _ = datasheet.read_trim_table(path, quantity, count)
+    except datasheet.DatasheetError as error:
+        fail(str(error))
+    return {int(code): float(value) for code, value in zip(codes, values)}
 
 
 def sweep_gain_code(path):
@@ -169,8 +150,8 @@ def main():
         for corner in CORNERS:
             gain_csv = args.trim / f"{corner}_gain.csv"
             offset_csv = args.trim / f"{corner}_offset.csv"
-            swept_gain = read_sweep(gain_csv, "held_gain", GAIN_CODES)
-            swept_offset = read_sweep(offset_csv, "held_offset_mv", OFFSET_CODES)
+            swept_gain = read_sweep(gain_csv, "gain", GAIN_CODES)
+            swept_offset = read_sweep(offset_csv, "offset", OFFSET_CODES)
             gain_code = sweep_gain_code(offset_csv)
 
             figures, run = signoff_sim("model", corner)
@@ -184,8 +165,9 @@ def main():
             results = {}
             for simulator in SIMULATORS:
                 results[simulator] = model_run(folder, simulator, gain_code, park_out)
-            gain_error = max(worst(results[s][0], swept_gain,
-                                   lambda m, t: 20 * math.log10(m / t)) for s in SIMULATORS)
+            model_db = {s: {code: 20 * math.log10(gain) for code, gain in results[s][0].items()}
+                        for s in SIMULATORS}
+            gain_error = max(worst(model_db[s], swept_gain, lambda m, t: m - t) for s in SIMULATORS)
             offset_error = max(worst(results[s][1], swept_offset, lambda m, t: m - t)
                                for s in SIMULATORS)
             status = "met" if gain_error[0] <= GAIN_LIMIT_DB else "missed"

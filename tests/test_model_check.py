@@ -13,8 +13,8 @@ import model_check  # noqa: E402
 
 
 def test_sweep_known_answer():
-    values = model_check.read_sweep(CASES / "model_check_sweep.csv", "held_gain", 3)
-    assert values == {0: 0.95, 1: 1.05, 2: 1.15}
+    values = model_check.read_sweep(CASES / "model_check_sweep.csv", "gain", 3)
+    assert values == {0: -0.445, 1: 0.424, 2: 1.214}
     assert model_check.sweep_gain_code(CASES / "model_check_sweep.csv") == 7
 
 
@@ -24,12 +24,12 @@ def test_sweep_known_answer():
                                          ("absent.csv", 3)])
 def test_sweep_bad_input_fails(name, count):
     with pytest.raises(model_check.CheckError):
-        model_check.read_sweep(CASES / name, "held_gain", count)
+        model_check.read_sweep(CASES / name, "gain", count)
 
 
 def test_sweep_missing_column_or_gain_code_fails():
-    with pytest.raises(model_check.CheckError, match="columns"):
-        model_check.read_sweep(CASES / "model_check_sweep.csv", "held_offset_mv", 3)
+    with pytest.raises(model_check.CheckError, match="columns of offset"):
+        model_check.read_sweep(CASES / "model_check_sweep.csv", "offset", 3)
     with pytest.raises(model_check.CheckError, match="gain code"):
         model_check.sweep_gain_code(CASES / "model_check_sweep_short.csv")
 
