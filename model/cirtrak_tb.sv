@@ -141,7 +141,11 @@ module cirtrak_tb;
     if ($test$plusargs("sweep")) begin
       if (!$value$plusargs("sweep_gain=%d", sweep_gain))
         sweep_gain = 128;
-      gain = sweep_gain[7:0];
+      if (sweep_gain < 0 || sweep_gain > 255) begin
+        $display("Error: +sweep_gain=%0d is not a gain code", sweep_gain);
+        errors = errors + 1;
+      end
+      gain = 8'(sweep_gain);
       drive(0.0);
       for (code = 0; code < 1024; code = code + 1) begin
         ofs = code[9:0];

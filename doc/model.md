@@ -82,12 +82,16 @@ the testbench includes it in its instance of the model.
 ## Running it
 
 The testbench `model/cirtrak_tb.sv` reads the held output 285 ps after each hold edge at
-±0.1 V differential input for every gain code, prints `held CODE GAIN` lines, checks that the
-held gain rises at every code, that offset codes 256 and 768 sit symmetrically about 512, that
-VCC moves the output far more at offset code 1023 than at 512, that the common mode follows VCC,
-and that no output is ever NaN. It ends with `$fatal` on any error, so both simulators exit
-non-zero, and prints `cirtrak_tb: passed` otherwise. With a parameter list in the folder
-`RUN`:
+±0.1 V differential input for every gain code and prints `held CODE GAIN` lines. It reports any
+gain code whose held gain falls (a DAC fault that the model must show), and checks that offset
+codes 256 and 768 sit symmetrically about 512, that VCC moves the output far more at offset code
+1023 than at 512, that the common mode follows VCC, and that no output is ever NaN. It ends with
+`$fatal` on any error, so both simulators exit non-zero, and prints `cirtrak_tb: passed`
+otherwise. With `+sweep +park_out=VOLTS` (and `+sweep_gain=CODE`, 128 by default) it also prints
+the held output at every offset code, the track gain and supply coupling at the supply-rejection
+bench's two code pairs, and the output 300 ps and 3.3 ns into a parked hold that starts from a
+held output of VOLTS, which `make model-check` compares with the transistors. With a parameter
+list in the folder `RUN`:
 
 ```
 iverilog -g2012 -I RUN -o RUN/tb.vvp model/cirtrak.sv model/cirtrak_tb.sv && vvp -n RUN/tb.vvp
