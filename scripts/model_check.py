@@ -20,6 +20,9 @@ SIMULATORS = ("icarus", "verilator")
 GAIN_CODES = 256
 OFFSET_CODES = 1024
 GAIN_LIMIT_DB = 0.05
+TRANSISTOR_BENCHES = {"bandwidth": ["f3db_ghz"], "feedthrough": ["ft_db"],
+                      "psrr": ["psrr_low_db", "psrr_high_db"],
+                      "recovery": ["park_droop_mv", "park_held_mv"]}
 CONFIG = "signoff/cirtrak.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -50,27 +53,40 @@ def sweep_gain_code(path):
     return int(match.group(1))
 
 
-def bench_figures(text, bench, corner):
-    """{name: value} from the line that signoff sim prints for one bench run."""
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
-    if not match:
-        fail(f"signoff sim printed no figures for {bench} at {corner}")
+def bench_figures(folder):
+    """{name: value} of every 'name = number' line in a run folder's logs, the last one winning."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log", "command.log")
+            if (folder / name).is_file()]
+    if not logs:
+        fail(f"{folder}: no run, post or command log")
     figures = {}
-    for item in match.group(1).split(", "):
-        name, _, value = item.partition("=")
-        if not re.fullmatch(NUMBER, value.strip()):
-            fail(f"{bench} {corner}: unreadable figure '{item}'")
-        figures[name.strip()] = float(value)
+    for log in logs:
+        for name, value in re.findall(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", log.read_text(),
+                                      re.MULTILINE):
+            figures[name] = float(value)
     return figures
 
 
-def signoff_sim(bench, corner):
-    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--samples", "0"]
+def needed(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        fail(f"{where}: no {', '.join(missing)}")
+    return figures
+
+
+def signoff_sim(benches, corners, out, cores):
+    """Start one signoff sim of some benches at some corners, in its own folder."""
+    command = ["signoff", "sim", "-j", str(cores), "--out", str(out), CONFIG, *benches,
+               "--corner", ",".join(corners), "--samples", "0"]
     print("model-check: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    figures = bench_figures(text, bench, corner)
-    return figures, ROOT / "build" / "signoff" / f"cirtrak.sim.{bench}" / "spec" / bench / corner
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+
+
+def finished(process):
+    text, _ = process.communicate()
+    return text
 
 
 def worst(model, reference, measure):
@@ -141,11 +157,19 @@ def main():
         args.out.mkdir(parents=True, exist_ok=True)
         rows = []
         tt_params = tt_model = None
-        transistors = {}
 
-        # transistor benches at tt first, for the droop level the model is parked at
-        for bench in ("bandwidth", "feedthrough", "psrr", "recovery"):
-            transistors[bench], _ = signoff_sim(bench, "tt")
+        # the model bench at every corner beside the transistor benches at tt
+        model_out = args.out / "model"
+        benches_out = args.out / "benches"
+        model_process = signoff_sim(["model"], CORNERS, model_out, 3)
+        benches_run = signoff_sim(list(TRANSISTOR_BENCHES), ["tt"], benches_out, 2)
+        bench_text = finished(benches_run)
+        model_text = finished(model_process)
+        (args.out / "benches.log").write_text(bench_text)
+        (args.out / "model.log").write_text(model_text)
+        transistors = {bench: needed(bench_figures(benches_out / "spec" / bench / "tt"), names,
+                                     f"{bench} at tt")
+                       for bench, names in TRANSISTOR_BENCHES.items()}
 
         for corner in CORNERS:
             gain_csv = args.trim / f"{corner}_gain.csv"
@@ -154,12 +178,13 @@ def main():
             swept_offset = read_sweep(offset_csv, "offset", OFFSET_CODES)
             gain_code = sweep_gain_code(offset_csv)
 
-            figures, run = signoff_sim("model", corner)
+            figures = needed(bench_figures(model_out / "spec" / "model" / corner),
+                             ["gain_error_db"], f"model bench at {corner}")
             folder = args.out / corner
             if folder.exists():
                 shutil.rmtree(folder)
             folder.mkdir(parents=True)
-            shutil.copy(run / "cirtrak_params.svh", folder)
+            shutil.copy(model_out / "spec" / "model" / corner / "cirtrak_params.svh", folder)
 
             park_out = transistors["recovery"]["park_held_mv"] / 1e3
             results = {}
@@ -174,7 +199,7 @@ def main():
             if status == "missed":
                 missed.append(corner)
             rows.append(f"| {corner} | {gain_error[0]:.4f} dB at code {gain_error[1]} | {status} "
-                        f"| {figures.get('gain_error_db', float('nan')):.4f} dB "
+                        f"| {figures['gain_error_db']:.4f} dB "
                         f"| {offset_error[0]:.2f} mV at code {offset_error[1]} |")
             if corner == "tt":
                 tt_params, tt_model = parameters(folder), results["icarus"]
@@ -225,9 +250,9 @@ def main():
                  f"{transistors['bandwidth']['f3db_ghz']:.2f} GHz | bandwidth (whole circuit) |")
     lines.append(f"| feedthrough, 600 MHz | {feedthrough_model:.1f} dB | "
                  f"{transistors['feedthrough']['ft_db']:.1f} dB | feedthrough (whole circuit) |")
-    for end, name in ((0, "gain 0, offset 0"), (255, "gain 255, offset 1023")):
+    for end, side, name in ((0, "low", "gain 0, offset 0"), (255, "high", "gain 255, offset 1023")):
         lines.append(f"| supply rejection, {name} | {psrr_model[end]:.1f} dB | "
-                     f"{transistors['psrr'][f'psrr_{end}_db']:.1f} dB | psrr |")
+                     f"{transistors['psrr'][f'psrr_{side}_db']:.1f} dB | psrr |")
     lines.append(f"| droop, 300 ps to 3.3 ns into a parked hold | {droop_model:.2f} mV | "
                  f"{transistors['recovery']['park_droop_mv']:.2f} mV | recovery, from "
                  f"{transistors['recovery']['park_held_mv']:.1f} mV held |")

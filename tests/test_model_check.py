@@ -49,14 +49,16 @@ def test_worst_needs_the_same_codes():
         model_check.worst({0: 1.0}, {0: 1.0, 1: 1.0}, lambda m, t: m - t)
 
 
-def test_bench_figures_known_answer_and_garbled():
-    text = "psrr tt: psrr_db=47.5, psrr_0_db=47.5, psrr_255_db=52.1\nrow psrr, met\n"
-    assert model_check.bench_figures(text, "psrr", "tt") == {
-        "psrr_db": 47.5, "psrr_0_db": 47.5, "psrr_255_db": 52.1}
+def test_bench_figures_known_answer_and_missing(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis\nf3db                =  4.35e+09\npsrr_db = 1\n")
+    (tmp_path / "post.log").write_text("psrr_db = 47.5\npsrr_low_db = -47.5\nnote = 4x7\n")
+    figures = model_check.bench_figures(tmp_path)
+    assert figures == {"f3db": 4.35e9, "psrr_db": 47.5, "psrr_low_db": -47.5}
+    assert model_check.needed(figures, ["psrr_db"], "psrr") is figures
+    with pytest.raises(model_check.CheckError, match="psrr_high_db"):
+        model_check.needed(figures, ["psrr_high_db"], "psrr")
     with pytest.raises(model_check.CheckError):
-        model_check.bench_figures(text, "psrr", "ss_cold")
-    with pytest.raises(model_check.CheckError):
-        model_check.bench_figures("psrr tt: psrr_db=4x7\n", "psrr", "tt")
+        model_check.bench_figures(tmp_path / "absent")
 
 
 def test_rejection_known_answer_and_sign():
