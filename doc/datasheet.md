@@ -1,0 +1,374 @@
+# Cirtrak datasheet
+
+Cirtrak is a 1.25 GS/s differential bipolar track-and-hold on IHP SG13G2, built as the front end
+of one channel of a time-interleaved ADC. It tracks while CLKP is above CLKN and holds while it
+is below. Its gain and offset are trimmed by two current DACs whose codes are pins, so the ADC's
+calibration can match the channels to each other. In hold, a second current switch pulls the
+sampling follower's base down onto a diode clamp, so the input reaches the hold capacitor only
+through two off junctions in series. That keeps hold-mode feedthrough low at high input
+frequencies, which is where the usual switched emitter follower loses channel matching.
+
+Every figure here names its run and whether it comes from the schematic, the extracted layout of
+the core or the behavioural model. The core (both sampler halves, clamps, hold capacitors and
+hold buffers) is drawn and simulated from its extraction (capacitance only). The other blocks
+are simulated from their schematics with estimated wire loads.
+
+## Block diagram
+
+```
+          input buffer      sampler half (x2), th_core                 hold buffer
+INP ──► Q1 EF ──A──► D1 up-shift ──B──► Q2 EF ── Rg ──H──┬── Q3 EF ── LU2 up-shift ──O─┐
+INN ──►  (mirror)            │           │               Ch 200 fF                      │
+                             │     stage-1 pair  (track: sinks Q2's emitter current)    │
+                             └─ stage-2 pair + clamp diode (hold: B held at VCL - Vbe)  │
+CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite threshold offsets │
+   ┌────────────────────────────────────────────────────────────────────────────────────┘
+   └─► gain cell: V-to-I pair ─► diode loads ─► output pair (tail = gain DAC) ─► R_L
+                  offset pair (offset DAC) on the collectors ─► Q7 EF ─► OUTP/OUTN
+   bias: 100 uA into IBIAS ─► NB (hv NMOS sinks), IREF for both DACs
+```
+
+| block | netlist | what it does |
+|---|---|---|
+| bias | blocks/bias.sp | mirrors the 100 µA IBIAS current into the sink bias line NB and the two DAC references |
+| input buffer | blocks/input_buffer.sp | emitter followers Q1 from the 50 Ω source to the sampler (node A) |
+| sampler | blocks/sampler.sp | level shift D1, sampling follower Q2, stage-1 and stage-2 current switches, clamp diode |
+| hold buffer | blocks/hold_buffer.sp | follower Q3 and level shift LU2 from the held node H to the gain cell |
+| th_core | blocks/th_core.sp | both sampler halves, both hold capacitors (four 50 fF units a side) and both hold buffers |
+| clock driver | blocks/clock_driver.sp | CML termination and the two stages' clock levels |
+| gain cell | blocks/gain_cell.sp | Gilbert gain cell: degenerated V-to-I pair, diode loads, output pair with the gain DAC as tail, offset pair, output followers Q7 |
+| gain DAC | blocks/gain_dac.sp | 4 coarse bits of 32 µA, 4 fine bits of 3.2 µA cells halved by a 2:1 mirror, a fixed part, constant sum |
+| offset DAC | blocks/offset_dac.sp | 5 coarse and 5 fine bits joined by a 2:1 mirror, offset binary, constant sum |
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| VCC | supply | 3.0 to 3.6 V (3.3 V typical) |
+| VDDD | supply | 1.2 V ±10 %, for the trim-code receivers only |
+| GND | supply | 0 V |
+| IBIAS | bias input | 100 µA sunk from VCC into the pin, which sits at 1.9 to 2.2 V |
+| INP, INN | analog input | common mode VCC − 0.6 V (±0.15 V), 0.6 Vppd full scale, driven from 50 Ω |
+| CLKP, CLKN | clock input | CML, 0.8 Vppd at the pins, terminated on chip by 50 Ω per side to VCC − 0.3 V; track while CLKP > CLKN |
+| OUTP, OUTN | analog output | common mode about VCC − 1.55 V (1.75 V at 3.3 V), held value valid 300 ps into hold, load 200 fF each |
+| GAIN7 … GAIN0 | code input | 0 V or VDDD; bits 7 to 4 coarse, bits 3 to 0 fine; code 0 is the lowest gain |
+| OFS9 … OFS0 | code input | 0 V or VDDD; offset binary, code 512 is zero offset; bits 9 to 5 coarse, bits 4 to 0 fine |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | −20 to 85 °C |
+| sampling rate | 1.25 GS/s, 50 % duty cycle |
+| full scale | 0.6 Vppd at the input |
+| power-up | held samples settle to within 1 % of full scale 125 to 200 ns after VCC reaches its final value; allow 1 µs |
+
+## Performance
+
+The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit d4a2235,
+2026-12-21, with the core extracted, unless the source column says otherwise. Corners: tt is
+3.3 V and 27 °C; ss_cold is the slow MOS corner with the kit's worst-case passives and HBTs at
+3.0 V and −20 °C; ff_hot is the fast MOS corner with best-case passives and HBTs at 3.6 V and
+85 °C. Held values are read 300 ps into hold.
+
+| parameter | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.181 % | 0.179 % | 0.176 % | extracted core, CI |
+| SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 63.0 dB | 64.3 dB | 60.4 dB | extracted core, CI |
+| hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −70.7 dB | −68.7 dB | −72.0 dB | extracted core, CI |
+| track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.35 GHz | 3.99 GHz | 4.59 GHz | extracted core, CI |
+| supply rejection | 50 mVpp at 100 MHz on VCC, codes at both ends | ≥ 40 dB | 47.5 dB | 44.8 dB | 50.2 dB | extracted core, CI |
+| gain at code 0 | held | ≤ −1 dB | −2.34 dB | −2.23 dB | −2.50 dB | extracted core, CI |
+| gain at code 255 | held | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI |
+| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.075 dB | 0.065 dB | 0.074 dB | extracted core, CI |
+| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0085 dB | 0.0091 dB | extracted core, CI |
+| offset after trim | 16 seeds a corner | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV (15 seeds) | −0.11 to +0.11 mV | extracted core, CI |
+| offset before trim | 16 seeds a corner | reported | σ 43.2 mV | σ 45.7 mV (15 seeds) | σ 40.6 mV | extracted core, CI |
+| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.058 % | 0.187 % | 0.023 % | extracted core, CI |
+| power | clocked, full-scale input | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI |
+| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI |
+
+Two figures miss their limits in that run. Settling at ss_cold reads 0.187 % against 0.1 %, and
+one of the 48 offset seeds (ss_cold seed 11) did not finish its first operating point within the
+bench's 12-minute limit. Both stand open in the project's pending list with their attempts.
+
+The largest gain step and the smallest one both fall on the coarse-to-fine carries. Every carry
+rises by about a quarter of a coarse unit, because the fine section's full scale is three
+quarters of a coarse unit, and the fine steps in between are about 0.012 dB each.
+
+## Curves
+
+All curves are at tt with the core extracted, made by `make plots` (scripts/datasheet_plots.py),
+which runs each bench in its own folder under build/plots and writes doc/plots/figures.md with
+every figure and its run.
+
+![Held-output spectrum at 283.2 MHz](plots/spectrum.png)
+
+The held output at 283.203125 MHz (29/128 of the clock), 0.6 Vppd, 128 coherent held samples
+read 300 ps into hold (sfdr bench). SFDR is 63.0 dB, set by the third harmonic; the second
+harmonic is at −79.0 dBc.
+
+![Track response](plots/track_response.png)
+
+Track-mode response of the whole circuit with the clock parked in track (bandwidth bench),
+referred to 100 MHz. The −3 dB point is at 4.35 GHz.
+
+![Hold-mode feedthrough against input frequency](plots/feedthrough.png)
+
+Hold-mode feedthrough by the feedthrough bench's twin runs at each frequency, with only the input
+sine changed. At 0.6 Vppd the two runs hold samples that differ by more than 0.01 % of full scale
+at 1.1, 1.6 and 2.05 GHz, because the frozen run's input steps back to the sine at each track
+edge and the track settling of that step reaches the next held sample. The bench then refuses
+the figure, so those points are left out and a 0.15 Vppd series is shown beside it, which passes
+that check at every frequency and reads within 0.7 dB of 0.6 Vppd where both pass.
+
+| input | 0.6 Vppd | 0.15 Vppd |
+|---|---|---|
+| 100 MHz | −72.1 dB | −71.6 dB |
+| 300 MHz | −72.1 dB | −71.4 dB |
+| 600 MHz | −70.7 dB | −70.7 dB |
+| 1.1 GHz | not measured | −69.2 dB |
+| 1.6 GHz | not measured | −67.0 dB |
+| 1.95 GHz | −65.4 dB | −65.8 dB |
+| 2.05 GHz | not measured | −65.6 dB |
+
+![Held gain against gain code](plots/gain_code.png)
+
+![Held offset against offset code](plots/offset_code.png)
+
+## Trim tables
+
+Held gain and held output offset at every code come from `make trim-sweep`
+(scripts/trim_sweep.py), which takes each code by its own operating point of the whole circuit
+with the core extracted and corrects it by the held-to-track ratio and pedestal of clocked runs
+at a few codes. Its CSV files in doc/trim carry the command and date. The tables below list every
+16th code and both sides of every carry.
+
+<!-- trim tables: generated by scripts/trim_tables.py from doc/trim, do not edit -->
+<!-- end of trim tables -->
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+figures here are estimates from `.noise` with the clock parked in track, integrated from 1 kHz
+to 100 GHz (the bandwidth and core_bandwidth benches' circuits, tt, core extracted). A held
+sample keeps the noise that sits on the hold capacitors at the hold edge, so the figure at the
+held nodes compares with kT/C of the two 200 fF capacitors, 204 µV rms differential at 27 °C.
+
+| node | noise (µV rms) | source |
+|---|---|---|
+| held nodes HP − HN, core alone | 371 | core_bandwidth circuit, `.noise` |
+| held nodes HP − HN, whole circuit | 408 | bandwidth circuit, `.noise` |
+| core output OP − ON, whole circuit | 820 | bandwidth circuit, `.noise` |
+| circuit output OUTP − OUTN | 2080 | bandwidth circuit, `.noise` |
+
+The held nodes carry about twice kT/C, since the input buffer, the sampling follower and the
+bias lines add to the capacitors' own noise. The output carries about 2.1 mV rms, which is about
+40 dB below a full-scale sine (212 mV rms differential). Most of it is collector shot noise of
+the gain cell's output pair and the hold buffers' PMOS sources (a breakdown of the output density
+at 1 GHz in a scratch run). The kit's rppd and rsil resistors do make thermal noise in ngspice:
+a single resistor of each kind reads 4kTR within 0.01 % (noise_resistor deck, tt).
+
+## Power
+
+Mean supply current of every block in a clocked run at 1.25 GS/s with a full-scale 283.2 MHz
+input (power bench with an ammeter in each block's supply, tt, core extracted).
+
+| block | VCC current | power |
+|---|---|---|
+| th_core (samplers, hold capacitors, hold buffers) | 13.83 mA | 45.6 mW |
+| gain cell | 6.74 mA | 22.3 mW |
+| input buffer | 3.53 mA | 11.7 mW |
+| clock driver | 1.84 mA | 6.1 mW |
+| bias | 0.40 mA | 1.5 mW |
+| gain DAC | 0.16 mA | 0.5 mW |
+| offset DAC | 0.02 mA | 0.1 mW |
+| total | | 87.8 mW |
+
+The power bench's own figure from the same run is 88.1 mW, which also counts the 100 µA bias
+current at VCC. The trim-code receivers on VDDD draw only leakage.
+
+## Layout
+
+![th_core layout](th_core_layout.png)
+
+The core is drawn by one KLayout script (layout/th_core.py) and is 530.7 µm by 218.7 µm
+(0.116 mm²), with 2936 fF of extracted wiring capacitance. It passes the kit's KLayout DRC and
+matches its schematic in LVS (th_core sign-off). It is mirrored about a vertical axis, P half
+left and N half right. The eight 50 fF hold capacitor units form one 2 × 4 common-centroid array
+inside a ring of grounded dummies, the matched HBTs are interleaved P and N unit by unit, and
+the clock lines and held nodes each run between grounded shield tracks. The input buffer, clock
+driver, gain cell, DACs and bias are not drawn yet, so the area of the whole IP is not known.
+
+## Behavioural model
+
+`model/cirtrak.sv` is a behavioural model of the whole Cirtrak chip for the ADC's Icarus and
+Verilator runs. It has one state, the held node, referred to the input. In track that node
+follows the differential input through one pole at the core's tracked bandwidth. From the hold
+edge (CLKP falling below CLKN) it stands still but for its droop, and the output is that value
+times the held-to-track ratio plus the feedthrough of the input's motion since the edge. The
+gain follows the gain DAC's cell currents through the gain cell's law, and the offset follows
+the offset DAC's cells, whose current carries the DAC's supply coupling. The module contains no
+synthesisable logic and steps itself every `STEP_PS` picoseconds.
+
+### Ports
+
+The ports are the top cell's pins. IBIAS, VDDD and GND have no counterpart in the model.
+
+| port | type | meaning |
+|---|---|---|
+| inp, inn | input real | input pins in volts. Only inp − inn is used, so the common mode is free |
+| clkp, clkn | input logic | track while clkp is 1 and clkn is 0, hold while clkp is 0 and clkn is 1. Any other pair keeps the present phase |
+| gain[7:0] | input logic | gain code, coarse bits 7 to 4, fine bits 3 to 0 |
+| ofs[9:0] | input logic | offset code, offset binary (512 is zero) |
+| vcc | input real | supply in volts. It sets the output common mode and drives the supply coupling |
+| outp, outn | output real | outputs in volts, about vcc − OUT_DROP_V ± half the differential output |
+
+An x or z on a clock or code pin makes both outputs NaN, so a testbench that checks
+`outp != outp` will catch it (in Verilator the pins are two-state and this never fires).
+
+### Equations
+
+With C = gain[7:4] and F = gain[3:0], the gain DAC's tail current is
+
+    tail = GAIN_FIXED_A + C GAIN_COARSE_A + F GAIN_FINE_CELL_A GAIN_FINE_RATIO
+
+and the gain cell's gain at k = tail / CELL_NOMINAL_A is
+
+    cell = CELL_GAIN k (1 + CELL_A) / (1 + a k),   a = CELL_A + CELL_A_PER_K (k − 1)
+
+The track gain is FRONT_GAIN × cell, and the held gain is that times the held ratio
+HELD_RATIO + HELD_RATIO_PER_A (tail − CELL_NOMINAL_A). For example, at tt the bench measured
+a fine LSB of 1.59 µA, which is 0.516 of the 3.09 µA fine cell (a coarse unit shared by ten
+cells), so the 2:1 mirror reads slightly above one half.
+
+The offset code's coarse part C = ofs[9:5] and fine part F = ofs[4:0] give a differential DAC
+current of
+
+    ioffset = OFFSET_COARSE_A (2C − 31) + OFFSET_FINE_CELL_A OFFSET_FINE_RATIO (2F − 32)
+
+which is zero at code 512 up to the mismatch of the two sections. The output offset is
+OFFSET_OHM × ioffset × (1 + OFFSET_SUPPLY_PER_V (vcc − VCC_NOMINAL)). The supply term is the
+coefficient at 100 MHz, applied to the supply's instantaneous value.
+
+In hold the output also steps by PEDESTAL_V, the differential pedestal that the hold edge leaves
+at zero input (about −17 mV at tt), and the held node moves by DROOP_V_PER_S − DROOP_PER_S × held
+per second. The
+feedthrough term is FEEDTHROUGH × (cos φ Δvin + sin φ Δv̇in / ω), with φ = FEEDTHROUGH_DEG,
+ω = 2π FEEDTHROUGH_HZ and Δ the change since the hold edge. For a sine at FEEDTHROUGH_HZ this
+is exactly the measured magnitude and phase, and at other frequencies it is an approximation.
+
+### Parameters
+
+Every parameter has a default that is a design value, good for a first look only. The model
+bench writes a parameter list for its corner into its run folder (`cirtrak_params.svh`), and
+the testbench includes it in its instance of the model.
+
+| parameter | unit | what it is | where the bench takes it from |
+|---|---|---|---|
+| STEP_PS | ps | model time step | fixed at 2 ps by the bench |
+| TRACK_BW_HZ | Hz | track pole | core alone, AC in track |
+| FRONT_GAIN | | pins to the gain cell's input, track | input buffer, core and gain cell, operating points |
+| CELL_GAIN, CELL_A, CELL_A_PER_K, CELL_NOMINAL_A | , , , A | gain cell's law | gain cell at five DAC currents, operating points |
+| GAIN_FIXED_A, GAIN_COARSE_A | A | gain DAC fixed part and coarse unit | gain DAC, operating points |
+| GAIN_FINE_CELL_A, GAIN_FINE_RATIO | A, | fine cell (a tenth of a coarse unit) and the fine mirror's ratio | gain DAC, operating points |
+| OFFSET_COARSE_A, OFFSET_FINE_CELL_A, OFFSET_FINE_RATIO | A, A, | offset DAC terms, a sixteenth of a coarse unit a fine cell | offset DAC, operating points |
+| OFFSET_OHM | Ω | offset current to output voltage | gain cell, operating points |
+| OFFSET_SUPPLY_PER_V, VCC_NOMINAL | 1/V, V | offset DAC's current against VCC | offset DAC, AC at 100 MHz |
+| HELD_RATIO, HELD_RATIO_PER_A | , 1/A | held-to-track ratio read 285 ps into hold | core with the gain cell and DACs, clocked at codes 0 and 255 |
+| PEDESTAL_V | V | output step at the hold edge with zero input, read 285 ps into hold less the model's own droop up to then | core with the gain cell and DACs, clocked at codes 0 and 255, mean of the two |
+| DROOP_V_PER_S, DROOP_PER_S | V/s, 1/s | droop over a parked hold | core alone, clocked |
+| FEEDTHROUGH, FEEDTHROUGH_DEG, FEEDTHROUGH_HZ | , °, Hz | hold-mode feedthrough at 600 MHz, referred to the held gain | core alone, a live and a frozen sine |
+| OUT_DROP_V | V | output common mode below VCC | gain cell, operating points |
+
+### Running it
+
+The testbench `model/cirtrak_tb.sv` reads the held output 285 ps after each hold edge at
+±0.1 V differential input for every gain code and prints `held CODE GAIN` lines. It reports any
+gain code whose held gain falls (a DAC fault that the model must show), and checks that offset
+codes 256 and 768 sit symmetrically about 512, that VCC moves the output far more at offset code
+1023 than at 512, that the common mode follows VCC, and that no output is ever NaN. It ends with
+`$fatal` on any error, so both simulators exit non-zero, and prints `cirtrak_tb: passed`
+otherwise. With `+sweep +park_out=VOLTS` (and `+sweep_gain=CODE`, 128 by default) it also prints
+the held output at every offset code, the track gain and supply coupling at the supply-rejection
+bench's two code pairs, and the output 300 ps and 3.3 ns into a parked hold that starts from a
+held output of VOLTS, which `make model-check` compares with the transistors. With a parameter
+list in the folder `RUN`:
+
+```
+iverilog -g2012 -I RUN -o RUN/tb.vvp model/cirtrak.sv model/cirtrak_tb.sv && vvp -n RUN/tb.vvp
+verilator --binary --timing -Wall -IRUN --top-module cirtrak_tb -Mdir RUN/obj \
+    model/cirtrak.sv model/cirtrak_tb.sv && RUN/obj/Vcirtrak_tb
+```
+
+Both need the tools in /usr/local/bin (Icarus Verilog 13, Verilator 5.046). Do not build with
+`-march=native`. Parameters must be written with a decimal point or an exponent, because
+Verilator reads a whole number above 2^31 (4070980000 Hz, say) as a wrapped 32-bit integer.
+
+### The model bench
+
+`signoff sim -j 2 signoff/cirtrak.toml model --corner CORNER` runs `scripts/model_bench.py`. It
+simulates the block decks in benches/model at the corner through the sign-off's header and
+netlist, with th_core extracted. The DAC deck runs first and its currents feed the gain cell in
+the other decks, so each block sees its neighbour's real currents and levels. The trim bench's
+own deck runs beside them and gives the transistors' held gain at every code, built by
+scripts/trim.py. The bench then runs the testbench in both simulators and prints
+`gain_error_db`, the largest |model − transistors| of held gain over all 256 codes in the worse
+simulator, `fine_step_db`, the model's mean gain change of one fine LSB, every parameter, and
+its own CPU time. The specification's limit on gain_error_db is 0.05 dB.
+
+### Results
+
+Model bench, `signoff sim -j 2 signoff/cirtrak.toml model --corner CORNER --samples 0`, with
+th_core extracted and the other blocks from their schematics. Icarus and Verilator gave the
+same figures to the last printed digit.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_error_db (limit 0.05 dB), worst code | 0.0068, code 131 | 0.0027, code 30 | 0.0145, code 131 |
+| fine_step_db | 0.0126 | 0.0120 | 0.0129 |
+| GAIN_FINE_RATIO | 0.516 | 0.522 | 0.521 |
+| held ratio at codes 0 and 255 | −0.334, −0.346 dB | −0.286, −0.300 dB | −0.368, −0.374 dB |
+| TRACK_BW_HZ | 3.77 GHz | 3.51 GHz | 3.96 GHz |
+| feedthrough at 600 MHz, core alone | −80.1 dB | −78.6 dB | −80.5 dB |
+| OFFSET_SUPPLY_PER_V | 0.91 %/V | 0.40 %/V | 1.16 %/V |
+| CPU time of the bench | 5.6 min | 8.0 min | 6.8 min |
+
+Two of these differ from the chip's own rows, and a user of the model should know it. The
+track pole is the core's with the gain cell and the top cell's wire loads on it, so it sits
+below the whole circuit's bandwidth (4.35 GHz at tt, bandwidth bench in CI). The feedthrough is the core's alone, as
+the model bench measures it, and the whole circuit's feedthrough bench reads about 10 dB more
+(−70.7 dB at tt in CI), so the model is optimistic there. DROOP_V_PER_S, the drift at zero input,
+is read 0.6 to 1.0 ns into a parked hold, and on the extracted core it is mostly the tail of a
+differential pedestal that decays over about 250 ps (a scratch run of the core deck at tt) rather
+than a leak. The offset trim
+removes it, together with the rest of the offset.
+
+## Comparison with a calibrated SiGe track-and-hold
+
+The paper "A Track and Hold Circuit with Digitally Calibrated Offset and Gain for Time-Interleaved
+ADCs, in 0.18 µm SiGe BiCMOS" trims gain and offset by tail currents with cascaded current DACs
+joined by a 2:1 mirror, as Cirtrak does (its Sections 2 to 4). Its Table 1 gives the figures of
+its own simulations in another process, so they are points of comparison, not limits. The table
+prints its gain step under a second "offset calibration step" label; its conclusion calls the
+0.13 dB figure the gain step, and we read it so.
+
+| figure | paper, Table 1 | Cirtrak, tt | Cirtrak source |
+|---|---|---|---|
+| process | 0.18 µm SiGe BiCMOS | IHP SG13G2 SiGe BiCMOS | |
+| supply | 3.3 V | 3.3 V (3.0 to 3.6 V) | |
+| sampling rate | 1.25 GS/s | 1.25 GS/s | |
+| SFDR | 60 dB | 63.0 dB at 283.2 MHz | extracted core, CI run of d4a2235 |
+| SNR | 45 dBc | about 40 dB, full-scale sine against 2.08 mV rms of output noise | estimate from `.noise` in track, extracted core |
+| power | 50 mW | 88.1 mW | extracted core, CI run of d4a2235 |
+| offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, extracted core |
+| offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, extracted core |
+| gain trim step | 0.13 dB | 0.075 dB largest, 0.0083 dB smallest | extracted core, CI run of d4a2235 |
+| gain trim range | 33.28 dB | 3.84 dB (−2.34 to +1.50 dB) | extracted core, CI run of d4a2235 |
+
+Most of Cirtrak's power goes to the core (45.6 mW) and the gain cell (22.3 mW), which carry the
+two-stage switch's currents and hold the track bandwidth above 4 GHz. Its gain trim spans about
+±2 dB because channel matching needs no more, and the narrow range keeps the step small. Its
+offset trim spans about ±128 mV in 0.25 mV steps, because the untrimmed offset under mismatch has
+a σ of about 40 to 46 mV (offset bench, 16 seeds a corner).
