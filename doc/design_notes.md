@@ -514,3 +514,14 @@ lines.
 **`.probe` skips nested instances.** `.probe i(X1:3)` gives the current into a pin of a top-level
 instance, but `.probe i(xt.x1:3)` is dropped without a warning. The power-by-block run therefore
 rewrites the cirtrak top cell with a 0 V source in each block's VCC and VDDD connection.
+
+## Planted faults
+
+**The gain-mirror fault fails the monotonic row, not the step row.** With the fine mirrors made
+1:1, every fine cell adds twice its current, so the fine section's full scale is one and a half
+coarse units. The fine steps stay small and the carries step down instead. On a patched copy the
+trim bench read a largest step of 0.035 dB (0.1 dB allowed) and a smallest of −0.160 dB at code
+15 (signoff sim, trim, tt, core extracted), so the fault is aimed at gain_trim_monotonic, the
+row that it fails. The model bench on the same copy read a fine mirror ratio of 1.019 against
+0.516 and a fine step of 0.0245 dB against 0.0126 dB, and its gain error stayed at 0.0072 dB,
+because the model takes its DAC terms from the faulty DAC.
