@@ -55,7 +55,7 @@ ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff wi
 | first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.12 % | 0.13 % | 0.11 % | extracted core, CI | met |
 | highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI | met |
 | highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.052 V | −0.060 V | −0.042 V | extracted core, CI | met |
-| model against transistors | ≤ 0.05 dB | not built | | | | pending |
+| model against transistors, held gain at every gain code | ≤ 0.05 dB | 0.0068 dB | 0.0027 dB | 0.0145 dB | model bench (signoff sim at each corner, core extracted) | met |
 
 The highest Vce and Vbc are each at −20 °C, on Q7. At the four crossings of the ranges the
 function and stress rows are met as well (doc/crossings.md, extracted core).
@@ -79,7 +79,9 @@ picture from the GDS.
 ## Using it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest
-and the klayout module, Magic and Netgen, and `signoff`, the project's sign-off tool. Only a run
+and the klayout module, Magic and Netgen, Icarus Verilog 13 and Verilator 5 (with g++) for the
+model, and `signoff`, the project's sign-off tool. `make plots` also needs matplotlib
+(requirements-plots.txt). Only a run
 of `signoff` whose last line is `SIGNOFF PASS` is signed off. While any row stands in
 `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
@@ -88,15 +90,23 @@ make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, 128 coherent held samples
 make test                              # measurement-script tests and the stress-probe check
 make layout && make extract            # th_core GDS, the kit's KLayout DRC on one thread, LVS
 make crossings                         # function and stress at the crossings of the ranges
+make trim-sweep                        # every gain and offset code at every corner, doc/trim
+make model-check                       # the model against the sweep and the transistor benches
+make plots                             # the datasheet's curves at tt, doc/plots
 ```
+
+doc/datasheet.md is the datasheet: pins and levels, results by corner, the curves, the trim
+tables, noise, power by block, the layout, and the real-number model (model/cirtrak.sv) with
+how to run it in Icarus and Verilator.
 
 `make sim` takes CORNER as tt, ss or ff (ss takes the kit's wcs resistors, capacitors and HBTs,
 ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
 folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
 CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
 `make crossings` writes doc/crossings.md; on commit 9a7d6b2 the function and stress benches met
-their rows at all four crossings (Vce 1.40 to 1.45 V, extracted core). `make trim-sweep` and `make model-check` are not built
-yet.
+their rows at all four crossings (Vce 1.40 to 1.45 V, extracted core). `make trim-sweep` writes
+doc/trim/CORNER_gain.csv and CORNER_offset.csv, and `make model-check` writes
+doc/model_check.md.
 
 After power-up the circuit needs about 125 to 200 ns after VCC reaches its final value before its
 held samples are within 1 % of full scale of their settled values (powerup bench: VCC ramped from
@@ -136,13 +146,28 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn core's inner nets are probed by their extracted names (x1/n becomes x1_n), so it runs on the extracted core only |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
 | powerup | VCC from 0 V in 100 ns with input and clock levels following it, clock parked in track until 1 µs after the ramp; six held samples against a settled run |
-| recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park |
+| recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park, and the droop from 300 ps to 3.3 ns into the park |
+| model | a command bench: the DACs, the gain cell and the extracted core by operating points and short clocked core runs give the model's parameters, the trim bench's own analyses give the transistors' held gain at every code, and the model runs in Icarus and in Verilator. It prints the worse simulator's largest gain difference over all 256 codes and the model's fine step |
 
 The core alone is judged by `signoff/th_core.toml`: DRC, LVS and its track bandwidth
 (core_bandwidth bench, the clock driver parking the lines in track, the gain cell's input pair as
 its load). The block benches in benches/blocks run one block with its neighbours' loads, for
 design work. `make crossings` runs the function and stress benches at the crossings with the
 core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for its netlist).
+
+## Planted faults
+
+| fault | what the patch does | row it fails |
+|---|---|---|
+| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (395, 291 and 460 mV against 100 mV, CI run of 9a7d6b2) |
+| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.160 dB at code 15 at tt on a patched copy, signoff sim) |
+| core_layout | a slip in the layout script alone (th_core sign-off) | lvs |
+
+The gain-mirror fault doubles every fine cell's current, so the carries step the gain down while
+the largest step stays at 0.035 dB, inside the 0.1 dB step row. The model follows the fault: the
+model bench on the patched copy at tt (signoff sim, core extracted) read a fine mirror ratio of
+1.019 against 0.516 and a fine step (`model.fine_step_db`) of 0.0245 dB against 0.0126 dB, with
+its gain error still 0.0072 dB.
 
 ## Continuous integration
 
