@@ -32,7 +32,7 @@ run showed, at the corners it was run at.
      - binding row fails
      - Unit arrays keep a ≤ 0.45 at ss_cold, and the gain DAC spans −20 % to +30 % of the
        nominal tail.
-     - trim bench at every corner. With the core extracted the held gain spans −1.91 to +1.92 dB at tt, −1.81 to +1.80 dB at ss_cold and −2.07 to +1.84 dB at ff_hot, with the largest step 0.072, 0.065 and 0.074 dB (CI runs).
+     - trim bench at every corner. With the core extracted the held gain spans −1.91 to +1.92 dB at tt, −1.81 to +1.80 dB at ss_cold and −2.07 to +1.84 dB at ff_hot, with the largest step 0.072, 0.065 and 0.074 dB (CI runs). The model carries the same law with its a fitted per corner (and moving with the tail current), and the model bench holds its gain to the transistors' within 0.0068, 0.0027 and 0.0145 dB over every code at tt, ss_cold and ff_hot (signoff sim, core extracted).
    * - R3
      - With the fine full scale at 15/16 of a coarse unit, a gain DAC carry under mismatch can
        step down in about a quarter of the seeds.
@@ -41,7 +41,9 @@ run showed, at the corners it was run at.
        by a quarter unit. The mirror output is cascoded.
      - trim bench under 16 seeds (gain_trim_step_mismatch, gain_trim_monotonic_mismatch):
        with the core extracted the largest step over 16 seeds at tt is 0.075 dB and the smallest
-       0.0089 dB (CI run of commit 3fb5bca).
+       0.0089 dB (CI run of commit 3fb5bca). The fault gain_mirror makes the mirrors 1:1:
+       on a patched copy every carry steps down (−0.160 dB at code 15, trim bench at tt), so it
+       fails gain_trim_monotonic, and the model bench's fine step moves from 0.0126 to 0.0245 dB.
    * - R4
      - With the clock parked in hold at ss_cold 3.0 V, Q3's base current drains the hold
        capacitor until Q3's sink drops out, so a parked feedthrough bench reads a false pass.
