@@ -20,7 +20,10 @@ set num_threads=1
 * first. With at most 20 iterations a gmin step (not 50) and gmin cut by 3 a step (not 10), a DC
 * sweep of the input takes 490 iterations instead of 1040 at tt, 1460 instead of 1630 at
 * ss_cold and 830 instead of 920 at ff_hot, and lands on the same solution.
-option noopiter itl2=20 gminfactor=3
+* One mismatch draw at ss_cold (seed 11) stays in gmin stepping for over 12 minutes at its first
+* DC sweep. A 1e12 ohm shunt from every node to ground gets it through in 22 s, and moves a tt
+* seed's trimmed offset by 5 nV.
+option noopiter itl2=20 gminfactor=3 rshunt=1e12
 
 * input levels, +-50 mV per side
 let level = @vcc[dc] - 0.6
