@@ -149,6 +149,8 @@ def main():
     parser.add_argument("--trim", type=Path, default=ROOT / "doc" / "trim")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_check")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "model_check.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the model bench and transistor runs of an earlier call")
     args = parser.parse_args()
 
     lines = []
@@ -161,12 +163,11 @@ def main():
         # the model bench at every corner beside the transistor benches at tt
         model_out = args.out / "model"
         benches_out = args.out / "benches"
-        model_process = signoff_sim(["model"], CORNERS, model_out, 3)
-        benches_run = signoff_sim(list(TRANSISTOR_BENCHES), ["tt"], benches_out, 2)
-        bench_text = finished(benches_run)
-        model_text = finished(model_process)
-        (args.out / "benches.log").write_text(bench_text)
-        (args.out / "model.log").write_text(model_text)
+        if not args.reuse:
+            model_process = signoff_sim(["model"], CORNERS, model_out, 3)
+            benches_process = signoff_sim(list(TRANSISTOR_BENCHES), ["tt"], benches_out, 2)
+            (args.out / "benches.log").write_text(finished(benches_process))
+            (args.out / "model.log").write_text(finished(model_process))
         transistors = {bench: needed(bench_figures(benches_out / "spec" / bench / "tt"), names,
                                      f"{bench} at tt")
                        for bench, names in TRANSISTOR_BENCHES.items()}
