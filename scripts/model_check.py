@@ -219,7 +219,9 @@ def main():
                  "from the model bench at each corner (signoff sim, core extracted), and the "
                  "transistors' figures from the trim sweep in doc/trim and from the bandwidth, "
                  "feedthrough, supply-rejection and recovery benches at tt (signoff sim, core "
-                 "extracted). Icarus and Verilator both run the model; the worse is shown.")
+                 "extracted). Icarus and Verilator both run the model; the worse is shown."
+                 + (" The simulations were reused from an earlier call (--reuse), whose "
+                    "commands are in build/model_check." if args.reuse else ""))
     lines.append("")
     lines.append("## Gain and offset against code")
     lines.append("")
