@@ -154,8 +154,9 @@ run showed, at the corners it was run at.
        the CI run of 382491c, trims to −0.29 mV in a scratch copy of its deck. In the CI run of
        9a7d6b2, 47 of 48 seeds trimmed to within −0.94 to +0.97 mV with one code from the slope,
        and in that of d4a2235, with the code walked in, to within −0.16 to +0.14 mV. ss_cold seed
-       11 stalled in gmin stepping at its first analysis in both, so the row stands in the
-       pending list with its attempts.
+       11 stalled in gmin stepping at its first analysis in both. A 1e12 ohm shunt from every
+       node to ground (rshunt) gets it through in 22 s, and with it all 48 seeds trim to within
+       −0.16 to +0.14 mV (signoff sim of the offset bench on commit 3814fca, core extracted).
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time

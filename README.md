@@ -46,8 +46,8 @@ ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff wi
 | gain at code 255 (held) | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI | met |
 | largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
 | smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0085 dB | 0.0091 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV, seed 11 stopped after 12 minutes | −0.11 to +0.11 mV | extracted core, CI | 47 of 48, pending |
-| offset before trim, 16 seeds | reported | σ 43.2 mV | σ 45.7 mV (15 seeds) | σ 40.6 mV | extracted core, CI | reported |
+| offset after trim, 16 seeds | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV | −0.11 to +0.11 mV | extracted core, signoff sim of the offset bench on 3814fca | met |
+| offset before trim, 16 seeds | reported | σ 44.6 mV | σ 46.3 mV | σ 41.9 mV | extracted core, same run | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
 | held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.058 % | 0.187 % | 0.023 % | extracted core, CI | not met at ss_cold, pending |
 | self-heating tail after a full-scale step | printed | 2.30 %, 11.2 ns | 2.30 %, 11.2 ns | 2.22 %, 11.3 ns | extracted core, CI | printed |

@@ -83,15 +83,16 @@ The figures below come from the whole sign-off run by CI (`bash .ci/run`) on com
 | gain at code 255 | held | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI |
 | largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.075 dB | 0.065 dB | 0.074 dB | extracted core, CI |
 | smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0085 dB | 0.0091 dB | extracted core, CI |
-| offset after trim | 16 seeds a corner | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV (15 seeds) | −0.11 to +0.11 mV | extracted core, CI |
-| offset before trim | 16 seeds a corner | reported | σ 43.2 mV | σ 45.7 mV (15 seeds) | σ 40.6 mV | extracted core, CI |
+| offset after trim | 16 seeds a corner | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV | −0.11 to +0.11 mV | extracted core, signoff sim of the offset bench on 3814fca |
+| offset before trim | 16 seeds a corner | reported | σ 44.6 mV | σ 46.3 mV | σ 41.9 mV | extracted core, same run |
 | settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.058 % | 0.187 % | 0.023 % | extracted core, CI |
 | power | clocked, full-scale input | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI |
 | highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI |
 
-Two figures miss their limits in that run. Settling at ss_cold reads 0.187 % against 0.1 %, and
-one of the 48 offset seeds (ss_cold seed 11) did not finish its first operating point within the
-bench's 12-minute limit. Both stand open in the project's pending list with their attempts.
+One figure misses its limit: settling at ss_cold reads 0.187 % against 0.1 %, and it stands open
+in the project's pending list with its attempts. The offset rows come from a later run of the
+offset bench alone, after a solver setting let the one seed that stalled in CI (ss_cold seed 11)
+converge.
 
 The largest gain step and the smallest one both fall on the coarse-to-fine carries. Every carry
 rises by about a quarter of a coarse unit, because the fine section's full scale is three

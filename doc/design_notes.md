@@ -525,3 +525,13 @@ trim bench read a largest step of 0.035 dB (0.1 dB allowed) and a smallest of âˆ
 row that it fails. The model bench on the same copy read a fine mirror ratio of 1.019 against
 0.516 and a fine step of 0.0245 dB against 0.0126 dB, and its gain error stayed at 0.0072 dB,
 because the model takes its DAC terms from the faulty DAC.
+
+## Offset bench
+
+**One seed stalled in gmin stepping.** ss_cold seed 11 stayed in ngspice's dynamic gmin
+stepping at its first DC sweep for more than the bench's 12 minutes, with the bench's solver
+options and with the defaults, and more Newton iterations, a larger gmin factor or a smaller
+gmin did not help (scratch copies of its deck, 5-minute limit each). A 1e12 Î© shunt from every
+node to ground (`rshunt`) got that sweep through in 22 s and the whole deck in 2.6 minutes,
+trimming to +0.12 mV. The shunt moved a tt seed's trimmed offset by 5 nV. With it all 48 seeds
+trim (signoff sim of the offset bench, core extracted).
