@@ -27,7 +27,8 @@ layout through Magic); the other blocks are simulated from their schematics with
 loads. The figures marked CI come from the runs of the whole sign-off (`bash .ci/run`) on commits
 9a7d6b2 and d4a2235, 2026-12-21, whose netlists this tree keeps. The two runs differ only in the
 offset bench, which in d4a2235 walks the code in by up to three operating points after its
-clocked pass, and the offset figures are d4a2235's. Corners: tt is 3.3 V and 27 °C,
+clocked pass. The offset figures come from a later signoff sim of the offset bench alone on
+3814fca, which adds a node shunt that let the one stalled seed converge. Corners: tt is 3.3 V and 27 °C,
 ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at
 3.6 V and 85 °C.
 
