@@ -29,7 +29,12 @@ crossings: layout
 	signoff extract signoff/cirtrak.toml th_core
 	$(PYTHON) scripts/crossings.py --jobs 4
 
-trim-sweep model-check:
+# every gain and offset code at the three corners by operating points, outside CI; writes doc/trim
+trim-sweep: layout
+	signoff extract signoff/cirtrak.toml th_core
+	$(PYTHON) scripts/trim_sweep.py --jobs 3
+
+model-check:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
