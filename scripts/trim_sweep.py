@@ -424,16 +424,15 @@ def main():
         for job in jobs:
             job.folder = folder(job)
         pending.extend(jobs)
-        # gain, held gain and trim bench at every corner first, then the offset sweeps corner
-        # by corner, so that each finished corner writes its tables while the rest runs
-        pending.sort(key=lambda j: (j.kind in ("offset", "pedestal"), names.index(j.corner)))
+        # corner by corner, so that each finished corner writes its tables while the rest runs
+        pending.sort(key=lambda j: names.index(j.corner))
 
     pending = []
     for name in names:
-        add([Job(name, "gain", first, last) for first, last in chunks(GAIN_CODES, GAIN_CHUNK)])
-        add([Job(name, "held", codes=(code,)) for code in HELD_CODES])
         add([Job(name, "trim")])
-    gain_runs = len(chunks(GAIN_CODES, GAIN_CHUNK)) + len(HELD_CODES) + 1
+        add([Job(name, "held", codes=(code,)) for code in HELD_CODES])
+        add([Job(name, "gain", first, last) for first, last in chunks(GAIN_CODES, GAIN_CHUNK)])
+    gain_runs = len(chunks(GAIN_CODES, GAIN_CHUNK)) + len(HELD_CODES)
     offset_runs = len(chunks(OFFSET_CODES, OFFSET_CHUNK)) + len(PEDESTAL_CODES)
 
     done = {name: [] for name in names}
@@ -451,31 +450,36 @@ def main():
     def complete(name, kinds, count):
         return sum(j.kind in kinds and j.failure is None for j in done[name]) == count
 
-    def gain_done(name):
-        """Gain table of a corner, and its offset jobs at the code of unity held gain."""
+    def sweep_done(name):
+        """Offset jobs of a corner at the code of unity held gain."""
         data = results[name]
         points = data["gain_points"]
         data["clock"] = points[0][0][2:]
         check_points(points, data["clock"], "gain")
-        track = data["track_gain"] = track_gains(points, points[0][0][0], points[0][1][0])
+        data["track_gain"] = track_gains(points, points[0][0][0], points[0][1][0])
+        data["unity"] = unity_code(held_gains(data["track_gain"], data["held"]))
+        add([Job(name, "offset", first, last, gain_code=data["unity"])
+             for first, last in chunks(OFFSET_CODES, OFFSET_CHUNK)])
+        add([Job(name, "pedestal", codes=(code,), gain_code=data["unity"]) for code in PEDESTAL_CODES])
+
+    def gain_done(name):
+        """Gain table of a corner with the trim bench's superposition beside the sweep."""
+        data = results[name]
+        track = data["track_gain"]
         held = held_gains(track, data["held"])
         superposed = superposition(data["trim"])
         write_gain_csv(args.doc / f"{name}_gain.csv", head, name, track, held, superposed)
         code, error = worst_error(superposed, held)
         at_measured = max(abs(db(data["trim"][0][c] / track[c])) for c in trim.MEASURED)
         figures = gain_figures(held)
-        data["unity"] = unity_code(held)
-        data["summary"] = [
+        data["gain_summary"] = [
             f"superposition's largest error against the sweep: {error:+.5f} dB at code {code}",
             f"track gain at the trim bench's own codes: within {at_measured:.6f} dB of the bench",
             f"held gain {figures['gain_min_db']:+.4f} to {figures['gain_max_db']:+.4f} dB, largest step "
             f"{figures['step_max_db']:.5f} dB at code {figures['step_max_code']}, smallest "
             f"{figures['step_min_db']:.5f} dB at code {figures['step_min_code']}, falling at "
             f"{listing(figures['falling_codes'])}"]
-        print(f"{name}: wrote {name}_gain.csv; " + "; ".join(data["summary"]), flush=True)
-        add([Job(name, "offset", first, last, gain_code=data["unity"])
-             for first, last in chunks(OFFSET_CODES, OFFSET_CHUNK)])
-        add([Job(name, "pedestal", codes=(code,), gain_code=data["unity"]) for code in PEDESTAL_CODES])
+        print(f"{name}: wrote {name}_gain.csv; " + "; ".join(data["gain_summary"]), flush=True)
 
     def offset_done(name):
         data = results[name]
@@ -484,13 +488,13 @@ def main():
         pedestal, held = held_offsets(track, data["pedestal"])
         write_offset_csv(args.doc / f"{name}_offset.csv", head, name, data["unity"], track, pedestal, held)
         figures = offset_figures([v * 1e3 for v in held])
-        data["summary"].append(
+        data["offset_summary"] = [
             f"held offset {figures['offset_min_mv']:+.3f} to {figures['offset_max_mv']:+.3f} mV at gain "
             f"code {data['unity']}, pedestal {pedestal[0] * 1e3:+.3f} to {pedestal[-1] * 1e3:+.3f} mV, "
             f"largest step {figures['step_max_mv']:+.4f} mV at code {figures['step_max_code']}, "
             f"steps over {GAP_MV:g} mV at {listing(figures['gaps'])}, reversed at "
-            f"{listing(figures['reversed_codes'])}")
-        print(f"{name}: wrote {name}_offset.csv; {data['summary'][-1]}", flush=True)
+            f"{listing(figures['reversed_codes'])}"]
+        print(f"{name}: wrote {name}_offset.csv; {data['offset_summary'][0]}", flush=True)
 
     running = {}
     with ThreadPoolExecutor(args.jobs) as pool:
@@ -512,8 +516,10 @@ def main():
                 done[name].append(job)
                 print(f"{job.label()}: {job.cpu / 60:.1f} CPU-minutes", flush=True)
                 try:
-                    if job.kind in ("gain", "held", "trim") and \
-                            complete(name, ("gain", "held", "trim"), gain_runs):
+                    if job.kind in ("gain", "held") and complete(name, ("gain", "held"), gain_runs):
+                        sweep_done(name)
+                    if job.kind in ("gain", "held", "trim") and "track_gain" in results[name] \
+                            and "gain_summary" not in results[name] and complete(name, ("trim",), 1):
                         gain_done(name)
                     if job.kind in ("offset", "pedestal") and \
                             complete(name, ("offset", "pedestal"), offset_runs):
@@ -530,7 +536,7 @@ def main():
     for name in names:
         cpu = sum(j.cpu for j in done[name]) / 60
         print(f"{name}: {cpu:.1f} CPU-minutes in {len(done[name])} runs")
-        for line in results[name].get("summary", []):
+        for line in results[name].get("gain_summary", []) + results[name].get("offset_summary", []):
             print(f"  {line}")
     if failures:
         print(f"\n{len(failures)} failure(s), and no table for the part of a corner they hit:")
