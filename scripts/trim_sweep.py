@@ -424,8 +424,10 @@ def main():
         for job in jobs:
             job.folder = folder(job)
         pending.extend(jobs)
-        # corner by corner, so that each finished corner writes its tables while the rest runs
-        pending.sort(key=lambda j: names.index(j.corner))
+        # the first corner whole, then the gain of the others ahead of their offset, so that
+        # finished tables are written while the rest runs
+        pending.sort(key=lambda j: (j.corner != names[0], j.kind in ("offset", "pedestal"),
+                                    names.index(j.corner)))
 
     pending = []
     for name in names:
