@@ -216,6 +216,23 @@ largest step by 0.00002 dB and the smallest by 0.00046 dB, and the trimmed offse
 0.21 mV at tt and less at the other corners. That is about a third of the old time for the trim
 bench and about half for the offset bench, short of the 35 and 45 CI minutes aimed at.
 
+**The trim sweep pays a whole operating point for every code.** The code receivers switch
+completely between neighbouring codes, and Newton's method does not follow them from the last
+code's solution. With the bits ramped from gain code 7 to 8 in steps of a tenth, a twentieth
+and a fiftieth of a code, the sweep still fell back to gmin stepping two or three times near the
+receivers' threshold, and 400 iterations a point did not converge either (tt, extracted core,
+scratch decks). The HBTs' self-heating turned off made no difference. ngspice's dynamic gmin
+stepping starts again from zero node voltages, so every fallback point costs as much as a fresh
+operating point. A nested sweep with the bit ramp inside the code also fell back at every
+restart, because the first Newton step extrapolates the bit sources along the ramp's jump back
+to zero. The trim sweep therefore takes one fallback point per code in a plain DC sweep of the
+code source and allows 100 iterations a gmin step, which took 364 iterations a gain code at tt
+against 731 with the trim bench's 20. A gmin factor of 5 or 10 doubled the count at tt,
+reltol 1e-3 saved under 3 %, and spice3 gmin stepping (2 to 8 steps) failed at the first point.
+At ss_cold and ff_hot an offset code took 600 to 850 iterations with gmin factors of 2 to 5 and
+limits of 20 or 100. An iteration of the whole circuit with the extracted core (6850 equations)
+costs about 12 ms.
+
 ## Post-hold followers
 
 **The held output moved 7 % through the hold.** The hold buffer's sink was one hv NMOS of
