@@ -35,9 +35,10 @@ plots: layout
 	signoff extract signoff/cirtrak.toml th_core
 	$(PYTHON) scripts/datasheet_plots.py --jobs 2
 
-trim-sweep:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# every gain and offset code at the three corners by operating points, outside CI; writes doc/trim
+trim-sweep: layout
+	signoff extract signoff/cirtrak.toml th_core
+	$(PYTHON) scripts/trim_sweep.py --jobs 3
 
 # the model against doc/trim at every code and corner, and against the transistor benches at tt
 model-check: layout
