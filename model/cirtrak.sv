@@ -43,6 +43,7 @@ module cirtrak #(
   parameter real HELD_RATIO = 0.96,
   parameter real HELD_RATIO_PER_A = 0.0,
   parameter real PEDESTAL_V = 0.0,
+  parameter real PEDESTAL_V_PER_A = 0.0,
   parameter real DROOP_V_PER_S = 0.0,
   parameter real DROOP_PER_S = 0.0,
   parameter real FEEDTHROUGH = 3.0e-4,
@@ -144,7 +145,7 @@ module cirtrak #(
     tail = tail_current(gain);
     differential = FRONT_GAIN * cell_gain(tail)
                    * (holding ? held_ratio(tail) * (held + motion - motion_at_edge) : held)
-                   + (holding ? PEDESTAL_V : 0.0)
+                   + (holding ? PEDESTAL_V + PEDESTAL_V_PER_A * (tail - CELL_NOMINAL_A) : 0.0)
                    + OFFSET_OHM * offset_current(ofs)
                      * (1.0 + OFFSET_SUPPLY_PER_V * (vcc - VCC_NOMINAL));
     common = vcc - OUT_DROP_V;

@@ -438,7 +438,10 @@ def parameters(folder, header, netlist, vdd):
     for code in (0, 255):
         hold[code]["pedestal_v"] -= (hold[code]["track_gain"] * hold[code]["ratio"]
                                      * params["DROOP_V_PER_S"] * (READ_S - HOLD_EDGE_S))
-    params["PEDESTAL_V"] = (hold[0]["pedestal_v"] + hold[255]["pedestal_v"]) / 2
+    pedestal_per_a = ((hold[255]["pedestal_v"] - hold[0]["pedestal_v"])
+                      / (tails[255] - tails[0]))
+    params["PEDESTAL_V"] = hold[0]["pedestal_v"] + pedestal_per_a * (NOMINAL_TAIL_A - tails[0])
+    params["PEDESTAL_V_PER_A"] = pedestal_per_a
     ft = feedthrough_terms(waveform(folder_core / "sine_1"), waveform(folder_core / "sine_2"),
                            hold[255]["core_held_gain"])
     params.update({k: v for k, v in ft.items() if k.isupper()})

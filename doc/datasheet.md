@@ -253,8 +253,9 @@ which is zero at code 512 up to the mismatch of the two sections. The output off
 OFFSET_OHM × ioffset × (1 + OFFSET_SUPPLY_PER_V (vcc − VCC_NOMINAL)). The supply term is the
 coefficient at 100 MHz, applied to the supply's instantaneous value.
 
-In hold the output also steps by PEDESTAL_V, the differential pedestal that the hold edge leaves
-at zero input (about −17 mV at tt), and the held node moves by DROOP_V_PER_S − DROOP_PER_S × held
+In hold the output also steps by PEDESTAL_V + PEDESTAL_V_PER_A (tail − CELL_NOMINAL_A), the
+differential pedestal that the hold edge leaves at zero input (about −14 to −22 mV over the gain
+codes at tt), and the held node moves by DROOP_V_PER_S − DROOP_PER_S × held
 per second. The
 feedthrough term is FEEDTHROUGH × (cos φ Δvin + sin φ Δv̇in / ω), with φ = FEEDTHROUGH_DEG,
 ω = 2π FEEDTHROUGH_HZ and Δ the change since the hold edge. For a sine at FEEDTHROUGH_HZ this
@@ -278,7 +279,7 @@ the testbench includes it in its instance of the model.
 | OFFSET_OHM | Ω | offset current to output voltage | gain cell, operating points |
 | OFFSET_SUPPLY_PER_V, VCC_NOMINAL | 1/V, V | offset DAC's current against VCC | offset DAC, AC at 100 MHz |
 | HELD_RATIO, HELD_RATIO_PER_A | , 1/A | held-to-track ratio read 285 ps into hold | core with the gain cell and DACs, clocked at codes 0 and 255 |
-| PEDESTAL_V | V | output step at the hold edge with zero input, read 285 ps into hold less the model's own droop up to then | core with the gain cell and DACs, clocked at codes 0 and 255, mean of the two |
+| PEDESTAL_V, PEDESTAL_V_PER_A | V, V/A | output step at the hold edge with zero input at CELL_NOMINAL_A and its slope against the tail, read 285 ps into hold less the model's own droop up to then | core with the gain cell and DACs, clocked at codes 0 and 255 |
 | DROOP_V_PER_S, DROOP_PER_S | V/s, 1/s | droop over a parked hold | core alone, clocked |
 | FEEDTHROUGH, FEEDTHROUGH_DEG, FEEDTHROUGH_HZ | , °, Hz | hold-mode feedthrough at 600 MHz, referred to the held gain | core alone, a live and a frozen sine |
 | OUT_DROP_V | V | output common mode below VCC | gain cell, operating points |
