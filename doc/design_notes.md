@@ -236,7 +236,7 @@ costs about 12 ms.
 With up to three sweep runs at once on the shared machine, tt took 112 CPU-minutes: 31 for the
 gain codes (7.3 s a code, both input levels), 76 for the offset codes (4.4 s a code) and 5 for
 the clocked runs and the trim bench. A gain code took 12.4 s at ss_cold and 12.8 s at ff_hot,
-and the first 384 offset codes at ss_cold took 13 to 26 s a code (chunks of 64), so all three
+and the first 384 offset codes at ss_cold took 12 to 26 s a code (chunks of 64), so all three
 corners need about 12 CPU-hours. The run was stopped there, and the ss_cold and ff_hot offset
 tables were not written. `scripts/trim_sweep.py --reuse` takes the finished runs from
 build/trim_sweep and runs only the rest.
