@@ -155,6 +155,7 @@ def main():
 
     lines = []
     missed = []
+    unswept = []
     try:
         args.out.mkdir(parents=True, exist_ok=True)
         rows = []
@@ -176,8 +177,13 @@ def main():
             gain_csv = args.trim / f"{corner}_gain.csv"
             offset_csv = args.trim / f"{corner}_offset.csv"
             swept_gain = read_sweep(gain_csv, "gain", GAIN_CODES)
-            swept_offset = read_sweep(offset_csv, "offset", OFFSET_CODES)
-            gain_code = sweep_gain_code(offset_csv)
+            swept_offset = None
+            gain_code = 128
+            if offset_csv.is_file():
+                swept_offset = read_sweep(offset_csv, "offset", OFFSET_CODES)
+                gain_code = sweep_gain_code(offset_csv)
+            else:
+                unswept.append(corner)
 
             figures = needed(bench_figures(model_out / "spec" / "model" / corner),
                              ["gain_error_db"], f"model bench at {corner}")
@@ -194,14 +200,18 @@ def main():
             model_db = {s: {code: 20 * math.log10(gain) for code, gain in results[s][0].items()}
                         for s in SIMULATORS}
             gain_error = max(worst(model_db[s], swept_gain, lambda m, t: m - t) for s in SIMULATORS)
-            offset_error = max(worst(results[s][1], swept_offset, lambda m, t: m - t)
-                               for s in SIMULATORS)
+            if swept_offset is None:
+                offset_cell = f"not compared: no {offset_csv.relative_to(ROOT)}"
+            else:
+                offset_error = max(worst(results[s][1], swept_offset, lambda m, t: m - t)
+                                   for s in SIMULATORS)
+                offset_cell = f"{offset_error[0]:.2f} mV at code {offset_error[1]}"
             status = "met" if gain_error[0] <= GAIN_LIMIT_DB else "missed"
             if status == "missed":
                 missed.append(corner)
             rows.append(f"| {corner} | {gain_error[0]:.4f} dB at code {gain_error[1]} | {status} "
                         f"| {figures['gain_error_db']:.4f} dB "
-                        f"| {offset_error[0]:.2f} mV at code {offset_error[1]} |")
+                        f"| {offset_cell} |")
             if corner == "tt":
                 tt_params, tt_model = parameters(folder), results["icarus"]
     except (CheckError, model_bench.BenchError, OSError) as error:
@@ -263,8 +273,10 @@ def main():
     text = "\n".join(lines) + "\n"
     args.doc.write_text(text)
     print(text)
-    if missed:
-        sys.exit(f"model-check: gain misses {GAIN_LIMIT_DB} dB at {', '.join(missed)}")
+    if missed or unswept:
+        sys.exit("model-check: " + "; ".join(
+            ([f"gain misses {GAIN_LIMIT_DB} dB at {', '.join(missed)}"] if missed else [])
+            + ([f"offset not compared at {', '.join(unswept)}, no offset sweep"] if unswept else [])))
 
 
 if __name__ == "__main__":
