@@ -156,7 +156,8 @@ run showed, at the corners it was run at.
        and in that of d4a2235, with the code walked in, to within −0.16 to +0.14 mV. ss_cold seed
        11 stalled in gmin stepping at its first analysis in both. A 1e12 ohm shunt from every
        node to ground (rshunt) gets it through in 22 s, and with it all 48 seeds trim to within
-       −0.16 to +0.14 mV (signoff sim of the offset bench on commit 3814fca, core extracted).
+       −0.16 to +0.14 mV (signoff sim of the offset bench on commit 3814fca, and the CI run of
+       f90d62c, core extracted).
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time
@@ -190,8 +191,9 @@ run showed, at the corners it was run at.
        at 10 ps. A 13 ns stress run missed the worst case (1.60 against 1.74 V), so the stress
        run stays at 20 ns. Every bench's run time by corner is printed.
      - CI log, which prints every bench's run time by corner. The CI run of d4a2235 took 311
-       CPU-minutes and 45 minutes on 8 cores, from 495 in that of 382491c, still past 200, which
-       stands in the pending list.
+       CPU-minutes and 45 minutes on 8 cores, from 495 in that of 382491c. That of f90d62c, which
+       adds the model bench (19 minutes of runs) and the gain-mirror fault, took 305 CPU-minutes
+       and 53 minutes, still past 200, which stands in the pending list.
    * - R23
      - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
        drawn as one single-emitter cell passes LVS at half size.
