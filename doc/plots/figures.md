@@ -1,6 +1,6 @@
 # Datasheet figures
 
-Written by scripts/datasheet_plots.py from a tree at 9578ed9. Every run is at tt (3.3 V, 27 °C) with the core extracted from its layout (capacitance only) and the other blocks from their schematics.
+Written by scripts/datasheet_plots.py from a tree at 28f6395. Every run is at tt (3.3 V, 27 °C) with the core extracted from its layout (capacitance only) and the other blocks from their schematics.
 
 ## Dynamic figures
 
@@ -34,7 +34,9 @@ The feedthrough bench's twin-run method (live and frozen input) is run at each f
 
 ## Trim
 
-Gain against code is from trim bench, tt, extracted core, 256 codes fitted from 14: -2.34 dB at code 0 to +1.50 dB at code 255.
+Gain against code is from doc/trim/tt_gain.csv, column 'held_gain_db': -2.34 dB at code 0 to +1.50 dB at code 255.
+
+Offset against code is from doc/trim/tt_offset.csv, column 'held_offset_mv': -145.8 mV at code 0 to +111.2 mV at code 1023.
 
 ## Noise
 
@@ -92,7 +94,6 @@ The power bench's own figure from the same run is 88.09 mW. It also counts the b
 | feedthrough_1600_150mv | build/plots/decks/feedthrough_1600_150mv.sp | 229 |
 | feedthrough_1950_150mv | build/plots/decks/feedthrough_1950_150mv.sp | 221 |
 | feedthrough_2050_150mv | build/plots/decks/feedthrough_2050_150mv.sp | 211 |
-| trim | benches/trim.sp | 141 |
 | power_blocks | build/plots/decks/power_blocks.sp | 85 |
 | bandwidth | build/plots/decks/bandwidth.sp | 10 |
 | noise_core | build/plots/decks/noise_core.sp | 5 |
