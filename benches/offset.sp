@@ -35,8 +35,10 @@ set vlo = "$&level"
 
 * every analysis must leave the outputs in a new plot, or the run stops here without a figure
 
-* gain to unity: track gain at three codes, the code of unity gain from the parabola
-foreach code 0 128 255
+* gain to unity: track gain at codes 0 and 128, the unity code on the line between them
+* The unity code lies between 105 and 131 at every corner, where a parabola through codes 0,
+* 128 and 255 moves it by at most one code.
+foreach code 0 128
   alter vgcode dc = $code
   set before = "$curplot"
   dc vinp $vlo $vhi 0.1
@@ -56,14 +58,14 @@ foreach code 0 128 255
   let gain = (vout[1] - vout[0])/0.2
   set gain_$code = "$&gain"
 end
-let c2 = (($gain_255 - $gain_128)/127 - ($gain_128 - $gain_0)/128)/255
-let c1 = ($gain_128 - $gain_0)/128 - c2*128
-let c0 = $gain_0
-let root = (-c1 + sqrt(c1*c1 - 4*c2*(c0 - 1)))/(2*c2)
-if abs(c2) < 1e-12
-  let root = (1 - c0)/c1
+let middle = (vout[0] + vout[1])/2
+set middle = "$&middle"
+let rise = $gain_128 - $gain_0
+if rise < 1e-3
+  echo "Error: the gain does not rise from code 0 to 128"
+  quit 1
 end
-let code = floor(root + 0.5)
+let code = floor((1 - $gain_0)*128/rise + 0.5)
 if code > 255
   let code = 255
 end
@@ -72,30 +74,23 @@ if code < 0
 end
 set gain_code = "$&code"
 echo "gain_code = $gain_code"
-alter vgcode dc = $gain_code
-alter vinp dc = $vcm
 
-* offset slope from a DC sweep across the 256 bit
-* A new code never converges from the previous code's solution, so the sweep's second point
-* falls back to gmin stepping. It still starts from the converged first point, whereas a fresh
-* operating point at code 768 after one at 512 stalled in gmin stepping at ss_cold, seed 6.
-alter vocode dc = 512
+* offset slope at gain code 128, from a second operating point a quarter of the range up
+* The offset pair acts on the output pair's collectors, so its slope moves by under 1.5 % with
+* the gain code, and the first estimate below needs it to a few percent only.
+alter vinp dc = $vcm
+alter vocode dc = 768
 set before = "$curplot"
-dc vocode 512 768 256
+op
 strcmp same "$curplot" "$before"
 let probe = vecmax(v(outp) - v(outn))
 set probe = "x$&probe"
 strcmp failed "$probe" "x"
 if $same = 0 or $failed = 0
-  echo "Error: no DC sweep of the offset code"
+  echo "Error: no operating point at offset code 768"
   quit 1
 end
-let vout = v(outp) - v(outn)
-if length(vout) < 2
-  echo "Error: DC sweep of the offset code stopped early"
-  quit 1
-end
-let slope = (vout[1] - vout[0])/256
+let slope = (v(outp) - v(outn) - ($middle))/256
 if abs(slope) < 1e-5
   echo "Error: offset slope $&slope V per code is too small to trim with"
   quit 1
@@ -103,7 +98,7 @@ end
 let mv = slope*1e3
 echo "offset_slope_mv = $&mv"
 set slope = "$&slope"
-let next = floor(512 - vout[0]/$slope + 0.5)
+let next = floor(512 - ($middle)/($slope) + 0.5)
 if next > 1023
   let next = 1023
 end
@@ -111,6 +106,7 @@ if next < 0
   let next = 0
 end
 set ofs_code = "$&next"
+alter vgcode dc = $gain_code
 
 * clocked pass: the held offset differs from the track offset by the pedestal
 * The pass reads two hold phases, 300 ps into each, and takes their mean. Its first point is the

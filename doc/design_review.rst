@@ -144,7 +144,8 @@ run showed, at the corners it was run at.
    * - R17
      - One ff_hot seed of the offset bench (12) did not converge at its third pass.
      - a binding row gives no figure
-     - The offset slope comes from one DC sweep of the code from a converged point, and one
+     - The offset slope comes from one operating point at code 768 after the gain search (a
+       fresh point at 768 straight after one at 512 had stalled at ss_cold seed 6), and one
        clocked pass gives the pedestal, the held offset less the track operating point at the
        same code. Up to three operating points then walk the code in, each read as held by adding
        that pedestal, and an operating point more than 5 mV off the slope stops the run. A second clocked pass at
@@ -157,7 +158,9 @@ run showed, at the corners it was run at.
        11 stalled in gmin stepping at its first analysis in both. A 1e12 ohm shunt from every
        node to ground (rshunt) gets it through in 22 s, and with it all 48 seeds trim to within
        −0.16 to +0.14 mV (signoff sim of the offset bench on commit 3814fca, and the CI run of
-       f90d62c, core extracted).
+       f90d62c, core extracted). With the slope from one operating point and the gain search
+       on two codes, all 48 draws converge and trim to within −0.144 to +0.135 mV (signoff sim
+       of the offset bench at each corner, core extracted).
    * - R18
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time

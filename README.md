@@ -142,7 +142,7 @@ ground, and every net between blocks 10 fF. Every MOS carries its junction areas
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
 | trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
-| offset | gain code for unity from three codes, offset slope from a DC sweep of the offset code, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
+| offset | gain code for unity from the track gain at codes 0 and 128, offset slope from one more operating point at offset code 768, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn core's inner nets are probed by their extracted names (x1/n becomes x1_n), so it runs on the extracted core only |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |

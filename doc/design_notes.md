@@ -560,3 +560,29 @@ gmin did not help (scratch copies of its deck, 5-minute limit each). A 1e12 Ω s
 node to ground (`rshunt`) got that sweep through in 22 s and the whole deck in 2.6 minutes,
 trimming to +0.12 mV. The shunt moved a tt seed's trimmed offset by 5 nV. With it all 48 seeds
 trim (signoff sim of the offset bench, core extracted).
+
+**Two of the offset bench's eight fresh operating points went.** Each fresh operating point
+costs 400 to 900 Newton iterations of gmin stepping, and a seed took eight: three for the gain
+search, two for the slope's code sweep, one for the clocked pass and two for the walk-in. The
+gain search now takes codes 0 and 128 and puts the unity code on the line between them. The
+parabola through 0, 128 and 255 chose the same code or one code lower on all 48 draws (unity
+lies between codes 105 and 131). The slope now comes from one operating point at offset code
+768 and gain code 128, against the zero-input output of the gain search's second sweep, so its
+first point is not solved again. It reads within 1.5 % of the slope at the unity code, which
+only sets the first guess, and the walk-in lands on the same final code as before or on its
+neighbour. Over the 48 draws the trimmed offset lies within −0.105 to +0.126 mV at tt, −0.144
+to +0.135 mV at ss_cold and −0.111 to +0.104 mV at ff_hot (−0.118 to +0.140, −0.162 to
++0.140 and −0.110 to +0.112 mV before), the pedestal moved by at most 0.1 mV and the
+untrimmed offset by at most 0.7 mV (signoff sim of the offset bench at each corner, core
+extracted, against a `.ci/run` of 1a472c2 in a fresh clone). The old and new decks
+of one draw, run side by side, took 40.0 and 33.5 CPU-seconds at tt, 54.1 and 46.1 at ss_cold
+and 52.3 and 43.0 at ff_hot.
+
+A version that took the clocked pass at code 512 and walked in from there saved a little more,
+but its pedestal, read 300 codes away from the final code, differed from the old one by up to
+0.24 mV, so we kept the pass near the final code.
+
+**A deck can't tell a mismatch draw from its nominal run.** We tried skipping the trim bench's
+clocked runs under mismatch, where only the steps are judged, by testing for the `seed` option
+in the deck. signoff writes `.option seed=1` into the nominal runs as well, so the nominal run
+skipped them too and printed no gain at the end codes. The trim bench stays as it was.
