@@ -192,7 +192,10 @@ run showed, at the corners it was run at.
        within 0.003 dB and 0.2 mV). The function, feedthrough, supply-rejection, recovery and
        settling benches run at a 10 ps step limit, the stress bench at reltol = 3e-4, and SFDR
        at 10 ps. A 13 ns stress run missed the worst case (1.60 against 1.74 V), so the stress
-       run stays at 20 ns. Every bench's run time by corner is printed.
+       run stayed at 20 ns until the sine's phase was set to land its peaks where each extreme
+       occurs: it now takes 12.1 ns and reads the highest Vce 10 to 13 mV higher than the
+       20 ns run. The offset bench's gain search takes two codes and its slope one operating
+       point. Every bench's run time by corner is printed.
      - CI log, which prints every bench's run time by corner. The CI run of d4a2235 took 311
        CPU-minutes and 45 minutes on 8 cores, from 495 in that of 382491c. That of f90d62c, which
        adds the model bench (19 minutes of runs) and the gain-mirror fault, took 305 CPU-minutes

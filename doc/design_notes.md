@@ -404,6 +404,32 @@ parked hold moved earlier read 1.602 V, so the 20 ns run stays. The SFDR bench t
 CPU-minutes at tt with its step limit at 20 ps (63.06 dB, 63.2 dB in CI at 10 ps) and about as
 long at reltol = 3e-4 (tt, 3.0 V, −20 °C), so it stays as it was.
 
+**The stress run now takes 12.1 ns, and reads higher.** We found where each extreme falls in
+the 20 ns run by saving the probed nodes in scratch copies. The highest Vce, and Q7's Vbc at
+−20 °C, come from Q7 at the top codes when a positive input peak passes late in a track phase.
+The lowest Vce is the clamp diode's (VCL − B) at the end of track, when a negative peak arrives
+late in the track phase. The highest Vbc and the followers' Vbc at 85 °C come at the end of the
+parked hold. Against the clock the input's peaks move by 32 ps a cycle, so the sine's phase
+alone decides where they land, and in the 20 ns run the top-code peak fell only 135 ps into
+track. The sine now starts 867 ps late, so that a positive peak passes 200 ps into track at
+4.6 ns at the top codes, a negative one at the end of track at 7.1 ns, and a positive one 65 ps
+ahead of the hold edge at 8 ns, whose sample stays parked from 8.05 to 11.4 ns. The clock runs
+from 0 ns and the codes step at 5.8 ns, while a negative sample is held: a step at 4.9 ns,
+with a positive peak held, lifted Q7p's Vbc to −11.5 mV at ss_cold, −20 °C and 3.6 V. The
+HBTs' self-heating (about 4.9 ns a unit) keeps the clamp diode's lowest Vce creeping for several
+nanoseconds once the clock runs, so the park comes as late as the run allows; with the park at
+7.65 ns the lowest Vce read about 1 mV short.
+
+Against the 20 ns run at all 12 points of the stress row, the highest Vce reads 9.9 to 13.5 mV
+higher (1.4781 V at ss_cold, −20 °C, 3.0 V, against 1.4646 V), the followers' highest Vbc up
+to 12.3 mV higher (−0.036 V at worst, ff_hot, −20 °C, 3.0 V), the highest Vbc within 0.8 mV
+and the lowest Vce at most 0.94 mV short (signoff sim of the stress bench at every point, core
+extracted, against a `.ci/run` of 1a472c2). A sweep of the sine's delay at ss_cold, −20 °C,
+3.0 V put the top-code peak 100, 200, 300, 350 and 390 ps into track and read 1.4519,
+1.4781, 1.4798, 1.4784 and 1.4716 V, so the run's highest Vce lies within 2 mV of the worst
+phase; the lowest Vce and the highest Vbc move by up to 1.7 mV the other way over the same
+sweep. One run at tt, 3.0 V, −20 °C took 53.0 CPU-seconds against 92.3 for the 20 ns run.
+
 **Settling on the extracted core is a balance of three errors.** We split the first held sample
 after a step in scratch copies of the settling deck (ss_cold, self-heating off), zeroing groups
 of extracted capacitances. The held nodes themselves fall about 0.16 % of the step short of their
