@@ -227,4 +227,5 @@ run showed, at the corners it was run at.
        Vce 1.45 to 1.47 V and Vbc −0.05 to −0.06 V, and is not simulated.
      - `make crossings` on commit 9a7d6b2 (doc/crossings.md): function and stress met at all
        four crossings, Vce 1.40 to 1.45 V and follower Vbc −0.03 to −0.13 V, held error 0.17
-       to 0.19 % (extracted core).
+       to 0.19 % (extracted core). Rerun on ab823ac with the 12.1 ns stress run: Vce 1.41 to
+       1.46 V and follower Vbc −0.02 to −0.12 V.

@@ -101,8 +101,8 @@ how to run it in Icarus and Verilator.
 ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
 folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
 CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
-`make crossings` writes doc/crossings.md; on commit 9a7d6b2 the function and stress benches met
-their rows at all four crossings (Vce 1.40 to 1.45 V, extracted core). `make trim-sweep` writes
+`make crossings` writes doc/crossings.md; on commit ab823ac the function and stress benches met
+their rows at all four crossings (Vce 1.41 to 1.46 V, extracted core). `make trim-sweep` writes
 doc/trim/CORNER_gain.csv and CORNER_offset.csv. Its gain sweeps at all three corners agree with
 the trim bench's 256 codes built from 14 within 0.0026 dB at tt, 0.0024 dB at ss_cold and
 0.0071 dB at ff_hot, and no gain or offset code steps down at any corner swept. `make model-check` writes
