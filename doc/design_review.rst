@@ -165,7 +165,7 @@ run showed, at the corners it was run at.
      - CI took 42 minutes and 307 CPU-minutes before any extraction.
      - CI time
      - See R22.
-     - CI log, run times by bench and corner.
+     - CI log, run times by bench and corner, and the CPU time and load average of the whole run.
    * - R19
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
@@ -199,7 +199,10 @@ run showed, at the corners it was run at.
      - CI log, which prints every bench's run time by corner. The CI run of d4a2235 took 311
        CPU-minutes and 45 minutes on 8 cores, from 495 in that of 382491c. That of f90d62c, which
        adds the model bench (19 minutes of runs) and the gain-mirror fault, took 305 CPU-minutes
-       and 53 minutes, still past 200, which stands in the pending list.
+       and 53 minutes, most likely on a shared machine. On the idle machine 1a472c2 took 165
+       CPU-minutes and 26 minutes, and b3b91c0, with the shorter offset and stress benches, 167
+       CPU-minutes and 25 minutes in a run where every unchanged bench ran 1 to 32 % slower
+       (both `.ci/run` in a fresh clone with an empty HOME).
    * - R23
      - One 200 fF schematic line against four drawn 50 fF units fails LVS, and an Nx = 2 line
        drawn as one single-emitter cell passes LVS at half size.

@@ -25,7 +25,7 @@ The core (both sampler halves, the clamps, the hold capacitors and the hold buff
 and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
 layout through Magic); the other blocks are simulated from their schematics with estimated wire
 loads. The figures marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit
-f90d62c, 2026-12-21, in a fresh clone with an empty HOME; its circuits are those of this tree. Corners: tt is 3.3 V and 27 °C,
+b3b91c0, 2026-12-21, in a fresh clone with an empty HOME; its circuits and benches are those of this tree. Corners: tt is 3.3 V and 27 °C,
 ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at
 3.6 V and 85 °C.
 
@@ -44,15 +44,15 @@ ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff wi
 | gain at code 255 (held) | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI | met |
 | largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
 | smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0085 dB | 0.0091 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV | −0.11 to +0.11 mV | extracted core, CI | met |
-| offset before trim, 16 seeds | reported | σ 44.6 mV | σ 46.3 mV | σ 41.9 mV | extracted core, CI | reported |
+| offset after trim, 16 seeds | within ±1 mV | −0.10 to +0.13 mV | −0.14 to +0.13 mV | −0.11 to +0.10 mV | extracted core, CI | met |
+| offset before trim, 16 seeds | reported | σ 44.6 mV | σ 46.3 mV | σ 42.0 mV | extracted core, CI | reported |
 | power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
 | held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.058 % | 0.187 % | 0.023 % | extracted core, CI | not met at ss_cold, pending |
 | self-heating tail after a full-scale step | printed | 2.30 %, 11.2 ns | 2.30 %, 11.2 ns | 2.22 %, 11.3 ns | extracted core, CI | printed |
 | power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.12 % | extracted core, CI | met |
 | first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.12 % | 0.13 % | 0.11 % | extracted core, CI | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI | met |
-| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.052 V | −0.060 V | −0.042 V | extracted core, CI | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.474 V | 1.478 V | 1.459 V | extracted core, CI | met |
+| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.044 V | −0.049 V | −0.036 V | extracted core, CI | met |
 | model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0027 dB | 0.0145 dB | model bench, core extracted, CI | met |
 
 The highest Vce and Vbc are each at −20 °C, on Q7. At the four crossings of the ranges the
@@ -160,8 +160,8 @@ core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for 
 
 | fault | what the patch does | row it fails |
 |---|---|---|
-| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (287 to 456 mV at the three corners against 100 mV, CI run of f90d62c) |
-| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of f90d62c) |
+| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (287 to 456 mV at the three corners against 100 mV, CI run of b3b91c0) |
+| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of b3b91c0) |
 | core_layout | a slip in the layout script alone (th_core sign-off) | lvs |
 
 The gain-mirror fault doubles every fine cell's current, so the carries step the gain down while
@@ -173,8 +173,18 @@ its gain error still 0.0072 dB.
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
-`signoff run` on every configuration in signoff/, prints the run time of every bench by corner
-and the CPU time of the whole run, and prints signoff/pending. The whole run on commit f90d62c
-took 53 minutes on 8 cores and 305 CPU-minutes, against the 200 CPU-minutes aimed at, so it would
-not land within 120 minutes on a 2-core machine. The offset rows (91 minutes of runs), trim (68),
-stress (49) and SFDR (41) cost most, and the model bench takes 19. That stands in the pending list.
+`signoff run` on every configuration in signoff/, prints the run time of every bench by corner,
+the CPU time of the whole run and the machine's load average before and after, and prints
+signoff/pending. The whole run on commit b3b91c0 took 25 minutes on 8 cores and 167 CPU-minutes,
+within the 200 CPU-minutes aimed at. On a 2-core machine that is about 84 minutes of runs, inside
+the 120-minute limit (not tried). Trim (32 minutes of runs), offset (35), SFDR (20) and stress
+(16) cost most.
+
+The run-time table adds up each run's wall time, which is its CPU time only while no more runs
+than cores share the machine, and CPU time itself grows with the machine's load. Twelve offset
+runs at once on the 8 cores took 38 % more CPU time each than one run alone. The tree before the
+offset and stress benches were shortened (1a472c2) took 165 CPU-minutes on the idle machine, and
+in the run of b3b91c0 every bench that had not changed took longer than in that run (trim 1 %,
+SFDR 13 %, feedthrough 32 %), while offset fell from 47 to 35 minutes of runs and stress from
+24 to 16. The run of f90d62c took 305 CPU-minutes and
+53 minutes on the same circuits, most likely on a shared machine.

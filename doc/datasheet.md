@@ -66,7 +66,7 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Performance
 
-The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit f90d62c,
+The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit b3b91c0,
 2026-12-21, with the core extracted, unless the source column says otherwise. Corners: tt is
 3.3 V and 27 °C; ss_cold is the slow MOS corner with the kit's worst-case passives and HBTs at
 3.0 V and −20 °C; ff_hot is the fast MOS corner with best-case passives and HBTs at 3.6 V and
@@ -83,11 +83,11 @@ The figures below come from the whole sign-off run by CI (`bash .ci/run`) on com
 | gain at code 255 | held | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI |
 | largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.075 dB | 0.065 dB | 0.074 dB | extracted core, CI |
 | smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0085 dB | 0.0091 dB | extracted core, CI |
-| offset after trim | 16 seeds a corner | within ±1 mV | −0.12 to +0.14 mV | −0.16 to +0.14 mV | −0.11 to +0.11 mV | extracted core, CI |
-| offset before trim | 16 seeds a corner | reported | σ 44.6 mV | σ 46.3 mV | σ 41.9 mV | extracted core, CI |
+| offset after trim | 16 seeds a corner | within ±1 mV | −0.10 to +0.13 mV | −0.14 to +0.13 mV | −0.11 to +0.10 mV | extracted core, CI |
+| offset before trim | 16 seeds a corner | reported | σ 44.6 mV | σ 46.3 mV | σ 42.0 mV | extracted core, CI |
 | settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.058 % | 0.187 % | 0.023 % | extracted core, CI |
 | power | clocked, full-scale input | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI |
-| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.462 V | 1.465 V | 1.446 V | extracted core, CI |
+| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.474 V | 1.478 V | 1.459 V | extracted core, CI |
 
 One figure misses its limit: settling at ss_cold reads 0.187 % against 0.1 %, and it stands open
 in the project's pending list with its attempts.
@@ -500,13 +500,13 @@ prints its gain step under a second "offset calibration step" label; its conclus
 | process | 0.18 µm SiGe BiCMOS | IHP SG13G2 SiGe BiCMOS | |
 | supply | 3.3 V | 3.3 V (3.0 to 3.6 V) | |
 | sampling rate | 1.25 GS/s | 1.25 GS/s | |
-| SFDR | 60 dB | 63.0 dB at 283.2 MHz | extracted core, CI run of f90d62c |
+| SFDR | 60 dB | 63.0 dB at 283.2 MHz | extracted core, CI run of b3b91c0 |
 | SNR | 45 dBc | about 40 dB, full-scale sine against 2.08 mV rms of output noise | estimate from `.noise` in track, extracted core |
-| power | 50 mW | 88.1 mW | extracted core, CI run of f90d62c |
+| power | 50 mW | 88.1 mW | extracted core, CI run of b3b91c0 |
 | offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, extracted core |
 | offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, extracted core |
-| gain trim step | 0.13 dB | 0.075 dB largest, 0.0083 dB smallest | extracted core, CI run of f90d62c |
-| gain trim range | 33.28 dB | 3.84 dB (−2.34 to +1.50 dB) | extracted core, CI run of f90d62c |
+| gain trim step | 0.13 dB | 0.075 dB largest, 0.0083 dB smallest | extracted core, CI run of b3b91c0 |
+| gain trim range | 33.28 dB | 3.84 dB (−2.34 to +1.50 dB) | extracted core, CI run of b3b91c0 |
 
 Most of Cirtrak's power goes to the core (45.6 mW) and the gain cell (22.3 mW), which carry the
 two-stage switch's currents and hold the track bandwidth above 4 GHz. Its gain trim spans about

@@ -430,6 +430,15 @@ extracted, against a `.ci/run` of 1a472c2). A sweep of the sine's delay at ss_co
 phase; the lowest Vce and the highest Vbc move by up to 1.7 mV the other way over the same
 sweep. One run at tt, 3.0 V, −20 °C took 53.0 CPU-seconds against 92.3 for the 20 ns run.
 
+**CI's CPU time depends on who else uses the machine.** The run of f90d62c took 305
+CPU-minutes and 53 minutes. A `.ci/run` of 1a472c2, whose circuits and benches are the same,
+took 165 CPU-minutes and 26 minutes in a fresh clone on the otherwise idle machine, with the
+offset bench at 47 minutes of runs against 91. Twelve copies of one offset deck started at once
+on the 8 cores took 45 CPU-seconds each against 33 for the deck alone, so a shared machine costs
+CPU time as well as wall time, and the f90d62c figures most likely come from one. CI now prints
+the load average before and after its run. The wall-time table stays, since a run's CPU time
+can't be read from outside signoff.
+
 **Settling on the extracted core is a balance of three errors.** We split the first held sample
 after a step in scratch copies of the settling deck (ss_cold, self-heating off), zeroing groups
 of extracted capacitances. The held nodes themselves fall about 0.16 % of the step short of their
