@@ -57,9 +57,9 @@ foreach code 0 128
   end
   let gain = (vout[1] - vout[0])/0.2
   set gain_$code = "$&gain"
+  let middle = (vout[0] + vout[1])/2
+  set middle_$code = "$&middle"
 end
-let middle = (vout[0] + vout[1])/2
-set middle = "$&middle"
 let rise = $gain_128 - $gain_0
 if rise < 1e-3
   echo "Error: the gain does not rise from code 0 to 128"
@@ -90,7 +90,7 @@ if $same = 0 or $failed = 0
   echo "Error: no operating point at offset code 768"
   quit 1
 end
-let slope = (v(outp) - v(outn) - ($middle))/256
+let slope = (v(outp) - v(outn) - ($middle_128))/256
 if abs(slope) < 1e-5
   echo "Error: offset slope $&slope V per code is too small to trim with"
   quit 1
@@ -98,7 +98,7 @@ end
 let mv = slope*1e3
 echo "offset_slope_mv = $&mv"
 set slope = "$&slope"
-let next = floor(512 - ($middle)/($slope) + 0.5)
+let next = floor(512 - ($middle_128)/($slope) + 0.5)
 if next > 1023
   let next = 1023
 end
