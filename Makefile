@@ -26,18 +26,18 @@ signoff:
 
 # function and stress at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: layout
-	signoff extract signoff/cirtrak.toml th_core
+	signoff extract signoff/cirtrak.toml th_front
 	$(PYTHON) scripts/crossings.py --jobs 4
 
-# datasheet curves and tables at tt on the extracted core, into doc/plots; outside CI, and
+# datasheet curves and tables at tt on the extracted front end, into doc/plots; outside CI, and
 # it needs matplotlib (pip install -r requirements-plots.txt)
 plots: layout
-	signoff extract signoff/cirtrak.toml th_core
+	signoff extract signoff/cirtrak.toml th_front
 	$(PYTHON) scripts/datasheet_plots.py --jobs 2
 
 # every gain and offset code at the three corners by operating points, outside CI; writes doc/trim
 trim-sweep: layout
-	signoff extract signoff/cirtrak.toml th_core
+	signoff extract signoff/cirtrak.toml th_front
 	$(PYTHON) scripts/trim_sweep.py --jobs 3
 
 # the model against doc/trim at every code and corner, and against the transistor benches at tt

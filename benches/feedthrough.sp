@@ -25,7 +25,7 @@ BINN inn_emf 0 v = (v(sel) > 0.5 && v(frz) < 0.5) ? v(hsn) : v(sinn)
 
 .include clock.inc
 
-.save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+.save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn) v(xdut.xfront.xcore_hp) v(xdut.xfront.xcore_hn)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ tran 2p 13.6n 0 10p
 let vin = v(inp)-v(inn)
 let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)
-let vh = v(xdut.xcore.hp)-v(xdut.xcore.hn)
+let vh = v(xdut.xfront.xcore_hp)-v(xdut.xfront.xcore_hn)
 wrdata live.txt vin clk vout vh
 
 * frozen input
@@ -46,7 +46,7 @@ tran 2p 13.6n 0 10p
 let vin = v(inp)-v(inn)
 let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)
-let vh = v(xdut.xcore.hp)-v(xdut.xcore.hn)
+let vh = v(xdut.xfront.xcore_hp)-v(xdut.xfront.xcore_hn)
 wrdata frozen.txt vin clk vout vh
 .endc
 .end

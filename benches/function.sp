@@ -11,7 +11,7 @@ VINN inn_emf 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 58.59375e6)
 .include clock.inc
 
 .save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn)
-.save v(xdut.clktp) v(xdut.clktn) v(xdut.clkhp) v(xdut.clkhn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+.save v(xdut.xfront.clktp) v(xdut.xfront.clktn) v(xdut.xfront.clkhp) v(xdut.xfront.clkhn) v(xdut.xfront.xcore_hp) v(xdut.xfront.xcore_hn)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -21,9 +21,9 @@ tran 2p 28.6n 0 10p
 * Stage 1 must be off before stage 2 pulls B down, and stage 2 off before stage 1 draws from
 * H. A pair passes 10 % of its tail at -Vt ln 9, about -57 mV, which marks on and off here.
 * Every edge has its own measure names, since a failed measure keeps an old value.
-let stage1 = v(xdut.clktp) - v(xdut.clktn)
-let stage2 = v(xdut.clkhn) - v(xdut.clkhp)
-let hcm = (v(xdut.xcore.hp) + v(xdut.xcore.hn))/2
+let stage1 = v(xdut.xfront.clktp) - v(xdut.xfront.clktn)
+let stage2 = v(xdut.xfront.clkhn) - v(xdut.xfront.clkhp)
+let hcm = (v(xdut.xfront.xcore_hp) + v(xdut.xfront.xcore_hn))/2
 set gap_min = 1e6
 set step_max = 0
 set dip_max = 0
@@ -58,9 +58,9 @@ foreach start 8.9n 16.9n 24.9n
   let before = stage1_on_$edge - 20e-12
   let after = stage1_on_$edge + 300e-12
   foreach side hp hn
-    meas tran held_$side$edge find v(xdut.xcore.$side) at=$&before
-    meas tran tracked_$side$edge find v(xdut.xcore.$side) at=$&after
-    meas tran low_$side$edge min v(xdut.xcore.$side) from=$&before to=$&after
+    meas tran held_$side$edge find v(xdut.xfront.xcore_$side) at=$&before
+    meas tran tracked_$side$edge find v(xdut.xfront.xcore_$side) at=$&after
+    meas tran low_$side$edge min v(xdut.xfront.xcore_$side) from=$&before to=$&after
     let lower = (held_$side$edge + tracked_$side$edge - abs(held_$side$edge - tracked_$side$edge))/2
     let dip = (lower - low_$side$edge)*1e3
     if dip > $dip_max

@@ -13,7 +13,7 @@ VINN inn_emf 0 dc {vdd-0.75} pwl(0 {low_p} 4.53n {low_p} 4.56n {high_p} 30.13n {
 
 .include clock.inc
 
-.save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+.save v(inp) v(inn) v(clkp) v(clkn) v(outp) v(outn) v(xdut.xfront.xcore_hp) v(xdut.xfront.xcore_hn)
 .save v(xdut.op) v(xdut.on)
 .options method=gear reltol=1e-4
 .control
@@ -25,8 +25,8 @@ set wr_vecnames
 let vin = v(inp)-v(inn)
 let clk = v(clkp)-v(clkn)
 let vout = v(outp)-v(outn)
-let hp = v(xdut.xcore.hp)
-let hn = v(xdut.xcore.hn)
+let hp = v(xdut.xfront.xcore_hp)
+let hn = v(xdut.xfront.xcore_hn)
 let vo = v(xdut.op)-v(xdut.on)
 wrdata settle.txt vin clk vout hp hn vo
 .endc

@@ -10,7 +10,7 @@ BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
 .include clock.inc
 
-.save v(outp) v(outn) v(xdut.clktp) v(xdut.clktn) v(xdut.clkhp) v(xdut.clkhn)
+.save v(outp) v(outn) v(xdut.xfront.clktp) v(xdut.xfront.clktn) v(xdut.xfront.clkhp) v(xdut.xfront.clkhn)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -45,8 +45,8 @@ if $other = 0
     quit 1
   end
   let vout = v(outp) - v(outn)
-  let clk_track = v(xdut.clktp) - v(xdut.clktn)
-  let clk_hold = v(xdut.clkhp) - v(xdut.clkhn)
+  let clk_track = v(xdut.xfront.clktp) - v(xdut.xfront.clktn)
+  let clk_hold = v(xdut.xfront.clkhp) - v(xdut.xfront.clkhn)
   wrdata sweep.txt vout clk_track clk_hold
 end
 
@@ -63,8 +63,8 @@ if $other = 0
     quit 1
   end
   let vout = v(outp) - v(outn)
-  let clk_track = v(xdut.clktp) - v(xdut.clktn)
-  let clk_hold = v(xdut.clkhp) - v(xdut.clkhn)
+  let clk_track = v(xdut.xfront.clktp) - v(xdut.xfront.clktn)
+  let clk_hold = v(xdut.xfront.clkhp) - v(xdut.xfront.clkhn)
   wrdata sweep.txt vout clk_track clk_hold
 end
 

@@ -5,9 +5,7 @@
 + IBIAS VCC VDDD GND
 
 XBIAS IBIAS NB PB IREFG IREFO VCC GND bias
-XIN INP INN AP AN VCC GND NB input_buffer
-XCLK CLKP CLKN CLKTP CLKTN CLKHP CLKHN VCC GND NB clock_driver
-XCORE AP AN CLKTP CLKTN CLKHP CLKHN OP ON VCC GND NB th_core
+XFRONT INP INN CLKP CLKN OP ON VCC GND NB th_front
 XGAIN OP ON OUTP OUTN IG IGD IOP ION VCC GND NB gain_cell
 XGDAC GAIN7 GAIN6 GAIN5 GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 IG IGD IREFG VCC VDDD GND gain_dac
 XODAC OFS9 OFS8 OFS7 OFS6 OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 IOP ION IREFO VCC VDDD GND offset_dac
@@ -17,12 +15,6 @@ Cw_NB NB GND 10f
 Cw_PB PB GND 10f
 Cw_IREFG IREFG GND 10f
 Cw_IREFO IREFO GND 10f
-Cw_AP AP GND 10f
-Cw_AN AN GND 10f
-Cw_CLKTP CLKTP GND 10f
-Cw_CLKTN CLKTN GND 10f
-Cw_CLKHP CLKHP GND 10f
-Cw_CLKHN CLKHN GND 10f
 Cw_OP OP GND 10f
 Cw_ON ON GND 10f
 Cw_IG IG GND 10f

@@ -57,15 +57,4 @@ XMhn shn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=32
 * still turns off first there.
 XCtnd CLKTN VCC cap_cmim w=9.3u l=9.3u  $ 130 fF
 
-* wire load
-Cw_vt vt GND 2f
-Cw_cf cf GND 2f
-Cw_btp btp GND 2f
-Cw_btn btn GND 2f
-Cw_bhp bhp GND 2f
-Cw_bhn bhn GND 2f
-Cw_stp stp GND 2f
-Cw_stn stn GND 2f
-Cw_shp shp GND 2f
-Cw_shn shn GND 2f
 .ends clock_driver

@@ -29,8 +29,4 @@ XMSN5 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=
 XMSN6 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 XMSN7 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
 XMSN8 AN NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-
-* wire load
-Cw_CP CP GND 2f
-Cw_CN CN GND 2f
 .ends input_buffer

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves and tables at tt on the extracted core, into doc/plots/."""
+"""Datasheet curves and tables at tt on the extracted front end, into doc/plots/."""
 import argparse
 import contextlib
 import io
@@ -24,7 +24,7 @@ import trim
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "plots"
 PLOTS = ROOT / "doc" / "plots"
-EXTRACTED = ROOT / "build" / "extracted" / "th_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "th_front.spice"
 CORNER = {"process": "tt", "vcc": 3.3, "vddd": 1.2, "temp": 27.0}
 CLOCK = 1.25e9
 HOLD_CAPACITANCE = 200e-15
@@ -53,7 +53,7 @@ class Run:
                    "--process", CORNER["process"], "--vcc", str(CORNER["vcc"]),
                    "--temp", str(CORNER["temp"]), "--out", str(self.folder)]
         if self.extracted:
-            command += ["--extracted", f"th_core={EXTRACTED}"]
+            command += ["--extracted", f"th_front={EXTRACTED}"]
         return command
 
     def execute(self):
@@ -77,7 +77,7 @@ class Run:
             self.seconds = float(seconds.read_text())
 
     def label(self):
-        core = "extracted core" if self.extracted else "no core"
+        core = "extracted front end" if self.extracted else "no front end"
         return f"{self.about}, tt, {core}"
 
 
@@ -151,13 +151,14 @@ def noise_control(source, outputs):
 def noise_core_deck():
     # KLU breaks .noise, so these decks keep the default solver.
     # A .save list leaves .noise with no data, so the bench's own is dropped.
-    control = noise_control("vap", [("held", "v(xcore.hp, xcore.hn)"), ("core", "v(op, on)")])
-    text = control_replaced(ROOT / "benches" / "core_bandwidth.sp", control)
+    control = noise_control("vinp", [("held", "v(xfront.xcore_hp, xfront.xcore_hn)"),
+                                     ("core", "v(op, on)")])
+    text = control_replaced(ROOT / "benches" / "front_bandwidth.sp", control)
     return write_deck("noise_core", re.sub(r"^\.save .*\n", "", text, flags=re.MULTILINE))
 
 
 def noise_circuit_deck():
-    control = noise_control("vinp", [("held", "v(xdut.xcore.hp, xdut.xcore.hn)"),
+    control = noise_control("vinp", [("held", "v(xdut.xfront.xcore_hp, xdut.xfront.xcore_hn)"),
                                      ("core", "v(xdut.op, xdut.on)"),
                                      ("output", "v(outp, outn)")])
     return write_deck("noise_circuit",
@@ -297,7 +298,7 @@ def feedthrough_plot(results, plt):
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("hold-mode feedthrough (dB)")
     axes.set_title("Hold-mode feedthrough, clocked twin runs (live and frozen input)\n"
-                   "(feedthrough bench at each frequency and amplitude, tt, extracted core)",
+                   "(feedthrough bench at each frequency and amplitude, tt, extracted front end)",
                    fontsize=10)
     axes.legend(loc="lower left", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
@@ -381,8 +382,8 @@ def git_commit():
     return result.stdout.strip() or "unknown"
 
 
-BLOCKS = {"xbias": "bias", "xin": "input buffer", "xclk": "clock driver", "xcore": "core (th_core)",
-          "xgain": "gain cell", "xgdac": "gain DAC", "xodac": "offset DAC"}
+BLOCKS = {"xbias": "bias", "xfront": "front end (th_front)", "xgain": "gain cell",
+          "xgdac": "gain DAC", "xodac": "offset DAC"}
 
 
 def write_figures(path, sections):
@@ -401,7 +402,7 @@ def main():
         sys.exit("datasheet_plots: --jobs must be 1 or 2")
     if not EXTRACTED.is_file():
         sys.exit(f"datasheet_plots: no {EXTRACTED.relative_to(ROOT)} (make layout, then "
-                 f"signoff extract signoff/cirtrak.toml th_core)")
+                 f"signoff extract signoff/cirtrak.toml th_front)")
 
     BUILD.mkdir(parents=True, exist_ok=True)
     PLOTS.mkdir(parents=True, exist_ok=True)
@@ -419,7 +420,7 @@ def main():
                                "power bench with an ammeter in every block's supply")
     runs["bandwidth"] = Run("bandwidth", bandwidth_deck(), "bandwidth bench")
     runs["noise_core"] = Run("noise_core", noise_core_deck(),
-                             "core_bandwidth bench, .noise in track")
+                             "front_bandwidth bench, .noise in track")
     runs["noise_circuit"] = Run("noise_circuit", noise_circuit_deck(),
                                 "bandwidth bench, .noise in track")
     runs["noise_resistor"] = Run("noise_resistor", ROOT / "benches" / "datasheet" /
@@ -454,7 +455,7 @@ def main():
     commit = git_commit()
     sections = ["# Datasheet figures", "",
                 f"Written by scripts/datasheet_plots.py from a tree at {commit}. Every run is at "
-                f"tt (3.3 V, 27 °C) with the core extracted from its layout (capacitance only) "
+                f"tt (3.3 V, 27 °C) with the front end (th_front) extracted from its layout (capacitance only) "
                 f"and the other blocks from their schematics.", ""]
     problems = []
 
@@ -522,14 +523,14 @@ def main():
     sections += ["## Noise", "",
                  "ngspice has no periodic noise analysis and its devices are silent in a "
                  "transient, so the noise of the clocked circuit is an estimate: the track-mode "
-                 "`.noise` of the core and of the whole circuit, with the clock parked in track, "
+                 "`.noise` of the front end and of the whole circuit, with the clock parked in track, "
                  "integrated from 1 kHz to 100 GHz. The held sample takes the track-mode noise on "
                  "the hold capacitors at the hold edge, so the figure at the held nodes (HP - HN) "
                  f"compares with kT/C of the two 200 fF hold capacitors, {ktc:.0f} µV rms "
                  "differential at 27 °C.", "",
                  "| node | 1 kHz to 100 GHz (µV rms) | 1 MHz to 100 GHz (µV rms) | over kT/C | run |",
                  "|---|---|---|---|---|"]
-    names = {"held": "held nodes HP - HN", "core": "core output OP - ON",
+    names = {"held": "held nodes HP - HN", "core": "front-end output OP - ON",
              "output": "circuit output OUTP - OUTN"}
     for row in rows:
         sections.append(f"| {names[row['probe']]} | {row['total_uv']:.0f} | "

@@ -274,7 +274,7 @@ def run_job(job, corner, deck, extracted, reuse=False):
     timeout = 1800 if job.kind == "trim" else 300 + 60 * codes
     if job.kind == "trim":
         command = [sys.executable, str(ROOT / "scripts" / "run_deck.py"), str(TRIM_DECK),
-                   *corner.options(), "--extracted", f"th_core={extracted}",
+                   *corner.options(), "--extracted", f"th_front={extracted}",
                    "--out", str(job.folder / "run"), "--timeout", str(timeout)]
         code, job.cpu = run_counted(command, job.folder, timeout + 60)
         text = (job.folder / "run.log").read_text()
@@ -334,7 +334,7 @@ def superposition(trim_run):
 
 def write_gain_csv(path, head, corner, track, held, superposed):
     gain_db = [db(g) for g in held]
-    lines = [f"# {head}; {corner}, extracted th_core, held gain = track gain times the held-to-track "
+    lines = [f"# {head}; {corner}, extracted th_front, held gain = track gain times the held-to-track "
              f"ratio of clocked runs at codes {' '.join(map(str, HELD_CODES))}, superposition from "
              f"scripts/trim.py on the trim bench's own codes",
              "code,track_gain,held_gain,held_gain_db,step_db,superposition_db,superposition_error_db"]
@@ -353,7 +353,7 @@ def held_offsets(track, runs):
 
 def write_offset_csv(path, head, corner, gain_code, track, pedestal, held):
     held_mv = [v * 1e3 for v in held]
-    lines = [f"# {head}; {corner}, extracted th_core, gain code {gain_code}, zero input, held offset = "
+    lines = [f"# {head}; {corner}, extracted th_front, gain code {gain_code}, zero input, held offset = "
              f"track offset plus the pedestal of clocked runs at codes "
              f"{' '.join(map(str, PEDESTAL_CODES))}",
              "code,track_offset_mv,pedestal_mv,held_offset_mv,step_mv"]
@@ -391,11 +391,11 @@ def main():
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "trim")
     parser.add_argument("--reuse", action="store_true",
                         help="take runs that finished in an earlier call from --out instead of repeating them")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted" / "th_core.spice",
-                        help="the drawn core's netlist from signoff extract")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted" / "th_front.spice",
+                        help="the drawn front end's netlist from signoff extract")
     args = parser.parse_args()
     if not args.extracted.is_file():
-        sys.exit(f"trim_sweep: no extracted core {args.extracted}; 'make trim-sweep' writes it")
+        sys.exit(f"trim_sweep: no extracted front end {args.extracted}; 'make trim-sweep' writes it")
     try:
         corners = corners_of(LIMITS)
     except SweepError as error:
@@ -407,7 +407,7 @@ def main():
 
     extracted = args.extracted.resolve()
     body = run_deck.inline(DECK).splitlines()
-    rest = run_deck.replace_cell("\n".join(body[1:]), "th_core", extracted)
+    rest = run_deck.replace_cell("\n".join(body[1:]), "th_front", extracted)
     decks = {name: body[0] + "\n" + corners[name].header() + rest + "\n" for name in names}
     head = provenance(command_line(), git_commit())
     args.doc.mkdir(parents=True, exist_ok=True)

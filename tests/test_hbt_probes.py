@@ -66,6 +66,19 @@ def test_drawn_cell_children_take_extracted_names(tmp_path):
     assert "v(xdut.xc.xb_c3) - v(xdut.xc.mid)" in text
 
 
+def test_cells_inside_a_drawn_front_end_are_flat(tmp_path):
+    # two levels below the drawn cell: core/xb/c3 is extracted as xcore_xb_c3
+    result, probes = generate(CASES / "probes_front", tmp_path, drawn="front")
+    assert result.returncode == 0, result.stderr
+    text = probes.read_text()
+    assert follower_probes(text) == [
+        ("v(xdut.x) - v(xdut.xf.xcore_xb_c3)", "xdut.xf.xcore_xb_xq3a"),
+        ("v(xdut.x) - v(xdut.xg.k)", "xdut.xg.xq7p1"),
+    ]
+    assert "vecmax(v(xdut.xf.xin_cp) - v(xdut.xf.a))" in text
+    assert "vecmax(v(inp) - v(xdut.xf.xin_cp))" in text
+
+
 def test_undrawn_cell_keeps_hierarchical_names(tmp_path):
     result, probes = generate(CASES / "probes_drawn", tmp_path)
     assert result.returncode == 0, result.stderr
