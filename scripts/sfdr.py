@@ -19,8 +19,9 @@ def measure(args):
     _, values = held.held_values(columns, args.read_ps * 1e-12, args.skip, args.count)
     spectrum = np.abs(np.fft.rfft(values))
     fundamental = 1 + int(np.argmax(spectrum[1:]))
-    if args.bin is not None and fundamental != args.bin:
-        raise held.MeasureError(f"largest bin is {fundamental}, expected {args.bin}")
+    if args.bin is not None and fundamental != folded(args.bin, args.count):
+        raise held.MeasureError(f"largest bin is {fundamental}, expected {args.bin}, "
+                                f"which folds to bin {folded(args.bin, args.count)}")
 
     others = spectrum.copy()
     others[0] = 0
@@ -46,7 +47,7 @@ def main():
                         help="read the held value this long after each hold edge")
     parser.add_argument("--skip", type=int, default=2, help="hold edges to skip at the start")
     parser.add_argument("--count", type=int, default=128, help="held samples in the FFT")
-    parser.add_argument("--bin", type=int, help="expected fundamental bin, e.g. 29")
+    parser.add_argument("--bin", type=int, help="expected input bin, e.g. 29; above Nyquist it is folded, so 45 of 32 is 13")
     args = parser.parse_args()
     try:
         held.report(measure(args))

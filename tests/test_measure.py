@@ -182,6 +182,32 @@ def test_sfdr_wrong_bin_fails(tmp_path):
     assert result.returncode != 0 and "expected 30" in result.stderr and not figures
 
 
+# 45/32 fs lands above Nyquist: the samples alias to bin 13, HD2 to bin 6 and HD3 to bin 7
+HF_FREQUENCY = 45 / 32 * FS
+
+
+@pytest.mark.parametrize("hd2,hd3,spur", [(-52, -58, 6), (-58, -52, 7)])
+def test_sfdr_folded_input_bin(tmp_path, hd2, hd3, spur):
+    def output(vin, t):
+        angle = 2 * math.pi * HF_FREQUENCY * t + 0.4
+        return 0.9 * AMPLITUDE * (np.sin(angle) + 10 ** (hd2 / 20) * np.cos(2 * angle + 0.7)
+                                  + 10 ** (hd3 / 20) * np.sin(3 * angle + 1.1)) + 4e-3
+
+    path = sine_record(tmp_path / "held.txt", HF_FREQUENCY, 29e-9, output)
+    figures = measured("sfdr.py", "--file", path, "--bin", 45, "--count", 32)
+    assert figures["sfdr_db"] == pytest.approx(52, abs=0.1)
+    assert figures["hd2_db"] == pytest.approx(hd2, abs=0.1)
+    assert figures["hd3_db"] == pytest.approx(hd3, abs=0.1)
+    assert figures["spur_bin"] == spur
+    assert figures["fundamental_bin"] == 13
+
+
+def test_sfdr_folded_wrong_bin_fails(tmp_path):
+    path = sine_record(tmp_path / "held.txt", HF_FREQUENCY, 29e-9, lambda vin, t: vin(t))
+    result, figures = run("sfdr.py", "--file", path, "--bin", 44, "--count", 32)
+    assert result.returncode != 0 and "expected 44" in result.stderr and not figures
+
+
 # inputs the scripts can't use
 
 @pytest.mark.parametrize("script", SCRIPTS)
