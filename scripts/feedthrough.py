@@ -10,6 +10,8 @@ the input's quadrature copy, with an intercept for every hold. The coupling rati
 length of the two input coefficients, referred to the held gain of the live run.
 The method rests on equal held samples, so the held node of the two runs is compared at
 the freeze first, and a difference above `match` of full scale fails the measurement.
+The live run's output is also read twice late in each hold, and the largest change between
+the two reads over all holds is printed as the hold motion.
 """
 import argparse
 import math
@@ -49,8 +51,11 @@ def measure(args):
     frozen = held.read_columns(args.frozen, COLUMNS)
     freeze, stop, delay = args.freeze_ps * 1e-12, args.t2_ps * 1e-12, args.delay_ps * 1e-12
     read = args.read_ps * 1e-12
+    motion_start, motion_end = args.motion_from_ps * 1e-12, args.motion_to_ps * 1e-12
     if not 0 < freeze < stop or delay < 0:
         raise held.MeasureError("need 0 < freeze < t2 and a delay of at least 0")
+    if not 0 <= motion_start < motion_end:
+        raise held.MeasureError("need 0 <= motion-from < motion-to")
 
     falling, rising = held.clock_edges(live["time"], live["clk"])
     frozen_falling, _ = held.clock_edges(frozen["time"], frozen["clk"])
@@ -59,7 +64,7 @@ def measure(args):
         raise held.MeasureError("the two runs' clocks differ")
     end = min(live["time"][-1], frozen["time"][-1])
     edges = held.hold_reads(falling, rising, live["time"][live["time"] <= end],
-                            [stop, read], args.skip)
+                            [stop, read, motion_end], args.skip)
     edges = edges[edges + stop + delay <= end]
     if len(edges) < args.min_phases:
         raise held.MeasureError(f"{len(edges)} hold phases after skipping {args.skip} edges, "
@@ -75,6 +80,11 @@ def measure(args):
         raise held.MeasureError(f"the two runs hold different samples: {mismatch_pct:.4g} % of "
                                 f"full scale at the freeze, {args.match_pct:g} % allowed, so "
                                 f"their difference is not feedthrough")
+
+    # motion of the live held output late in hold
+    motion = (held.sample(live["time"], live["vout"], edges + motion_end)
+              - held.sample(live["time"], live["vout"], edges + motion_start))
+    hold_motion_mv = 1e3 * float(np.max(np.abs(motion)))
 
     # held gain of the live run
     values = held.sample(live["time"], live["vout"], edges + read)
@@ -109,7 +119,8 @@ def measure(args):
     return [("ft_db", 20 * math.log10(ratio / abs(gain))),
             ("held_gain_db", 20 * math.log10(abs(gain))),
             ("ft_phase_deg", math.degrees(math.atan2(b, a))),
-            ("hold_phases", len(edges))]
+            ("hold_phases", len(edges)),
+            ("hold_motion_mv", hold_motion_mv)]
 
 
 def main():
@@ -125,6 +136,10 @@ def main():
     parser.add_argument("--delay-ps", type=float, default=55.0,
                         help="delay from the held node to the output")
     parser.add_argument("--read-ps", type=float, default=300.0, help="held read for the gain")
+    parser.add_argument("--motion-from-ps", type=float, default=300.0,
+                        help="start of the held output's motion, after the hold edge")
+    parser.add_argument("--motion-to-ps", type=float, default=390.0,
+                        help="end of the held output's motion, after the hold edge")
     parser.add_argument("--fullscale", type=float, default=0.6, help="V peak-to-peak")
     parser.add_argument("--match-pct", type=float, default=0.01,
                         help="largest held-node difference at the freeze, % of full scale")

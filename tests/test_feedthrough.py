@@ -92,6 +92,29 @@ def test_path_delay_counts(tmp_path):
     assert abs(wrong + 50) > 0.5
 
 
+@pytest.mark.parametrize("rise,fall", [(3e-3, -5e-3), (5e-3, -3e-3)])
+def test_hold_motion_is_the_worst_hold(tmp_path, rise, fall):
+    # two holds ramp by rise and fall over the 90 ps window, on top of the shared tail
+    options = pair(tmp_path)
+    data = np.loadtxt(options[1], skiprows=1)
+    time = data[:, 0]
+    index = hold_index(time)
+    since = time - hold_edge(index)
+    holding = since < PERIOD / 2
+    slope = np.where(index == 5, rise, np.where(index == 9, fall, 0.0)) / 90e-12
+    data[:, 3] += np.where(holding, slope * since, 0.0)
+    np.savetxt(options[1], data, fmt="%.12e", header=" time vin clk vout vh", comments="")
+
+    def tail(since):
+        return 4e-3 * math.exp(-(since - DELAY) / 60e-12) - 1.5e3 * (since - DELAY)
+
+    shared = tail(390e-12) - tail(300e-12)
+    worst = max(abs(rise + shared), abs(fall + shared))
+    result, figures = run("feedthrough.py", *options)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_motion_mv"] == pytest.approx(1e3 * worst, rel=0.01)
+
+
 def test_different_held_samples_fail(tmp_path):
     options = pair(tmp_path, 1e-3, mismatch=lambda index: 0.3e-3)
     result, figures = run("feedthrough.py", *options)
