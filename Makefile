@@ -44,20 +44,27 @@ trim-sweep: layout
 model-check: layout
 	$(PYTHON) scripts/model_check.py
 
-# drawn core: GDS from the klayout.db script, then the kit's DRC on one thread and the LVS match
+# drawn core and front end: GDS from the klayout.db scripts, then the kit's DRC on one thread,
+# the LVS match, and the wiring on the nets that set linearity and the P/N match
 PDK_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+DRAWN = th_core th_front
 
 layout:
 	$(PYTHON_EXE) layout/th_core.py build/gds/th_core.gds
+	$(PYTHON_EXE) layout/th_front.py build/gds/th_front.gds
 
 layout-png: layout
-	$(PYTHON_EXE) layout/th_core_png.py build/gds/th_core.gds doc/th_core_layout.png 1400 700
+	$(PYTHON_EXE) layout/png.py build/gds/th_front.gds doc/th_front_layout.png 1000 1200
 
 extract: layout
-	rm -rf build/drc/th_core
-	$(PYTHON) $(PDK_DRC) --path=build/gds/th_core.gds --topcell=th_core --mp=1 --density_thr=1 --no_density --run_dir=build/drc/th_core
-	$(PYTHON) layout/drc_count.py build/drc/th_core/th_core_th_core_full.lyrdb
+	for cell in $(DRAWN); do \
+	  rm -rf build/drc/$$cell && \
+	  $(PYTHON) $(PDK_DRC) --path=build/gds/$$cell.gds --topcell=$$cell --mp=1 --density_thr=1 --no_density --run_dir=build/drc/$$cell && \
+	  $(PYTHON) layout/drc_count.py build/drc/$$cell/$${cell}_$${cell}_full.lyrdb || exit 1; \
+	done
 	signoff extract signoff/th_core.toml th_core
+	signoff extract signoff/th_front.toml th_front
+	$(PYTHON) scripts/wiring.py build/extracted/th_front.spice --nets xcore_hp xcore_xsp_b xcore_xsp_e2 clktp clktn clkhp clkhn
 
 clean:
 	rm -rf build

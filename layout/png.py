@@ -1,4 +1,4 @@
-# Picture of the drawn core from its GDS. Run under $PYTHON_EXE.
+# Picture of a drawn cell from its GDS. Run under $PYTHON_EXE.
 import sys
 
 import pya
