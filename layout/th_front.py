@@ -19,13 +19,12 @@ BUFFER = {
     "Q1P2": ("npn", {"C": "CP", "B": "INP", "E": "AP"}),
 }
 for k in range(1, 9):
-    BUFFER[f"MSP{k}"] = ("nmos", 54, 1, 6, {"D": "AP", "G": "NB", "S": "GND"})
+    BUFFER[f"MSP{k}"] = ("nmos", 23, 0.5, 2, {"D": "AP", "G": "NB", "S": "GND"})
 BUFFER_ROWS = [
     {"left": ["RCP", "Q1P1", "Q1P2"], "tap": True},
-    {"left": [f"MSP{k}" for k in range(1, 5)]},
-    {"left": [f"MSP{k}" for k in range(5, 9)]},
+    {"left": [f"MSP{k}" for k in range(1, 9)]},
 ]
-BUFFER_WIDTH = 56.0
+BUFFER_WIDTH = 48.0
 
 DRIVER = {
     "Rtp": ("rppd", 5, 0.7, {"1": "CLKP", "2": "vt"}),

@@ -24,6 +24,46 @@ of 1.005 at low frequency where the DC sweep slope is 0.991. With self-heating o
 at 0.998. Benches therefore take their AC reference at 100 MHz and DC gains from operating
 points at two input levels.
 
+**HD3 at 1.76 GHz with a compact core.** The compact core is meant to leave at most 25 fF of
+wiring on each H, B and e2. With 25 fF lumped to ground on each of these nodes in both
+samplers (schematic blocks, tt), 0.6 Vppd at 45/32 fs (1.7578 GHz) read an SFDR of 50.7 dB
+on 32 held samples, set by HD3. Without the lumps it read 53.4 dB. These runs are scratch copies
+of the SFDR bench, 34.6 ns long, read 300 ps into hold after skipping 10 hold edges. With only 2
+edges skipped, the start-up transient leaves bins 14 to 16, beside the fundamental at bin 13,
+at −54 to −57 dB, and SFDR then depends on that skirt as well.
+
+The held HD3 has two parts. In track, H already carries HD3 from A. In the first 60 ps of hold,
+while stage 1 is off and B has not fallen yet, Q2 keeps feeding Ch and adds a larger part. We
+swapped one suspect at a time for an ideal element, with the lumps in place (28.2 ns runs with
+2 edges skipped, so the reference reads 51.5 dB here).
+
+| swap | SFDR | HD3 at the output | HD3 on H |
+|---|---|---|---|
+| none | 51.5 dB | −51.5 dB | −53.0 dB |
+| MP1 as an ideal 0.94 mA | 53.5 dB | −53.8 dB | −55.1 dB |
+| stage-1 tail as an ideal 2.02 mA | 53.1 dB | −53.1 dB | −54.3 dB |
+| stage-2 tail as an ideal 1.53 mA | 53.1 dB | −53.1 dB | −55.1 dB |
+| input sinks as ideal 2.13 mA | 53.3 dB (bin 14) | −57.3 dB | −61.0 dB |
+| the same, with the sink MOS kept but turned off | 51.6 dB | −51.6 dB | −53.6 dB |
+| the same, with 230 fF in place of the sinks | 50.1 dB | −50.1 dB | −51.8 dB |
+| input buffer as an ideal level shift | 53.1 dB (bin 14) | −55.4 dB | −58.3 dB |
+| hold buffer as an ideal level shift | 53.0 dB | −53.0 dB | −53.1 dB |
+| gain cell as an ideal amplifier | 53.3 dB | −53.3 dB | −53.2 dB |
+| no HBT self-heating | 51.3 dB | −51.3 dB | −52.7 dB |
+
+The input sinks' drain capacitance on A is the largest single cause. It is their capacitance and
+not their current, since a linear capacitor of the same size brings the HD3 back. Q1 charges
+about 230 fF at the full input slope, and the HD3 this puts on A arrives at H in phase with the
+part added at the hold edge. The hold-edge part shrinks when B falls sooner (ideal stage-2 tail
+or MP1). Each input sink is now w = 23 µm, l = 0.5 µm, which carries the same current at tt
+(266 µA) with 16 fF of drain against 28 fF. With the lumps the SFDR is then 54.4 dB, and 57.9
+dB without them (34.6 ns runs as above).
+
+The same resize of the sampler's stage-1 and stage-2 tails (MT1 to MT8, MH1 to MH6 in each
+half) read 56.0 dB with the lumps and 59.7 dB without. It is not taken yet, because those sinks
+are in the drawn core and its layout must change with them. Halving MP1 and its master did not
+help (55.8 dB with both resizes).
+
 ## Sampler and clock driver
 
 **Clamp diode conducted in track.** With the clamp reference at VCC in track, the clamp diode
