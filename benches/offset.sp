@@ -8,7 +8,11 @@ Cirtrak offset trim: gain trimmed first, then the offset code from its track-mod
 VINP inp_emf 0 dc {vdd-0.6}
 BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
-.include clock.inc
+* 1.25 GHz clock as in clock.inc, but with the first hold edge at 0.2 ns
+* The track time before the first edge only repeats the operating point, so the clocked pass
+* starts clocking early.
+VCKP ckp_emf 0 dc {vdd-0.3+0.4} pulse({vdd-0.3+0.4} {vdd-0.3-0.4} 0.2n 30p 30p 370p 800p)
+VCKN ckn_emf 0 dc {vdd-0.3-0.4} pulse({vdd-0.3-0.4} {vdd-0.3+0.4} 0.2n 30p 30p 370p 800p)
 
 .save v(outp) v(outn)
 .options method=gear reltol=1e-4
@@ -109,12 +113,13 @@ set ofs_code = "$&next"
 alter vgcode dc = $gain_code
 
 * clocked pass: the held offset differs from the track offset by the pedestal
-* The pass reads two hold phases, 300 ps into each, and takes their mean. Its first point is the
-* operating point in track at the same code, so the pedestal is the held offset less that point.
+* The pass reads the third and fourth hold phases, 300 ps into each, and takes their mean, and
+* ends at the second read. Its first point is the operating point in track at the same code, so
+* the pedestal is the held offset less that point.
 * A 10 ps step limit moves the held offset by 0.1 mV from 5 ps (tt).
 alter vocode dc = $ofs_code
 set before = "$curplot"
-tran 2p 3.8n 0 10p
+tran 2p 2.9n 0 10p
 strcmp same "$curplot" "$before"
 let probe = vecmax(v(outp) - v(outn))
 set probe = "x$&probe"
@@ -124,13 +129,13 @@ if $same = 0 or $failed = 0
   quit 1
 end
 let finish = time[length(time) - 1]
-if finish < 3.79e-9
+if finish < 2.89e-9
   echo "Error: transient at offset code $ofs_code stopped early"
   quit 1
 end
 let vout = v(outp) - v(outn)
-meas tran held2 find vout at=2.9n
-meas tran held3 find vout at=3.7n
+meas tran held2 find vout at=2.1n
+meas tran held3 find vout at=2.9n
 let offset = (held2 + held3)/2
 let pedestal = offset - vout[0]
 echo "offset_pass 1 $ofs_code $&offset"

@@ -8,7 +8,12 @@ Cirtrak gain trim: track gain at 14 codes, held gain at both ends
 VINP inp_emf 0 dc {vdd-0.6}
 BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 
-.include clock.inc
+* 1.25 GHz clock as in clock.inc, but with the first hold edge at 0.2 ns
+* The track time before the first edge only repeats the operating point, so the held runs start
+* clocking early. The held gains moved by at most 0.0004 dB from a 1 ns start (tt, 4 mismatch
+* samples).
+VCKP ckp_emf 0 dc {vdd-0.3+0.4} pulse({vdd-0.3+0.4} {vdd-0.3-0.4} 0.2n 30p 30p 370p 800p)
+VCKN ckn_emf 0 dc {vdd-0.3-0.4} pulse({vdd-0.3-0.4} {vdd-0.3+0.4} 0.2n 30p 30p 370p 800p)
 
 .save v(outp) v(outn)
 .options method=gear reltol=1e-4
@@ -52,7 +57,7 @@ foreach code 1 2 4 7 8 15 16 32 64 112 128 240
   echo "track $code $&gain" >> trim.txt
 end
 
-* held gain, clocked, read 300 ps into the second hold phase
+* held gain, clocked, read 300 ps into the second hold phase, where the run ends
 * The first point of each run is its operating point in track, which gives the track gain too.
 * A 10 ps step limit moves the held gain by 0.003 dB from 5 ps and saves a third of the steps.
 * Each code has its own measure names, since a failed measure keeps an old value.
@@ -60,7 +65,7 @@ foreach code 0 255
   alter vgcode dc = $code
   alter vinp dc = $vhi
   set before = "$curplot"
-  tran 2p 2.2n 0 10p
+  tran 2p 1.3n 0 10p
   strcmp same "$curplot" "$before"
   if $same = 0
     echo "Error: no transient at gain code $code"
@@ -69,19 +74,19 @@ foreach code 0 255
   let vout = v(outp) - v(outn)
   let level = vout[0]
   set track_up = "$&level"
-  meas tran up_$code find vout at=2.1n
+  meas tran up_$code find vout at=1.3n
   let level = up_$code
   set held_up = "$&level"
   alter vinp dc = $vlo
   set before = "$curplot"
-  tran 2p 2.2n 0 10p
+  tran 2p 1.3n 0 10p
   strcmp same "$curplot" "$before"
   if $same = 0
     echo "Error: no transient at gain code $code"
     quit 1
   end
   let vout = v(outp) - v(outn)
-  meas tran down_$code find vout at=2.1n
+  meas tran down_$code find vout at=1.3n
   let gain = ($track_up - vout[0])/0.2
   echo "track $code $&gain" >> trim.txt
   let gain = ($held_up - down_$code)/0.2
