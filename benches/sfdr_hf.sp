@@ -15,7 +15,9 @@ VINN inn_emf 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 1.7578125e9)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 2p 28.2n 0 10p
+* Ten holds are dropped: after two, the start-up transient still leaves a skirt beside the
+* fundamental near -55 dB.
+tran 2p 34.6n 0 10p
 set wr_singlescale
 set wr_vecnames
 let vin = v(inp)-v(inn)
