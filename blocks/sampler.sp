@@ -38,14 +38,14 @@ XQTa e2 CLKTP et GND npn13G2 Nx=1  $ 1 mA a unit
 XQTb e2 CLKTP et GND npn13G2 Nx=1
 XQDa x CLKTN et GND npn13G2 Nx=1
 XQDb x CLKTN et GND npn13G2 Nx=1
-XMT1 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 2 mA tail in eight 250 uA instances
-XMT2 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT3 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT4 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT5 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT6 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT7 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMT8 et NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMT1 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u  $ 2 mA tail in eight 250 uA instances, short to keep the tail node light
+XMT2 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT3 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT4 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT5 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT6 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT7 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMT8 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 
 * stage-2 pair with guard on the pull-down
 * B moves 0.9 V between phases, so an hv NMOS guard takes that swing and the pull-down HBT
@@ -54,12 +54,12 @@ XMG b VG y GND sg13_hv_nmos w=30u l=0.5u ng=6 as=9p ad=9p ps=60.6u pd=60.6u  $ g
 XMKy y NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA keep-alive
 XQP y CLKHN eh GND npn13G2 Nx=1  $ pull-down, 1.5 mA
 XQR z CLKHP eh GND npn13G2 Nx=1  $ release, 1.5 mA
-XMH1 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u  $ 1.5 mA tail in six 250 uA instances
-XMH2 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMH3 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMH4 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMH5 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
-XMH6 eh NB GND GND sg13_hv_nmos w=54u l=1u ng=6 as=16.2p ad=16.2p ps=108.6u pd=108.6u
+XMH1 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u  $ 1.5 mA tail in six 250 uA instances, short to keep the tail node light
+XMH2 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH3 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH4 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH5 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH6 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 
 * release collector guard
 * The release current is drawn from VCL, so VCL sits low in track and the clamp diode stays off

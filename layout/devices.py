@@ -251,7 +251,7 @@ SUPPLIES = ("GND", "VCC")
 
 
 class Block:
-    def __init__(self, cell, rows, gap, spines, corridor, shielded=(), clocks=(), reach=None, half=True, first=(), fixed=None, shield_last=False):
+    def __init__(self, cell, rows, gap, spines, corridor, shielded=(), clocks=(), reach=None, half=True, first=(), fixed=None, shield_last=False, order=()):
         """rows: dicts with "left" and "right" lists of (name, spec, nets) and "tap" (an HBT row
         gets a substrate strip). spines: fixed x places of shared nets, which the caller draws.
         corridor: (inner, outer) distance from x = 0 for own spines. shielded: nets between
@@ -263,6 +263,7 @@ class Block:
         self.shared = set(spines) | set(clocks)
         self.fixed = dict(fixed or {})
         self.shield_last = shield_last
+        self.order = list(order)
         self.corridor = corridor
         self.shielded, self.clocks = list(shielded), list(clocks)
         self.reach = reach or {}
@@ -344,7 +345,8 @@ class Block:
                     free[side].append(side * x)
                 x += SPINE_PITCH
         self.own_spines = {}
-        for net in sorted(channels_of, key=lambda n: (n not in self.first, n)):
+        rank = {net: k for k, net in enumerate(self.order)}
+        for net in sorted(channels_of, key=lambda n: (n not in self.first, rank.get(n, len(rank)), n)):
             if net in self.shared or net in self.fixed or len(channels_of[net]) < 2:
                 continue
             xs = [x for _, _, n, _, x, _ in self.pins if n == net]
@@ -385,7 +387,10 @@ class Block:
                 for net in sorted(guarded, key=self.shielded.index):
                     group.append((net, spans.pop(net), False, metal))
                     group.append(("GND", shield, False, metal))
-            order = [(net, spans[net], True, "Metal3") for net in sorted(spans, key=lambda n: (n.rstrip("_PN"), n))]
+            # nets named in `order` take their tracks in that sequence, so that quiet nets lie
+            # between lines that jump at the clock edges; the rest follow by name
+            rank = {net: k for k, net in enumerate(self.order)}
+            order = [(net, spans[net], True, "Metal3") for net in sorted(spans, key=lambda n: (rank.get(n, len(rank)), n))]
             # the shielded group goes at the far side of the channel, so that other risers stay short
             order = order + group if self.shield_last else group + order
             tracks = []  # [width, [(net, lo, hi, metal)], shares]

@@ -65,9 +65,9 @@ HALF = {
     "MNF": ("nmos", 100, 2, 10, {"D": "pg", "G": "NB", "S": "GND"}),
 }
 # sinks as short instances, so that each one's gate RC stays a few ps
-for base, count, drain in (("MT", 8, "et"), ("MH", 6, "eh"), ("MS", 8, "o1")):
+for base, count, drain, size in (("MT", 8, "et", (23, 0.5, 2)), ("MH", 6, "eh", (23, 0.5, 2)), ("MS", 8, "o1", (54, 1, 6))):
     for k in range(1, count + 1):
-        HALF[f"{base}{k}"] = ("nmos", 54, 1, 6, {"D": drain, "G": "NB", "S": "GND"})
+        HALF[f"{base}{k}"] = ("nmos", *size, {"D": drain, "G": "NB", "S": "GND"})
 SHARED = {
     "Rcl": ("rppd", 2, 1.95, {"1": "VCC", "2": "vcl"}),
     "Rvg": ("rppd", 1, 5.6, {"1": "VCC", "2": "vg"}),
@@ -81,10 +81,10 @@ SHARED = {
 # 6 next to the axis, and the hold array drops its pins to the channel below it, where Rg and Q3
 # meet them.
 ROWS = [
-    {"left": [f"MT{k}" for k in range(1, 9)] + ["MKx", "MKy"]},
-    {"left": [f"MH{k}" for k in range(1, 7)] + ["MKz", "MNQ", "MNM"]},
-    {"left": ["MG", "MGR"] + [f"MS{k}" for k in range(1, 9)] + ["MNL", "MNF"]},
-    {"left": ["QTa", "QTb", "Q2a", "Q2b", "DK", "D1", "DC", "QDa", "QDb", "QP", "QR", "Dda", "Ddb"], "tap": True},
+    {"left": [f"MT{k}" for k in range(1, 9)] + ["MKx"]},
+    {"left": [f"MH{k}" for k in range(1, 7)] + ["MNQ", "MNM"]},
+    {"left": ["MG", "MKy", "MGR", "MKz"] + [f"MS{k}" for k in range(1, 9)] + ["MNL", "MNF"]},
+    {"left": ["QP", "QR", "QTa", "QTb", "Q2a", "Q2b", "DK", "D1", "DC", "QDa", "QDb", "Dda", "Ddb"], "tap": True},
     {"left": ["MP1", "Rc", "MPL", "MF", "MM"]},
     {"left": ["Rg", "Q3a", "Q3b", "QCa", "QCb", "DUa", "DUb", "QF", "DX", "RQ", "RU"], "tap": True},
     {"left": ["ARRAY", "Cc2", "Cpl"], "down": True},
@@ -106,7 +106,8 @@ def draw_core(top):
     """Draws the core into `top`; returns its ports as {net: (x, y)} on Metal4 at its edges."""
     half_cell = ly.create_cell("th_core_half")
     half = Block(half_cell, rows_of(ROWS, HALF), GAP, {net: [x] for net, x in AXIS.items()}, CORRIDOR,
-                 shielded=CLOCKS, clocks=CLOCKS, first=["HP", "b", "e2"], half=True, shield_last=True)
+                 shielded=CLOCKS, clocks=CLOCKS, first=["HP", "b", "e2"], half=True, shield_last=True,
+                 order=["e2", "b", "HP", "AP", "vk", "x", "c2", "GND", "y", "pl", "VCC", "z", "q", "vcl", "et", "eh"])
     half.place()
     outer = min(row["left"] for row in half.placed) - EDGE
     half.reach = {"AP": outer, "OP": outer + 1.5}
