@@ -33,28 +33,30 @@ XMbhn bhn NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 
 * line followers
 * Their collectors share a node 0.6 V below VCC, or Vce passes 1.5 V at the low clock level.
-XRcf VCC cf GND rppd w=2u l=2.65u  $ 0.6 V at 1.6 mA
+XRcf VCC cf GND rppd w=4u l=2.65u  $ 0.6 V at 3 mA
 XCcf cf VCC cap_cmim w=20u l=20u
-XQtp cf btp CLKTP GND npn13G2 Nx=1  $ 0.4 mA
+XQtp cf btp CLKTP GND npn13G2 Nx=1  $ 0.75 mA
 XQtn cf btn CLKTN GND npn13G2 Nx=1
 XQhp cf bhp CLKHP GND npn13G2 Nx=1
 XQhn cf bhn CLKHN GND npn13G2 Nx=1
 
 * line sinks
-* A kilohm ahead of each sink keeps its drain capacitance off the clock line.
-XRitp CLKTP stp GND rppd w=1u l=3.6u  $ 1 k
-XRitn CLKTN stn GND rppd w=1u l=3.6u
-XRihp CLKHP shp GND rppd w=1u l=3.6u
-XRihn CLKHN shn GND rppd w=1u l=3.6u
-XMtp stp NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u  $ 0.4 mA
-XMtn stn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
-XMhp shp NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
-XMhn shn NB GND GND sg13_hv_nmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
+* A resistor ahead of each sink keeps its drain capacitance off the clock line. The falling
+* edges are set by the sink current alone, and the drawn lines carry 50 to 90 fF, so each sink
+* draws 0.75 mA.
+XRitp CLKTP stp GND rppd w=1u l=1.85u  $ 540 ohm, 0.4 V
+XRitn CLKTN stn GND rppd w=1u l=1.85u
+XRihp CLKHP shp GND rppd w=1u l=1.85u
+XRihn CLKHN shn GND rppd w=1u l=1.85u
+XMtp stp NB GND GND sg13_hv_nmos w=160u l=1u ng=16 as=48p ad=48p ps=320.6u pd=320.6u  $ 0.75 mA
+XMtn stn NB GND GND sg13_hv_nmos w=160u l=1u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
+XMhp shp NB GND GND sg13_hv_nmos w=160u l=1u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
+XMhn shn NB GND GND sg13_hv_nmos w=160u l=1u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 
 * slow fall on CLKTN
 * At the track edge CLKTN falls through its sink alone, so this capacitor holds stage 1 off for
 * about 50 ps more while B rises. CLKTN rises through its follower at the hold edge, so stage 1
 * still turns off first there.
-XCtnd CLKTN VCC cap_cmim w=9.3u l=9.3u  $ 130 fF
+XCtnd CLKTN VCC cap_cmim w=12.4u l=12.4u  $ 230 fF, for the 0.75 mA sink
 
 .ends clock_driver

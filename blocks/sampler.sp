@@ -50,16 +50,24 @@ XMT8 et NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46
 * stage-2 pair with guard on the pull-down
 * B moves 0.9 V between phases, so an hv NMOS guard takes that swing and the pull-down HBT
 * sees a nearly fixed collector. The release side gets the same guard.
-XMG b VG y GND sg13_hv_nmos w=30u l=0.5u ng=6 as=9p ad=9p ps=60.6u pd=60.6u  $ guard, 1.5 mA, narrow to keep B light
+XMG b VG y GND sg13_hv_nmos w=30u l=0.5u ng=6 as=9p ad=9p ps=60.6u pd=60.6u  $ guard, 2.25 mA, narrow to keep B light
 XMKy y NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA keep-alive
-XQP y CLKHN eh GND npn13G2 Nx=1  $ pull-down, 1.5 mA
-XQR z CLKHP eh GND npn13G2 Nx=1  $ release, 1.5 mA
-XMH1 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u  $ 1.5 mA tail in six 250 uA instances, short to keep the tail node light
+* The pull-down sets how fast B falls at the hold edge. Until B is down, Q2 still charges Ch
+* with no tail under it, and the charge it adds follows the input's slope, so the held third
+* harmonic at 1.76 GHz falls as this current rises (about 4.5 dB from 1.5 to 2.25 mA).
+XQPa y CLKHN eh GND npn13G2 Nx=1  $ pull-down, 1.1 mA a unit
+XQPb y CLKHN eh GND npn13G2 Nx=1
+XQRa z CLKHP eh GND npn13G2 Nx=1  $ release, 1.1 mA a unit
+XQRb z CLKHP eh GND npn13G2 Nx=1
+XMH1 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u  $ 2.25 mA tail in nine 250 uA instances, short to keep the tail node light
 XMH2 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 XMH3 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 XMH4 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 XMH5 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 XMH6 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH7 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH8 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
+XMH9 eh NB GND GND sg13_hv_nmos w=23u l=0.5u ng=2 as=6.9p ad=6.9p ps=46.6u pd=46.6u
 
 * release collector guard
 * The release current is drawn from VCL, so VCL sits low in track and the clamp diode stays off

@@ -14,7 +14,7 @@ XBN HN ON VCC GND NB hold_buffer
 * Both clamp diodes share vcl, so a differential feedthrough current cancels there. vcl has
 * no bypass capacitor: it must reach its hold level within the edge, or B slides down
 * through the hold phase and drags H with it through Q2's junction.
-XRcl VCC vcl GND rppd w=2u l=1.95u  $ 0.4 V at 1.4 mA in hold, 0.68 V at 2.4 mA in track
+XRcl VCC vcl GND rppd w=3.5u l=1.95u  $ 0.4 V at 2.5 mA in hold, 0.72 V at 4.5 mA in track
 
 * guard gate and catch references
 XRg VCC vg GND rppd w=1u l=5.6u  $ 0.15 V at 100 uA

@@ -40,8 +40,10 @@ HALF = {
     "QDb": ("npn", {"C": "x", "B": "CLKTN", "E": "et"}),
     "MG": ("nmos", 30, 0.5, 6, {"D": "b", "G": "vg", "S": "y"}),
     "MKy": ("nmos", 20, 2, 2, {"D": "y", "G": "NB", "S": "GND"}),
-    "QP": ("npn", {"C": "y", "B": "CLKHN", "E": "eh"}),
-    "QR": ("npn", {"C": "z", "B": "CLKHP", "E": "eh"}),
+    "QPa": ("npn", {"C": "y", "B": "CLKHN", "E": "eh"}),
+    "QPb": ("npn", {"C": "y", "B": "CLKHN", "E": "eh"}),
+    "QRa": ("npn", {"C": "z", "B": "CLKHP", "E": "eh"}),
+    "QRb": ("npn", {"C": "z", "B": "CLKHP", "E": "eh"}),
     "MGR": ("nmos", 80, 0.5, 8, {"D": "vcl", "G": "vg", "S": "z"}),
     "MKz": ("nmos", 80, 2, 8, {"D": "z", "G": "NB", "S": "GND"}),
     "DC": ("npn", {"C": "vcl", "B": "vcl", "E": "b"}),
@@ -65,11 +67,11 @@ HALF = {
     "MNF": ("nmos", 100, 2, 10, {"D": "pg", "G": "NB", "S": "GND"}),
 }
 # sinks as short instances, so that each one's gate RC stays a few ps
-for base, count, drain, size in (("MT", 8, "et", (23, 0.5, 2)), ("MH", 6, "eh", (23, 0.5, 2)), ("MS", 8, "o1", (54, 1, 6))):
+for base, count, drain, size in (("MT", 8, "et", (23, 0.5, 2)), ("MH", 9, "eh", (23, 0.5, 2)), ("MS", 8, "o1", (54, 1, 6))):
     for k in range(1, count + 1):
         HALF[f"{base}{k}"] = ("nmos", *size, {"D": drain, "G": "NB", "S": "GND"})
 SHARED = {
-    "Rcl": ("rppd", 2, 1.95, {"1": "VCC", "2": "vcl"}),
+    "Rcl": ("rppd", 3.5, 1.95, {"1": "VCC", "2": "vcl"}),
     "Rvg": ("rppd", 1, 5.6, {"1": "VCC", "2": "vg"}),
     "Rk": ("rppd", 1, 36.7, {"1": "vg", "2": "vk"}),
     "Mk": ("nmos", 40, 2, 4, {"D": "vk", "G": "NB", "S": "GND"}),
@@ -82,9 +84,9 @@ SHARED = {
 # meet them.
 ROWS = [
     {"left": [f"MT{k}" for k in range(1, 9)] + ["MKx"]},
-    {"left": [f"MH{k}" for k in range(1, 7)] + ["MNQ", "MNM"]},
+    {"left": [f"MH{k}" for k in range(1, 10)] + ["MNQ", "MNM"]},
     {"left": ["MG", "MKy", "MGR", "MKz"] + [f"MS{k}" for k in range(1, 9)] + ["MNL", "MNF"]},
-    {"left": ["QP", "QR", "QTa", "QTb", "Q2a", "Q2b", "DK", "D1", "DC", "QDa", "QDb", "Dda", "Ddb"], "tap": True},
+    {"left": ["QPa", "QPb", "QRa", "QRb", "QTa", "QTb", "Q2a", "Q2b", "DK", "D1", "DC", "QDa", "QDb", "Dda", "Ddb"], "tap": True},
     {"left": ["MP1", "Rc", "MPL", "MF", "MM"]},
     {"left": ["Rg", "Q3a", "Q3b", "QCa", "QCb", "DUa", "DUb", "QF", "DX", "RQ", "RU"], "tap": True},
     {"left": ["ARRAY", "Cc2", "Cpl"], "down": True},

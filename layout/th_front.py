@@ -40,15 +40,15 @@ DRIVER = {
     "Ctn": ("cap", 11.5, {"PLUS": "CLKN", "MINUS": "btn"}),
     "Chp": ("cap", 11.5, {"PLUS": "CLKP", "MINUS": "bhp"}),
     "Chn": ("cap", 11.5, {"PLUS": "CLKN", "MINUS": "bhn"}),
-    "Rcf": ("rppd", 2, 2.65, {"1": "VCC", "2": "cf"}),
+    "Rcf": ("rppd", 4, 2.65, {"1": "VCC", "2": "cf"}),
     "Ccf": ("cap", 20, {"PLUS": "cf", "MINUS": "VCC"}),
-    "Ctnd": ("cap", 9.3, {"PLUS": "CLKTN", "MINUS": "VCC"}),
+    "Ctnd": ("cap", 12.4, {"PLUS": "CLKTN", "MINUS": "VCC"}),
 }
 for line, base, emitter in (("tp", "btp", "CLKTP"), ("tn", "btn", "CLKTN"), ("hp", "bhp", "CLKHP"), ("hn", "bhn", "CLKHN")):
     DRIVER[f"Mb{line}"] = ("nmos", 20, 2, 2, {"D": base, "G": "NB", "S": "GND"})
     DRIVER[f"Q{line}"] = ("npn", {"C": "cf", "B": base, "E": emitter})
-    DRIVER[f"Ri{line}"] = ("rppd", 1, 3.6, {"1": emitter, "2": f"s{line}"})
-    DRIVER[f"M{line}"] = ("nmos", 160, 2, 16, {"D": f"s{line}", "G": "NB", "S": "GND"})
+    DRIVER[f"Ri{line}"] = ("rppd", 1, 1.85, {"1": emitter, "2": f"s{line}"})
+    DRIVER[f"M{line}"] = ("nmos", 160, 1, 16, {"D": f"s{line}", "G": "NB", "S": "GND"})
 DRIVER_ROWS = [
     {"left": ["Mtp", "Mtn"], "right": ["Mhp", "Mhn"]},
     {"left": ["Mbtp", "Mbtn", "Mvt"], "right": ["Mbhp", "Mbhn"]},
