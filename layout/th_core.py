@@ -112,7 +112,7 @@ def draw_core(top):
                  order=["e2", "b", "HP", "AP", "vk", "x", "c2", "GND", "y", "pl", "VCC", "z", "q", "vcl", "et", "eh"])
     half.place()
     outer = min(row["left"] for row in half.placed) - EDGE
-    half.reach = {"AP": outer, "OP": outer + 1.5}
+    half.reach = {"AP": outer}
     half.route()
     half.draw()
 
@@ -131,13 +131,14 @@ def draw_core(top):
         for side in (x, -x):
             shared.spine(net, side, shared_cell)
 
-    # inputs down the outer edge from the top, outputs down it to the bottom
+    # inputs down the outer edge from the top
     a_y = half.track("AP")[0]
     box("Metal4", outer - 0.2, a_y - 0.3, outer + 0.2, height, half_cell)
     devices.stack(outer, a_y, "Metal3", half_cell)
-    o_y = half.track("OP")[0]
-    box("Metal4", outer + 1.3, 0.0, outer + 1.7, o_y + 0.3, half_cell)
-    devices.stack(outer + 1.5, o_y, "Metal3", half_cell)
+    # The output leaves on its own spine beside the axis: an exit along the outer edge ran beside
+    # A and coupled 2.65 fF from A to OP, which read -49 dB of hold feedthrough.
+    o_x = half.own_spines["OP"][0]
+    half.spine("OP", o_x, half_cell, low=0.0)
 
     top.insert(pya.DCellInstArray(half_cell.cell_index(), pya.DTrans()))
     top.insert(pya.DCellInstArray(devices.mirrored(half_cell, "th_core_half_n").cell_index(), pya.DTrans()))
@@ -150,7 +151,7 @@ def draw_core(top):
     for x in CLOCK_SHIELD_X:
         half.spine("GND", x, top, low=0.0, high=clock_high, width=0.4)
 
-    ports = {"AP": (outer, height), "AN": (-outer, height), "OP": (outer + 1.5, 0.0), "ON": (-outer - 1.5, 0.0)}
+    ports = {"AP": (outer, height), "AN": (-outer, height), "OP": (o_x, 0.0), "ON": (-o_x, 0.0)}
     ports.update({net: (x, 0.0) for net, x in CLOCK_X.items()})
     ports.update({net: (AXIS[net], 0.0) for net in ("VCC", "GND", "NB")})
     return ports, height
