@@ -25,15 +25,15 @@ LAW_CODES = (0, 64, 128, 192, 255)
 NOMINAL_TAIL_A = 1.0e-3
 FINE_CELLS_PER_COARSE = {"gain": 10, "offset": 16}
 
-# clock of the core run: second hold edge at 1.815 ns, held values read at 2.1 ns as in the
+# clock of the core run: second hold edge at 1.015 ns, held values read at 1.3 ns as in the
 # trim bench, and the parked hold after it read for droop once the pedestal has settled; the
 # sine runs park the first hold instead and are read for feedthrough from the freeze
-HOLD_EDGE_S = 1.815e-9
-READ_S = 2.1e-9
-DROOP_BEGIN_S = 2.4e-9
-DROOP_END_S = 2.8e-9
-FREEZE_S = 1.115e-9
-SINE_END_S = 2.2e-9
+HOLD_EDGE_S = 1.015e-9
+READ_S = 1.3e-9
+DROOP_BEGIN_S = 1.6e-9
+DROOP_END_S = 2.0e-9
+FREEZE_S = 0.315e-9
+SINE_END_S = 1.4e-9
 MODEL_STEP_PS = 2.0
 FEEDTHROUGH_HZ = 600e6
 LEVEL_V = 0.1
@@ -85,20 +85,24 @@ def start(name, text, folder):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    # ngspice's notes on stderr land inside the figure lines of a shared log, so each stream
+    # gets its own file
     log = open(folder / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT)
-    return name, folder, process, log
+    notes = open(folder / "run.err", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
+    return name, folder, process, (log, notes)
 
 
 def finish(run):
-    name, folder, process, log = run
+    name, folder, process, files = run
     code = process.wait()
-    log.close()
+    for file in files:
+        file.close()
     text = (folder / "run.log").read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    notes = (folder / "run.err").read_text(errors="replace")
+    bad = [line.strip() for line in (text + "\n" + notes).splitlines() if FAILED.search(line)]
     if code != 0 or bad:
-        fail(f"{name} run failed (exit {code}): {bad[:3]}; see {folder / 'run.log'}")
+        fail(f"{name} run failed (exit {code}): {bad[:3]}; see {folder / 'run.log'} and run.err")
     return folder, text
 
 
@@ -393,8 +397,8 @@ def parameters(folder, header, netlist, vdd):
     front_params["io_a"] = dac["offset_side_a_512"]
     front_names = ([f"front_gain_{k}" for k in range(len(LAW_CODES))]
                    + [f"cell_gain_{k}" for k in range(len(LAW_CODES))]
-                   + ["buffer_gain", "a_common_v", "o_common_v", "out_drop_v", "ig_v", "igd_v",
-                      "iop_v", "ion_v", "offset_ohm"])
+                   + ["o_common_v", "out_drop_v", "ig_v", "igd_v", "iop_v", "ion_v",
+                      "offset_ohm"])
     _, text = simulate("front", block_deck(DECKS / "front.sp", header, netlist, front_params),
                        folder)
     front = figures(text, front_names)
@@ -419,9 +423,8 @@ def parameters(folder, header, netlist, vdd):
                    "OFFSET_OHM": front["offset_ohm"], "VCC_NOMINAL": vdd,
                    "OUT_DROP_V": front["out_drop_v"]})
 
-    core_params = {"a_common_v": front["a_common_v"], "buffer_gain": front["buffer_gain"]}
-    folder_core, text = simulate("core", block_deck(DECKS / "core.sp", header, netlist,
-                                                    core_params), folder)
+    folder_core, text = simulate("core", block_deck(DECKS / "core.sp", header, netlist, {}),
+                                 folder)
     core = figures(text, ["core_f3db_hz"])
     params["TRACK_BW_HZ"] = core["core_f3db_hz"]
     hold = {code: hold_terms(waveform(folder_core / f"level_{code}_1"),
@@ -476,7 +479,8 @@ def main():
         except BaseException:
             trim_run[2].kill()
             trim_run[2].wait()
-            trim_run[3].close()
+            for file in trim_run[3]:
+                file.close()
             raise
         trim_folder, _ = finish(trim_run)
         (folder / "cirtrak_params.svh").write_text(parameter_file(params))

@@ -1,5 +1,6 @@
 """Known-answer and bad-input tests of the model bench's measurements and parameters."""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -321,3 +322,25 @@ def test_good_simulation_passes(tmp_path):
     deck += "echo \"half = $&half\"\n.endc\n.end\n"
     _, text = bench.simulate("good", deck, tmp_path)
     assert bench.figures(text, ["half"])["half"] == pytest.approx(0.5)
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_notes_on_stderr_leave_figures_whole(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "printf 'half = 0'\n"
+                 "printf 'Note: Starting dynamic gmin stepping\\n' >&2\nprintf '.5\\n'\n")
+    _, text = bench.simulate("split", "title\n.end\n", tmp_path)
+    assert bench.figures(text, ["half"])["half"] == pytest.approx(0.5)
+
+
+def test_error_on_stderr_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'half = 0.5'\necho 'Error: no such vector' >&2\n")
+    with pytest.raises(bench.BenchError):
+        bench.simulate("stderr", "title\n.end\n", tmp_path)

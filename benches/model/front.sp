@@ -12,16 +12,14 @@ VINP inp_emf 0 dc {vdd-0.6}
 BINN inn_emf 0 v = 2*({vdd}-0.6) - v(inp_emf)
 RINP inp_emf inp 50
 RINN inn_emf inn 50
-XIN inp inn ap an vcc 0 nb input_buffer
 
 * clock pins parked in track, 0.8 Vppd about VCC - 0.3 V through 50 ohm
 VCKP ckp 0 dc {vdd-0.3+0.4}
 VCKN ckn 0 dc {vdd-0.3-0.4}
 RCKP ckp clkp 50
 RCKN ckn clkn 50
-XCLK clkp clkn clktp clktn clkhp clkhn vcc 0 nb clock_driver
 
-XCORE ap an clktp clktn clkhp clkhn op on vcc 0 nb th_core
+XFRONT inp inn clkp clkn op on vcc 0 nb th_front
 
 * the gain cell, its DAC currents from the bench
 IG ig 0 dc {tail_a_2}
@@ -32,7 +30,7 @@ XGAIN op on outp outn ig igd iop ion vcc 0 nb gain_cell
 XCLOADP outp 0 cap_cmim w=11.55u l=11.55u
 XCLOADN outn 0 cap_cmim w=11.55u l=11.55u
 
-.save v(ap) v(an) v(op) v(on) v(outp) v(outn) v(ig) v(igd) v(iop) v(ion)
+.save v(op) v(on) v(outp) v(outn) v(ig) v(igd) v(iop) v(ion)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -61,7 +59,6 @@ foreach point 0 1 2 3 4
     echo "Error: the input sweep at point $point stopped early"
     quit 1
   end
-  let va = v(ap) - v(an)
   let vo = v(op) - v(on)
   let vout = v(outp) - v(outn)
   let value = (vo[1] - vo[0])/0.2
@@ -72,10 +69,6 @@ foreach point 0 1 2 3 4
 end
 
 * levels at the middle point, from its sweep
-let value = (va[1] - va[0])/0.2
-echo "buffer_gain = $&value"
-let value = (v(ap)[0] + v(an)[0] + v(ap)[1] + v(an)[1])/4
-echo "a_common_v = $&value"
 let value = (v(op)[0] + v(on)[0] + v(op)[1] + v(on)[1])/4
 echo "o_common_v = $&value"
 let value = @vcc[dc] - (v(outp)[0] + v(outn)[0] + v(outp)[1] + v(outn)[1])/4
