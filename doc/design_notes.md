@@ -256,6 +256,11 @@ largest step by 0.00002 dB and the smallest by 0.00046 dB, and the trimmed offse
 0.21 mV at tt and less at the other corners. That is about a third of the old time for the trim
 bench and about half for the offset bench, short of the 35 and 45 CI minutes aimed at.
 
+Both benches have been shortened again since. They now clock from 0.2 ns and end at their last
+read, because the track time before the first hold edge only repeated the operating point. The
+trim bench's held runs are four 1.3 ns transients, read 300 ps into the second hold, and the
+offset bench's clocked pass is one 2.9 ns transient.
+
 **The trim sweep pays a whole operating point for every code.** The code receivers switch
 completely between neighbouring codes, and Newton's method does not follow them from the last
 code's solution. With the bits ramped from gain code 7 to 8 in steps of a tenth, a twentieth
