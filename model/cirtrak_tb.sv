@@ -91,11 +91,13 @@ module cirtrak_tb;
         $display("Note: held gain falls from code %0d to %0d", code - 1, code);
 
     // offset codes about 512 move the output equally each way, upward for the higher code
+    // The first reading starts from the last code's held level, so four periods let the track
+    // pole settle. Two left about 1e-7 V at ss_cold with the drawn front end's 2.7 GHz pole,
+    // enough to fail the symmetry check.
     gain = 8'd128;
     drive(0.0);
     ofs = 10'd512;
-    held_sample(middle);
-    held_sample(middle);
+    repeat (4) held_sample(middle);
     ofs = 10'd768;
     held_sample(upper);
     ofs = 10'd256;
