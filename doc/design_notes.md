@@ -598,6 +598,53 @@ written with an exponent.
 **$isunknown in Icarus.** `$isunknown({clkp, clkn, gain, ofs})` inside the model's loop read 1
 at two instants where every bit was known (Icarus 13), which made the outputs NaN. A reduction
 XOR compared with x does the same check and reads right. The case was not reduced further.
+
+**The model bench moved to the drawn front end.** With th_front drawn, the input buffer, clock
+driver and core are one extracted cell, so the front and core decks now instantiate th_front.
+The core deck drives INP and INN through 50 Ω from the trim bench's levels (±50 mV per side,
+and a 0.6 Vppd sine for feedthrough) and reads the core's input at the inner nets ap and an, so
+every parameter keeps its definition. The 10 fF wire loads that the deck put on ap, an and the
+four clock nets are gone, since the extraction now holds those wires. The core deck's clock
+also moved 0.8 ns earlier, onto the trim bench's edges (hold at 0.2 ns, track at 0.6 ns, hold
+at 1.0 ns, read at 1.3 ns), so the held ratio is read where the trim bench reads its held gain.
+
+The first column below is the old decks with the three blocks as schematics, and the second is
+the new decks on the schematic of th_front, which separates the change of drive and clock from
+that of the layout (signoff sim, model, tt). The old decks could only run with scratch
+`[[cell]]` entries for the three blocks, because signoff/cirtrak.toml no longer lists them.
+
+| figure | old decks, schematic | new decks, schematic | new decks, th_front extracted |
+|---|---|---|---|
+| gain_error_db, worst code | 0.0062, code 131 | 0.0069, code 147 | 0.0071, code 147 |
+| held ratio at codes 0 and 255 | −0.377, −0.390 dB | −0.377, −0.392 dB | −0.302, −0.326 dB |
+| TRACK_BW_HZ | 4.92 GHz | 4.93 GHz | 2.95 GHz |
+| feedthrough at 600 MHz, core alone | −93.5 dB | −93.5 dB | −49.2 dB |
+| DROOP_PER_S | 0.98 /µs | 1.06 /µs | 11.8 /µs |
+| DROOP_V_PER_S | −0.032 V/s | −0.030 V/s | 0.89 V/s |
+| CPU time of the bench | 2.6 min | 2.5 min | 3.5 and 4.0 min (two runs) |
+
+The DAC terms, FRONT_GAIN, OFFSET_OHM and CELL_GAIN agree to five digits in all three, and
+CELL_A moves from 0.01081 to 0.01084 on the extraction. The drive and clock change moves the
+held ratios by at most 0.0012 dB, the track pole by 0.1 %, the feedthrough by 0.06 dB and the
+droop rate by 7 %, and the layout accounts for the rest. On the extraction the track pole from
+ap and an to OP and ON sits at 2.95 GHz, and from the pins to OP and ON at 2.91 GHz (scratch AC
+run of the core deck, tt), while the whole circuit's bandwidth bench reads 3.99 GHz at the gain
+cell's output (signoff sim, bandwidth, tt).
+
+At ss_cold the extracted front end gives a gain error of 0.0050 dB at code 163, a track pole of
+2.75 GHz, a feedthrough of −44.2 dB and held ratios of −0.337 and −0.351 dB, against 0.0043 dB
+at code 30, 4.48 GHz, −88.5 dB and −0.395 and −0.406 dB from the old decks on schematics
+(signoff sim, model, ss_cold). The first ss_cold run failed in the model testbench, not in the
+model. The slower pole left about 1e-7 V of the last held level in the reading at offset code
+512, and the offset symmetry check (1e-6 of the step) failed, so the testbench now lets four
+periods pass before that reading.
+
+The feedthrough comes mostly from the wiring. The extracted netlist couples ap to OP and an to
+ON with 2.65 fF each, and with those two capacitors taken out of a scratch copy of the core
+deck the core's feedthrough falls from −49.2 to −61.4 dB (tt). Taking out the 3.5 fF from ap to
+the sampler's nodes B, X and C2 instead leaves −49.8 dB. The whole circuit's feedthrough bench
+reads −39.1 dB on the same layout against its limit of −55 dB (signoff sim, feedthrough, tt).
+
 ## Datasheet runs
 
 **Feedthrough twin runs stop above 1 GHz at full scale.** Run at 0.6 Vppd with only the input
