@@ -215,7 +215,7 @@ def build(name, spec, nets):
             length = round(outline.width() - 0.4, 1)
             tap = kit("ptap1", w=f"{length}u", l="1u")
             holder.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(outline.left + 0.2, outline.bottom - 2.0))))
-            pins.append(("T", "Metal1", outline.left + 0.6, outline.bottom - 1.5))
+            pins.append(("T", "Metal1", outline.left + 0.45, outline.bottom - 1.5))
             terms["T"] = "GND"
         else:
             tap = kit("ntap1", w="1u", l="1u")
