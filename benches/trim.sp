@@ -61,6 +61,9 @@ end
 * The first point of each run is its operating point in track, which gives the track gain too.
 * A 10 ps step limit moves the held gain by 0.003 dB from 5 ps and saves a third of the steps.
 * Each code has its own measure names, since a failed measure keeps an old value.
+* The held runs' operating points get up to 100 iterations a gmin step: with 20, one tt
+* mismatch draw at code 0 failed gmin stepping, source stepping and the transient ramp alike.
+option itl2=100
 foreach code 0 255
   alter vgcode dc = $code
   alter vinp dc = $vhi
