@@ -15,9 +15,7 @@ VINN inn_emf 0 dc {vdd-0.6} sin({vdd-0.6} -0.15 58.59375e6)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* The fit skips four holds: after the clock starts from its parked state, the clock driver's
-* level-shift nodes settle for about 2 ns, and the first two held samples carry up to 5 mV of it.
-tran 2p 30.2n 0 10p
+tran 2p 28.6n 0 10p
 
 * switch order on both edges
 * Stage 1 must be off before stage 2 pulls B down, and stage 2 off before stage 1 draws from

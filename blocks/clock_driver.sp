@@ -13,8 +13,9 @@ XMvt vt NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u 
 XCvt vt VCC cap_cmim w=25u l=25u  $ common-mode bypass
 
 * level-shift drops ahead of the followers
-* The drops sit at the follower bases, where the load is a few fF, so the speed-up capacitors
-* pass nearly the whole swing at once and the slow settling tail stays small.
+* The drops sit at the follower bases, which carry about 75 fF once drawn, so the speed-up
+* capacitors are 400 fF and pass most of the swing at once. With 200 fF the levels crept for about
+* 2 ns after the clock started, and H dipped 300 mV at the first track edge.
 * The drops are unequal on purpose. Stage 1 turns on only when CLKP - CLKN exceeds 0.2 V and
 * stage 2 pulls down only when it is below -0.15 V, so stage 1 conducts inside the time stage 2
 * is released, on both edges.
@@ -22,10 +23,10 @@ XRtp1 CLKP btp GND rppd w=1u l=38.6u  $ 0.5 V at 50 uA
 XRtn1 CLKN btn GND rppd w=1u l=23.1u  $ 0.3 V
 XRhp1 CLKP bhp GND rppd w=1u l=25u  $ 0.325 V
 XRhn1 CLKN bhn GND rppd w=1u l=36.7u  $ 0.475 V
-XCtp CLKP btp cap_cmim w=11.5u l=11.5u  $ speed-up
-XCtn CLKN btn cap_cmim w=11.5u l=11.5u
-XChp CLKP bhp cap_cmim w=11.5u l=11.5u
-XChn CLKN bhn cap_cmim w=11.5u l=11.5u
+XCtp CLKP btp cap_cmim w=16.3u l=16.3u  $ speed-up, 400 fF against about 75 fF on the base node
+XCtn CLKN btn cap_cmim w=16.3u l=16.3u
+XChp CLKP bhp cap_cmim w=16.3u l=16.3u
+XChn CLKN bhn cap_cmim w=16.3u l=16.3u
 XMbtp btp NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA
 XMbtn btn NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
 XMbhp bhp NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u

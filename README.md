@@ -62,17 +62,20 @@ Every row not met, and every part not built yet, stands in signoff/pending with 
 
 ## Layout
 
-![th_core layout](doc/th_core_layout.png)
+![th_front layout](doc/th_front_layout.png)
 
-`layout/th_core.py` draws the core in six rows mirrored about a vertical axis, P half left and
-N half right: two rows of split current sinks, the sampler's HBTs, the PMOS sources and
-resistors, the hold buffers' HBTs, and the capacitors. The eight 50 fF hold capacitor units form
-one 2 x 4 common-centroid array (HP and HN alternating, A B B A / B A A B) inside a ring of
-grounded dummies, on a grounded Metal5 sheet. Matched HBTs are interleaved P and N unit by unit,
-all in one orientation. The clock lines run on Metal2 and the held nodes on Metal3, each between
-grounded shield tracks, and A and B never share a channel with H. The core is 530.7 µm by
-218.7 µm with 2936 fF of wiring capacitance (th_core sign-off). `make layout-png` redraws the
-picture from the GDS.
+The front end is drawn as one leaf, th_front: the core's cell in the middle, both input buffers
+above it and the clock driver below it on the axis (`layout/th_front.py`). The core
+(`layout/th_core.py`) draws its P half once and mirrors it, so every N net is the exact image of
+its P twin; shared nets and supplies run on spines beside the axis, and the clock lines rise on
+the axis between grounded lines into the core's clock channel. The devices on H, B and e2, and
+the pull-down and release devices with their guards, sit next to the axis. Each side's four
+50 fF hold units form a 2 x 2 block in a ring of dummies on a grounded Metal5 sheet, strapped on
+TopMetal1. The A wires come down the outer edges to the input diodes' row, away from H, and OP
+and ON leave on their own spines beside the axis. Both scripts use one module of kit devices and
+the row placer (`layout/devices.py`); there is no router or generator library. `make extract`
+runs the kit's DRC and the LVS match on both cells and prints the wiring of H, B, e2 and the
+clock lines with the worst P/N difference; `make layout-png` redraws the picture.
 
 ## Using it
 

@@ -331,15 +331,27 @@ current at VCC. The trim-code receivers on VDDD draw only leakage.
 
 ## Layout
 
-![th_core layout](th_core_layout.png)
+![th_front layout](th_front_layout.png)
 
-The core is drawn by one KLayout script (layout/th_core.py) and is 530.7 µm by 218.7 µm
-(0.116 mm²), with 2936 fF of extracted wiring capacitance. It passes the kit's KLayout DRC and
-matches its schematic in LVS (th_core sign-off). It is mirrored about a vertical axis, P half
-left and N half right. The eight 50 fF hold capacitor units form one 2 × 4 common-centroid array
-inside a ring of grounded dummies, the matched HBTs are interleaved P and N unit by unit, and
-the clock lines and held nodes each run between grounded shield tracks. The input buffer, clock
-driver, gain cell, DACs and bias are not drawn yet, so the area of the whole IP is not known.
+The front end (both input buffers, the clock driver and the core) is drawn as one leaf, th_front,
+461.8 µm by 468.6 µm, by two KLayout scripts (layout/th_front.py places the core's cell from
+layout/th_core.py). Both pass the kit's KLayout DRC and match their schematics in LVS (th_core
+and th_front sign-offs). The core's P half is drawn once and mirrored, so every extracted P net
+equals its N twin in capacitance and in every coupling (`make extract`). The input buffers sit
+above the core with their A wires down its outer edges, and the clock driver sits below it on
+the axis. The core is 455.8 µm by 266.7 µm. The wiring below is the extracted capacitance
+printed by `make extract` on commit 187ef26, against the first drawn core (commit b3b91c0).
+
+| net, one side | wiring | first drawn core |
+|---|---|---|
+| H (held node) | 17.2 fF | 69 fF |
+| B (Q2's base) | 44.4 fF | 79 fF |
+| e2 (Q2's emitter) | 29.1 fF | 75 fF |
+| y (pull-down collector) | 28.3 fF | |
+| CLKTP, CLKTN, CLKHP, CLKHN | 64.7, 91.0, 59.8, 60.6 fF | 33, 29, 34, 38 fF (core only) |
+
+Of B's wiring, 14 fF is to e2, which Q2 keeps bootstrapped in track. The gain cell, the DACs and
+the bias are not drawn yet, so the area of the whole IP is not known.
 
 ## Behavioural model
 

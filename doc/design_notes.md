@@ -60,8 +60,8 @@ or MP1). Each input sink is now w = 23 µm, l = 0.5 µm, which carries the same 
 dB without them (34.6 ns runs as above).
 
 The same resize of the sampler's stage-1 and stage-2 tails (MT1 to MT8, MH1 to MH6 in each
-half) read 56.0 dB with the lumps and 59.7 dB without. It is not taken yet, because those sinks
-are in the drawn core and its layout must change with them. Halving MP1 and its master did not
+half) read 56.0 dB with the lumps and 59.7 dB without. It is taken with the drawn front end, where it
+made no difference at 45/32 fs (see Drawn front end). Halving MP1 and its master did not
 help (55.8 dB with both resizes).
 
 ## Sampler and clock driver
@@ -394,7 +394,10 @@ ss 3.0 V −20 °C and 1.19 %/V at ff 3.6 V 85 °C, and the DC transfer is uncha
 
 ## Drawn core
 
-The core is drawn by layout/th_core.py in six rows mirrored about the axis: sinks, sinks,
+This section is the record of the first drawn core. The core has since been redrawn as a mirrored
+half inside the drawn front end (next section).
+
+The first core was drawn by layout/th_core.py in six rows mirrored about the axis: sinks, sinks,
 sampler HBTs, PMOS and resistors, hold-buffer HBTs, capacitors. Each pin rises on Metal4 to a
 track in the channel above its row, and split nets join through Metal4 spines beside the axis.
 The hold capacitors form one 2 x 4 common-centroid array on a grounded Metal5 sheet inside a
@@ -529,6 +532,98 @@ ss_cold seed 11 to a stall in gmin stepping at its very first analysis. An opera
 the start codes first converged, but the DC sweep after it stayed in gmin stepping for over 10
 minutes, optran from a 100 ns supply ramp stopped with timestep too small, and the default
 solver options stalled too (scratch copies of seed 11's deck). The row stands in the pending list.
+
+## Drawn front end
+
+th_front is one drawn leaf: the core's cell, both input buffers above it and the clock driver
+below it on the axis (layout/th_front.py). layout/devices.py holds the kit devices and the row
+placer that both scripts use. The core's P half is drawn once and mirrored, so every N net is
+the exact image of its P twin. Shared nets run on spines beside the axis, the four clock lines
+rise on the axis into the core's clock channel, and the A wires come down the outer edges to the
+input diodes' row. Figures in this section come from `signoff sim` at tt on the extracted front
+end, run in scratch clones of each step, unless stated.
+
+**Each side's hold units in their own block.** The first drawn core had one 2 x 4 common-centroid
+array across the axis. A common centroid across the axis needs HP and HN to cross, and that
+crossing is the one place where the two nets can't be mirror images. Each side now has its four
+units in a 2 x 2 block in a ring of dummies, strapped on TopMetal1 above the grounded Metal5
+sheet, with one via down beside Rg and Q3. The two blocks' centroids are 60 um apart, so a
+capacitance gradient across the core now appears as a gain difference between the halves,
+which the offset and gain trim does not see. The P/N capacitances of every net extract equal to
+the printed digit (`make extract`), and the zero-input pedestal at the read instant fell from
+15.3 mV to 0.057 mV. H carries 17 fF of wiring against 69 fF.
+
+**A mirrored npn13G2 in the flat extraction.** Our first mirrored half failed LVS with the stage-1
+and stage-2 tails shorted to ground. The cause was not the mirror but a riser: the hold array's
+ground riser, dropping to the channel below it, overlapped the riser of a Q3 emitter. Rows whose
+pins drop to the channel below now slide outwards until no riser of a different net comes within
+0.75 um of one below it. The mirror keeps every kit HBT upright anyway, since the cell is
+symmetric and rotated HBTs have been reported to extract with le and we exchanged.
+
+**SFDR at 45/32 fs on the first front end: 41.3 dB.** The drawn front end at 1.7578 GHz read 41.3
+dB (HD3), with 35.5 dB when only two start-up holds were skipped, so sfdr_hf skips ten. Removing
+groups of extracted capacitors from the front end's netlist, one group at a time, read:
+
+| wiring removed | SFDR |
+|---|---|
+| none | 41.3 dB |
+| all of it | 62.9 dB |
+| the clock lines and the clock driver's nets | 47.2 dB |
+| H, B and e2 | 43.6 dB |
+| A | 42.8 dB |
+| the hold buffers' nets and OP/ON | 42.0 dB |
+| the sampler's other nets (c2, x, y, z, pl, et, eh) | 48.6 dB |
+| of those, y and z only | 46.7 dB |
+| of those, et and eh only | 42.4 dB |
+| vcl, vg, vk and NB | 43.3 dB |
+
+The hold edge sets it. In the first tens of picoseconds of hold, stage 1 is off and B has not
+fallen, so Q2 still charges Ch with no tail under it, and the charge follows the input's slope.
+Anything that delays B's fall costs linearity: the wiring of y and z (the pull-down and release
+collectors, 59 and 61 fF), the clock lines' loads, and B's own. The fixes, in the order taken:
+
+| step | SFDR | note |
+|---|---|---|
+| short tail sinks (w = 23 um, l = 0.5 um) in the sampler, as in the input buffer | 41.6 dB | no change on the drawn front end |
+| tracks ordered so that quiet nets lie between x, y and z | 41.9 dB | the y to x coupling fell from 23 to 9 fF |
+| QP, QR, MKy and MKz beside the axis, next to MG and MGR | 46.4 dB | y 24 fF, z 39 fF |
+| clock-line sinks 0.75 mA through 540 ohm (were 0.4 mA through 1 kohm) | 47.6 dB | +3.3 mW |
+| stage-2 tail 2.25 mA in nine sinks, QP and QR two units each | 50.6 dB | +5 mW |
+| Rcl 160 ohm | 50.9 dB | see below |
+| CLKTN capacitor 230 fF | 50.9 dB | see below |
+| OP leaves on a spine beside the axis | 51.3 dB | see below |
+| speed-up capacitors 400 fF in the clock driver | 53.3 dB | see below |
+
+An ideal 0.75 mA added to each stage-2 tail before the resize read 51.0 dB, and removing the clock
+lines' wiring after the clock change read 55.9 dB, so the clock driver's own layout is the next
+place to look.
+
+**H dipped 235 mV at the track edge with the larger pull-down.** The pull-down current flows through
+the clamp diode from vcl in hold, so vcl and B sat lower, and at the track edge stage 1 drew
+from H before B had risen. Rcl at 160 ohm puts vcl back at 0.4 V below VCC in hold and 0.72 V in
+track (113 mV). The faster clock sinks had also shortened the time that the CLKTN capacitor holds
+stage 1 off at the track edge (77 to 43 ps), and 230 fF in place of 130 fF restores it (52 mV).
+
+**The held error read 0.87 % at tt, and Q3's Vce 1.507 V.** On the extracted front end the first two
+held samples after the clock started from its parked state were off by up to 5 mV (0.14 % with
+four start-up holds skipped instead of two), and in the stress run H dipped 300 mV at the very
+first track edge, which took Q3's Vce to 1.507 V at ff_hot, −20 °C and 3.6 V (CI run of 187ef26).
+Both come from the clock driver's level-shift nodes. Each follower's base carries about 75 fF
+once drawn (50 fF of it wiring, against a 2 fF estimate), so the 200 fF speed-up capacitor
+passed only about 73 % of each clock step at once, and the levels crept for about 2 ns after the
+clock started. The speed-up capacitors are now 400 fF. The stress point then reads 1.491 V, the
+held error 0.214 % with two holds skipped as before, and SFDR at 45/32 fs rises to 53.3 dB.
+
+**Hold feedthrough −39 dB.** The first output exit ran down the outer edge beside the A wire, and
+the extraction coupled 2.65 fF from A to OP. The model's core run found it (−49.2 dB there, −61.4
+dB with those two capacitors removed). OP now leaves on its own spine beside the axis, and the
+feedthrough bench reads −73.1 dB at tt, −73.3 dB at ss_cold and −75.5 dB at ff_hot, with the held
+output moving 1.2, 1.9 and 0.7 mV from 300 to 390 ps into hold.
+
+**Wiring of B and e2 above the 25 fF aimed at.** H carries 17 fF, B 44 fF and e2 29 fF. Of these,
+14 fF is between B and e2, whose spines and tracks run side by side, and Q2 keeps that coupling
+bootstrapped in track. B also carries the metal inside D1, DC and the two Q2 units. Separating
+B from e2 would trade a bootstrapped coupling for capacitance to ground.
 
 ## Model
 
