@@ -58,6 +58,6 @@ XMhn shn NB GND GND sg13_hv_nmos w=160u l=1u ng=16 as=48p ad=48p ps=320.6u pd=32
 * At the track edge CLKTN falls through its sink alone, so this capacitor holds stage 1 off for
 * about 50 ps more while B rises. CLKTN rises through its follower at the hold edge, so stage 1
 * still turns off first there.
-XCtnd CLKTN VCC cap_cmim w=12.4u l=12.4u  $ 230 fF, for the 0.75 mA sink
+XCtnd CLKTN VCC cap_cmim w=14.1u l=14.1u  $ 300 fF, for the 0.75 mA sink
 
 .ends clock_driver

@@ -108,8 +108,8 @@ def draw_core(top):
     """Draws the core into `top`; returns its ports as {net: (x, y)} on Metal4 at its edges."""
     half_cell = ly.create_cell("th_core_half")
     half = Block(half_cell, rows_of(ROWS, HALF), GAP, {net: [x] for net, x in AXIS.items()}, CORRIDOR,
-                 shielded=CLOCKS, clocks=CLOCKS, first=["HP", "b", "e2"], half=True, shield_last=True,
-                 order=["e2", "b", "HP", "AP", "vk", "x", "c2", "GND", "y", "pl", "VCC", "z", "q", "vcl", "et", "eh"])
+                 shielded=CLOCKS, clocks=CLOCKS, first=["HP", "b", "e2", "c2"], half=True, shield_last=True,
+                 order=["e2", "c2", "b", "vk", "HP", "AP", "x", "GND", "y", "pl", "VCC", "z", "q", "vcl", "et", "eh"])
     half.place()
     outer = min(row["left"] for row in half.placed) - EDGE
     half.reach = {"AP": outer}

@@ -42,7 +42,7 @@ DRIVER = {
     "Chn": ("cap", 16.3, {"PLUS": "CLKN", "MINUS": "bhn"}),
     "Rcf": ("rppd", 4, 2.65, {"1": "VCC", "2": "cf"}),
     "Ccf": ("cap", 20, {"PLUS": "cf", "MINUS": "VCC"}),
-    "Ctnd": ("cap", 12.4, {"PLUS": "CLKTN", "MINUS": "VCC"}),
+    "Ctnd": ("cap", 14.1, {"PLUS": "CLKTN", "MINUS": "VCC"}),
 }
 for line, base, emitter in (("tp", "btp", "CLKTP"), ("tn", "btn", "CLKTN"), ("hp", "bhp", "CLKHP"), ("hn", "bhn", "CLKHN")):
     DRIVER[f"Mb{line}"] = ("nmos", 20, 2, 2, {"D": base, "G": "NB", "S": "GND"})

@@ -340,17 +340,18 @@ and th_front sign-offs). The core's P half is drawn once and mirrored, so every 
 equals its N twin in capacitance and in every coupling (`make extract`). The input buffers sit
 above the core with their A wires down its outer edges, and the clock driver sits below it on
 the axis. The core is 455.8 µm by 266.7 µm. The wiring below is the extracted capacitance
-printed by `make extract` on commit 187ef26, against the first drawn core (commit b3b91c0).
+printed by `make extract` on this tree, against the first drawn core (commit b3b91c0).
 
 | net, one side | wiring | first drawn core |
 |---|---|---|
 | H (held node) | 17.2 fF | 69 fF |
-| B (Q2's base) | 44.4 fF | 79 fF |
-| e2 (Q2's emitter) | 29.1 fF | 75 fF |
-| y (pull-down collector) | 28.3 fF | |
-| CLKTP, CLKTN, CLKHP, CLKHN | 64.7, 91.0, 59.8, 60.6 fF | 33, 29, 34, 38 fF (core only) |
+| B (Q2's base) | 46.2 fF | 79 fF |
+| e2 (Q2's emitter) | 31.1 fF | 75 fF |
+| y (pull-down collector) | 30.3 fF | |
+| CLKTP, CLKTN, CLKHP, CLKHN | 64.7, 92.7, 59.8, 60.6 fF | 33, 29, 34, 38 fF (core only) |
 
-Of B's wiring, 14 fF is to e2, which Q2 keeps bootstrapped in track. The gain cell, the DACs and
+B and e2 are kept apart by a bypassed track (2.4 fF between them), because a coupling from B to
+e2 turns B's fall at the hold edge into a held gain loss. The gain cell, the DACs and
 the bias are not drawn yet, so the area of the whole IP is not known.
 
 ## Behavioural model

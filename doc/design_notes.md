@@ -593,6 +593,7 @@ collectors, 59 and 61 fF), the clock lines' loads, and B's own. The fixes, in th
 | CLKTN capacitor 230 fF | 50.9 dB | see below |
 | OP leaves on a spine beside the axis | 51.3 dB | see below |
 | speed-up capacitors 400 fF in the clock driver | 53.3 dB | see below |
+| c2 between B and e2, CLKTN capacitor 300 fF | 52.1 dB | see below |
 
 An ideal 0.75 mA added to each stage-2 tail before the resize read 51.0 dB, and removing the clock
 lines' wiring after the clock change read 55.9 dB, so the clock driver's own layout is the next
@@ -620,10 +621,22 @@ dB with those two capacitors removed). OP now leaves on its own spine beside the
 feedthrough bench reads −73.1 dB at tt, −73.3 dB at ss_cold and −75.5 dB at ff_hot, with the held
 output moving 1.2, 1.9 and 0.7 mV from 300 to 390 ps into hold.
 
-**Wiring of B and e2 above the 25 fF aimed at.** H carries 17 fF, B 44 fF and e2 29 fF. Of these,
-14 fF is between B and e2, whose spines and tracks run side by side, and Q2 keeps that coupling
-bootstrapped in track. B also carries the metal inside D1, DC and the two Q2 units. Separating
-B from e2 would trade a bootstrapped coupling for capacitance to ground.
+**The gain trim range fell short at ss_cold: +0.96 dB at code 255 against +1 dB.** Across the
+first front ends the held gain fell 0.33 to 0.38 dB below the track gain more than with the first
+drawn core (held against track −0.71 dB at tt, CI run of 9b34306, against −0.33 dB). B and e2
+ran side by side, on neighbouring spines and tracks, and coupled 13.8 fF. Q2 keeps that coupling
+bootstrapped in track, but at the hold edge B falls from a level that follows the input to the
+fixed clamp level, and the coupling puts a share of that fall, proportional to the input, onto
+e2 and H. A quiet net (c2, bypassed by 1 pF) now runs between them, in the corridor and in every
+channel. The coupling is 2.4 fF, held against track reads −0.46 dB at ss_cold, and the code-255
+gain +1.18 dB (trim bench, ss_cold). SFDR at 45/32 fs gives back 1.3 dB of the bootstrap (52.1 dB).
+
+**H dipped 106 mV at ff_hot.** With the faster clock edges the release gap at ff_hot was 48 ps. A
+300 fF CLKTN capacitor (was 230 fF) brings the dip to 68 mV at ff_hot (function bench).
+
+**Wiring of B and e2 above the 25 fF aimed at.** H carries 17 fF, B 46 fF and e2 31 fF (`make
+extract`). B carries the metal inside D1, DC and the two Q2 units, and both carry the quiet track
+that separates them.
 
 ## Model
 
