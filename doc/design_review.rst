@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases by hand at the worst corner. A second reading of the plan added two cases (R9 and R10).
 The first landing was then reviewed from its netlists and waveforms (R11 to R18), the plan
 for the corners, the layout and the model once more (R19 to R23), and the change of Q7's
-collector load that departs from R19 by a reviewer who had no part in it (R24 and R25). Each case below held for the
+collector load that departs from R19 by a reviewer who had no part in it (R24 and R25), and the
+corners-and-layout landing once more (R26 to R31), whose cases led to the drawn front end. Each case below held for the
 plan or the landed circuit. The last column names the bench or run that covers it and what that
 run showed, at the corners it was run at.
 
@@ -232,3 +233,58 @@ run showed, at the corners it was run at.
        four crossings, Vce 1.40 to 1.45 V and follower Vbc −0.03 to −0.13 V, held error 0.17
        to 0.19 % (extracted core). Rerun on ab823ac with the 12.1 ns stress run: Vce 1.41 to
        1.46 V and follower Vbc −0.02 to −0.12 V.
+   * - R26
+     - The first drawn core was not symmetric. Zero input, mid codes, no mismatch, clocked: OP − ON
+       read −11.3 mV 300 ps into hold and the output −15.3 mV, moving 7.8 mV by 390 ps, against
+       0.00 mV with the schematic core. Its P/N pairs differed by 4 to 5 % (OP 36.2 against ON
+       38.2 fF) and H coupled 1.07 fF to OP but 0.71 fF to ON.
+     - output error, trim range
+     - The core is redrawn as one P half and its mirror image, with every kit HBT upright; shared
+       nets run on spines beside the axis and the clock lines on the axis. Each side's four hold
+       units sit in their own block, so no net crosses its twin.
+     - Own row pedestal_symmetry (≤ 1 mV at every corner): 0.058, 0.102 and 0.036 mV at tt, ss_cold and ff_hot (CI run of 1daf4c6). `make extract` prints every
+       P/N pair of the extracted front end equal to the printed digit (0.000 %) and the worst
+       coupling difference 0.0001 fF. Hold motion from 300 to 390 ps, worst hold of the 600 MHz
+       feedthrough run: 1.83, 1.70 and 1.58 mV, against 6 to 10 mV on the first drawn core (printed).
+   * - R27
+     - SFDR of the first drawn core fell above 1 GHz, set by HD3: 42.3 dB at 1.7676 GHz and 37.0 dB
+       at 2.158 GHz at tt, against 53.9 dB with the schematic core. Its wiring put 69 fF on H,
+       79 fF on B and 74 fF on e2.
+     - linearity past the specification
+     - Compact rows with the devices on H, B and e2 and the pull-down and release devices beside
+       the axis (H 17 fF, B 44 fF, e2 29 fF). The hold edge sets HD3: until B falls, Q2 charges Ch
+       with no tail under it. Faster clock-line sinks, a 2.25 mA pull-down, short tail sinks and
+       400 fF speed-up capacitors in the clock driver (design notes, Drawn front end).
+     - Own row sfdr_hf (≥ 50 dB at 45/32 fs, 32 held samples, tt): 52.1 dB (CI run of 1daf4c6); the steps that took it from 41.3 dB are in the design notes. The sweep across the
+       band (`make sfdr-sweep`) is the next issue's.
+   * - R28
+     - Hold isolation of the first drawn core fell with frequency: −84.7 dB at 600 MHz, −75.8 dB at
+       1.2 GHz and −72.0 dB at 2 GHz at H.
+     - margin
+     - The same floorplan keeps A on the outer edges and the clock lines on the axis. The first
+       front end's output exit ran beside A and coupled 2.65 fF from A to OP (−39 dB in the
+       feedthrough bench); OP now leaves on its own spine beside the axis.
+     - feedthrough bench at 600 MHz: −73.6, −74.6 and −73.4 dB at tt, ss_cold and ff_hot (CI run of 1daf4c6). 1.2 and 2 GHz were not run here; `make compare` is the
+       next issue's.
+   * - R29
+     - Supply ripple turned differential in the first drawn core: at 100 MHz A −72.7 dB, H −63.2 dB
+       and the output −59.1 dB, against below −100 dB on the schematic up to the gain cell.
+     - margin (psrr 44.8 dB at ss_cold)
+     - The mirrored half makes both sides' supply wiring identical, and VCC and GND of the two
+       halves join on the axis.
+     - psrr row: 55.3, 58.4 and 54.7 dB at tt, ss_cold and ff_hot (CI run of 1daf4c6), against 47.5, 44.8 and 50.2 dB.
+   * - R30
+     - Output noise about 2.1 mV rms (`.noise` in track), so a full-scale sine sees about 40 dB
+       SNR against 45 dBc in the calibrated SiGe paper's Table 1.
+     - past the specification
+     - None in this change: the noise comes mostly from the gain cell's output pair and the hold
+       buffers' PMOS feeds, and waits for the gain cell to be drawn.
+     - datasheet noise table, first drawn core (not rerun).
+   * - R31
+     - Recovery from a 3 × overdrive: the first held sample 0.12 % of full scale off, then a slow
+       tail. No failure.
+     - none
+     - None needed.
+     - The overdrive run was kept outside the project and was not rerun on the drawn front end.
+       The recovery row, a different case (first held sample after a 3.4 ns parked hold), reads
+       0.041, 0.033 and 0.043 % (CI run of 1daf4c6).

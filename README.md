@@ -21,42 +21,49 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Results
 
-The core (both sampler halves, the clamps, the hold capacitors and the hold buffers) is drawn
-and every whole-circuit row below runs with it extracted (capacitance only, from the kit's
-layout through Magic); the other blocks are simulated from their schematics with estimated wire
-loads. The figures marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit
-b3b91c0, 2026-12-21, in a fresh clone with an empty HOME; its circuits and benches are those of this tree. Corners: tt is 3.3 V and 27 °C,
-ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with bcs ones at
-3.6 V and 85 °C.
+The front end (both input buffers, the clock driver, both sampler halves, the clamps, the hold
+capacitors and the hold buffers) is drawn as one leaf, and every whole-circuit row below runs
+with it extracted (capacitance only, from the kit's layout through Magic); the gain cell, the
+DACs and the bias are simulated from their schematics with estimated wire loads. The figures
+marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit 1daf4c6,
+2026-12-22, in a fresh clone with an empty HOME; its circuits and benches are those of this
+tree. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and
+−20 °C, ff_hot is ff with bcs ones at 3.6 V and 85 °C.
 
 | figure | limit | tt | ss_cold | ff_hot | source, run | status |
 |---|---|---|---|---|---|---|
-| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.181 % | 0.179 % | 0.176 % | extracted core, CI | met |
-| switch order gap, both edges | ≥ 0 ps (own row) | 9.5 ps | 10.3 ps | 8.7 ps | extracted core, CI | met |
-| dip of H at the track edge | ≤ 100 mV (own row) | 64 mV | 43 mV | 79 mV | extracted core, CI | met |
-| H common-mode step at the hold edge | printed | 89 mV | 87 mV | 95 mV | extracted core, CI | printed |
-| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 63.0 dB | 64.3 dB | 60.4 dB | extracted core, CI | met |
-| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −70.7 dB | −68.7 dB | −72.0 dB | extracted core, CI | met |
-| track bandwidth, whole circuit | ≥ 2 GHz | 4.35 GHz | 3.99 GHz | 4.59 GHz | extracted core, CI | met |
-| track bandwidth, core alone | ≥ 2 GHz | 3.99 GHz | 3.71 GHz | 4.19 GHz | extracted, th_core sign-off | met |
-| supply rejection, 100 MHz | ≥ 40 dB | 47.5 dB | 44.8 dB | 50.2 dB | extracted core, CI | met |
-| gain at code 0 (held) | ≤ −1 dB | −2.34 dB | −2.23 dB | −2.50 dB | extracted core, CI | met |
-| gain at code 255 (held) | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI | met |
-| largest gain step | ≤ 0.1 dB | 0.072 dB (0.075 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted core, CI | met |
-| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0085 dB | 0.0091 dB | extracted core, CI | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.10 to +0.13 mV | −0.14 to +0.13 mV | −0.11 to +0.10 mV | extracted core, CI | met |
-| offset before trim, 16 seeds | reported | σ 44.6 mV | σ 46.3 mV | σ 42.0 mV | extracted core, CI | reported |
-| power | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI | met |
-| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.058 % | 0.187 % | 0.023 % | extracted core, CI | not met at ss_cold, pending |
-| self-heating tail after a full-scale step | printed | 2.30 %, 11.2 ns | 2.30 %, 11.2 ns | 2.22 %, 11.3 ns | extracted core, CI | printed |
-| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.12 % | extracted core, CI | met |
-| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.12 % | 0.13 % | 0.11 % | extracted core, CI | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.474 V | 1.478 V | 1.459 V | extracted core, CI | met |
-| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.044 V | −0.049 V | −0.036 V | extracted core, CI | met |
-| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0027 dB | 0.0145 dB | model bench, core extracted, CI | met |
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.276 % | 0.296 % | 0.249 % | extracted front end, CI | met |
+| switch order gap, both edges | ≥ 0 ps (own row) | 9.6 ps | 10.7 ps | 8.7 ps | extracted front end, CI | met |
+| dip of H at the track edge | ≤ 100 mV (own row) | 31 mV | 13 mV | 68 mV | extracted front end, CI | met |
+| H common-mode step at the hold edge | printed | 67 mV | 62 mV | 75 mV | extracted front end, CI | printed |
+| pedestal at the read instant, zero input, nominal devices | ≤ 1 mV (own row) | 0.058 mV | 0.102 mV | 0.036 mV | extracted front end, CI | met |
+| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 60.1 dB | 59.8 dB | 58.5 dB | extracted front end, CI | met |
+| SFDR, 1.7578 GHz (45/32 fs), 32 samples | ≥ 50 dB at tt (own row) | 52.1 dB | | | extracted front end, CI | met |
+| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −73.6 dB | −74.6 dB | −73.4 dB | extracted front end, CI | met |
+| held output motion, 300 to 390 ps into hold, 600 MHz | printed | 1.83 mV | 1.70 mV | 1.58 mV | extracted front end, CI | printed |
+| track bandwidth, whole circuit | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI | met |
+| track bandwidth, front end alone | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | extracted, th_front sign-off | met |
+| track bandwidth, core alone | ≥ 2 GHz | 3.38 GHz | 3.13 GHz | 3.58 GHz | extracted, th_core sign-off | met |
+| supply rejection, 100 MHz | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI | met |
+| gain at code 0 (held) | ≤ −1 dB | −2.50 dB | −2.46 dB | −2.60 dB | extracted front end, CI | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.34 dB | +1.18 dB | +1.31 dB | extracted front end, CI | met |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted front end, CI | met |
+| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0086 dB | 0.0090 dB | extracted front end, CI | met |
+| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI | met |
+| offset before trim, 16 seeds | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI | reported |
+| power | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, CI | met |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.160 % | 0.305 % | 0.124 % | extracted front end, CI | not met, pending |
+| self-heating tail after a full-scale step | printed | 2.01 %, 11.8 ns | 1.96 %, 11.7 ns | 2.00 %, 10.6 ns | extracted front end, CI | printed |
+| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.13 % | extracted front end, CI | met |
+| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.041 % | 0.033 % | 0.043 % | extracted front end, CI | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.456 V | 1.462 V | 1.444 V | extracted front end, CI | met |
+| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.060 V | −0.045 V | −0.054 V | extracted front end, CI | met |
+| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0048 dB | 0.0125 dB | model bench, front end extracted, CI | met |
 
-The highest Vce and Vbc are each at −20 °C, on Q7. At the four crossings of the ranges the
-function and stress rows are met as well (doc/crossings.md, extracted core).
+Power is 96.2 mW against 88.1 mW for the first drawn core: the clock-line sinks and the
+samplers' pull-down tails were raised for the hold edge at 1.76 GHz (design notes, Drawn front
+end), so power is now the thinnest margin. The highest Vce at ff_hot is Q3's, at −20 °C and
+3.6 V; elsewhere it is Q7's. The crossings of the ranges are in doc/crossings.md.
 
 Every row not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -89,7 +96,7 @@ of `signoff` whose last line is `SIGNOFF PASS` is signed off. While any row stan
 ```
 make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, 128 coherent held samples: SFDR and held error
 make test                              # measurement-script tests and the stress-probe check
-make layout && make extract            # th_core GDS, the kit's KLayout DRC on one thread, LVS
+make layout && make extract            # th_core and th_front GDS, the kit's DRC on one thread, LVS, wiring
 make crossings                         # function and stress at the crossings of the ranges
 make trim-sweep                        # every gain and offset code at every corner, doc/trim
 make model-check                       # the model against the sweep and the transistor benches
@@ -104,8 +111,9 @@ how to run it in Icarus and Verilator.
 ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
 folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
 CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
-`make crossings` writes doc/crossings.md; on commit ab823ac the function and stress benches met
-their rows at all four crossings (Vce 1.41 to 1.46 V, extracted core). `make trim-sweep` writes
+`make crossings` writes doc/crossings.md; on commit 1daf4c6 the function and stress benches met
+their rows at all four crossings (Vce 1.40 to 1.45 V, follower Vbc −0.03 to −0.13 V, extracted
+front end). `make trim-sweep` writes
 doc/trim/CORNER_gain.csv and CORNER_offset.csv. Its gain sweeps at all three corners agree with
 the trim bench's 256 codes built from 14 within 0.0026 dB at tt, 0.0024 dB at ss_cold and
 0.0071 dB at ff_hot, and no gain or offset code steps down at any corner swept. `make model-check` writes
@@ -135,37 +143,42 @@ Every bench drives the whole circuit (`benches/testbench.inc`): inputs through 5
 the clock from a source of ±0.4 V per side about VCC − 0.3 V through 50 Ω (0.8 Vppd at the pins),
 30 ps edges (0 to 100 %), 800 ps period, bias by a 100 µA current into IBIAS, and 200 fF cap_cmim
 per output. Every internal net of an undrawn block carries an estimated wire load of 2 fF to
-ground, and every net between blocks 10 fF. Every MOS carries its junction areas.
+ground, and every net between undrawn blocks 10 fF; the drawn front end carries its extracted
+wiring. Every MOS carries its junction areas.
 
 | bench | what it runs |
 |---|---|
 | function | 58.59375 MHz, 0.6 Vppd, mid codes, 32 held samples read 300 ps into hold; worst residual after a fit of gain, offset and aperture delay, in % of 0.6 V. Also the switch order on both edges, H's common-mode step at the hold edge and the dip of H at the track edge |
+| pedestal | zero input, mid codes, nominal devices, clocked; the largest differential output at the read instant, 300 ps into hold, over four holds |
 | sfdr | 283.203125 MHz (29/128 fs), 128 coherent held samples, unwindowed FFT |
-| feedthrough | clocked, 600 MHz, twice: once live, once with the input frozen by a bench sample-and-hold from 100 ps after each hold edge to the next track edge. The difference of the outputs in hold is regressed on the input's motion since the freeze, delayed by 55 ps, with an intercept per hold, and referred to the held gain. The held nodes of the two runs must agree within 0.01 % of full scale at the freeze |
+| sfdr_hf | 1.7578125 GHz (45/32 fs, folded to bin 13), 32 coherent held samples after ten start-up holds, at tt |
+| feedthrough | clocked, 600 MHz, twice: once live, once with the input frozen by a bench sample-and-hold from 100 ps after each hold edge to the next track edge. The difference of the outputs in hold is regressed on the input's motion since the freeze, delayed by 55 ps, with an intercept per hold, and referred to the held gain. The held nodes of the two runs must agree within 0.01 % of full scale at the freeze. The live run also prints how far the held output moves from 300 to 390 ps into hold, worst hold |
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
 | trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
 | offset | gain code for unity from the track gain at codes 0 and 128, offset slope from one more operating point at offset code 768, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
-| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn core's inner nets are probed by their extracted names (x1/n becomes x1_n), so it runs on the extracted core only |
+| stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn front end's inner nets are probed by their extracted names (x1/n becomes x1_n, as in xdut.xfront.xcore_xsp_b), so it runs on the extracted front end only |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
 | powerup | VCC from 0 V in 100 ns with input and clock levels following it, clock parked in track until 1 µs after the ramp; six held samples against a settled run |
 | recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park, and the droop from 300 ps to 3.3 ns into the park |
-| model | a command bench: the DACs, the gain cell and the extracted core by operating points and short clocked core runs give the model's parameters, the trim bench's own analyses give the transistors' held gain at every code, and the model runs in Icarus and in Verilator. It prints the worse simulator's largest gain difference over all 256 codes and the model's fine step |
+| model | a command bench: the DACs, the gain cell and the extracted front end (the core read at its inner inputs ap and an) by operating points and short clocked runs give the model's parameters, the trim bench's own analyses give the transistors' held gain at every code, and the model runs in Icarus and in Verilator. It prints the worse simulator's largest gain difference over all 256 codes and the model's fine step |
 
 The core alone is judged by `signoff/th_core.toml`: DRC, LVS and its track bandwidth
 (core_bandwidth bench, the clock driver parking the lines in track, the gain cell's input pair as
-its load). The block benches in benches/blocks run one block with its neighbours' loads, for
+its load). The front end alone is judged by `signoff/th_front.toml` the same way, with its track
+bandwidth from the 50 Ω sources (front_bandwidth bench, its own clock driver parking the lines). The block benches in benches/blocks run one block with its neighbours' loads, for
 design work. `make crossings` runs the function and stress benches at the crossings with the
-core extracted (`scripts/run_deck.py --extracted th_core=FILE` swaps a cell for its netlist).
+front end extracted (`scripts/run_deck.py --extracted th_front=FILE` swaps a cell for its netlist).
 
 ## Planted faults
 
 | fault | what the patch does | row it fails |
 |---|---|---|
-| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (287 to 456 mV at the three corners against 100 mV, CI run of b3b91c0) |
-| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of b3b91c0) |
-| core_layout | a slip in the layout script alone (th_core sign-off) | lvs |
+| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (540 to 572 mV at the three corners against 100 mV, CI run of 1daf4c6) |
+| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of 1daf4c6) |
+| core_layout | a dummy hold unit strapped to HP in the core's layout script alone (th_core sign-off) | lvs |
+| front_layout | the clock driver's CLKTN follower and sink resistor drawn onto CLKTP, in the front end's layout script alone (th_front sign-off) | lvs |
 
 The gain-mirror fault doubles every fine cell's current, so the carries step the gain down while
 the largest step stays at 0.035 dB, inside the 0.1 dB step row. The model follows the fault: the
@@ -175,19 +188,19 @@ its gain error still 0.0072 dB.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, draws the core with `make layout`, then runs
-`signoff run` on every configuration in signoff/, prints the run time of every bench by corner,
-the CPU time of the whole run and the machine's load average before and after, and prints
-signoff/pending. The whole run on commit b3b91c0 took 25 minutes on 8 cores and 167 CPU-minutes,
-within the 200 CPU-minutes aimed at. On a 2-core machine that is about 84 minutes of runs, inside
-the 120-minute limit (not tried). Trim (32 minutes of runs), offset (35), SFDR (20) and stress
-(16) cost most.
+`.ci/run` installs what it uses, runs `make test`, draws the core and the front end with `make
+layout`, then runs `signoff run` on every configuration in signoff/, prints the run time of every
+bench by corner, the CPU time of the whole run and the machine's load average before and after,
+and prints signoff/pending. The whole run on commit 1daf4c6 took 31 minutes on 8 cores and 195
+CPU-minutes, within the 200 CPU-minutes aimed at but with little room: the calibration engine's
+bench and flow still have to fit. On a 2-core machine that is about 100 minutes of runs, inside
+the 120-minute limit (not tried). Offset (39 minutes of runs), trim (38), SFDR (29) and stress
+(20) cost most. The commit before it (9b34306), whose benches differ only in one capacitor and
+one track order, took 175 minutes of runs, so the run-time table moves by 10 % or more between
+runs.
 
 The run-time table adds up each run's wall time, which is its CPU time only while no more runs
 than cores share the machine, and CPU time itself grows with the machine's load. Twelve offset
-runs at once on the 8 cores took 38 % more CPU time each than one run alone. The tree before the
-offset and stress benches were shortened (1a472c2) took 165 CPU-minutes on the idle machine, and
-in the run of b3b91c0 every bench that had not changed took longer than in that run (trim 1 %,
-SFDR 13 %, feedthrough 32 %), while offset fell from 47 to 35 minutes of runs and stress from
-24 to 16. The run of f90d62c took 305 CPU-minutes and
-53 minutes on the same circuits, most likely on a shared machine.
+runs at once on the 8 cores took 38 % more CPU time each than one run alone. The first drawn
+core's tree (b3b91c0) took 167 CPU-minutes; the drawn front end's extracted wiring, its new rows
+(pedestal_symmetry, sfdr_hf, front_bandwidth) and the larger netlist added the rest.

@@ -66,31 +66,36 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Performance
 
-The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit b3b91c0,
-2026-12-21, with the core extracted, unless the source column says otherwise. Corners: tt is
-3.3 V and 27 °C; ss_cold is the slow MOS corner with the kit's worst-case passives and HBTs at
-3.0 V and −20 °C; ff_hot is the fast MOS corner with best-case passives and HBTs at 3.6 V and
-85 °C. Held values are read 300 ps into hold.
+The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit 1daf4c6,
+2026-12-22, with the front end (input buffers, clock driver and core) extracted, unless the
+source column says otherwise. Corners: tt is 3.3 V and 27 °C; ss_cold is the slow MOS corner
+with the kit's worst-case passives and HBTs at 3.0 V and −20 °C; ff_hot is the fast MOS corner
+with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 ps into hold.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.181 % | 0.179 % | 0.176 % | extracted core, CI |
-| SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 63.0 dB | 64.3 dB | 60.4 dB | extracted core, CI |
-| hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −70.7 dB | −68.7 dB | −72.0 dB | extracted core, CI |
-| track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.35 GHz | 3.99 GHz | 4.59 GHz | extracted core, CI |
-| supply rejection | 50 mVpp at 100 MHz on VCC, codes at both ends | ≥ 40 dB | 47.5 dB | 44.8 dB | 50.2 dB | extracted core, CI |
-| gain at code 0 | held | ≤ −1 dB | −2.34 dB | −2.23 dB | −2.50 dB | extracted core, CI |
-| gain at code 255 | held | ≥ +1 dB | +1.50 dB | +1.40 dB | +1.42 dB | extracted core, CI |
-| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.075 dB | 0.065 dB | 0.074 dB | extracted core, CI |
-| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0085 dB | 0.0091 dB | extracted core, CI |
-| offset after trim | 16 seeds a corner | within ±1 mV | −0.10 to +0.13 mV | −0.14 to +0.13 mV | −0.11 to +0.10 mV | extracted core, CI |
-| offset before trim | 16 seeds a corner | reported | σ 44.6 mV | σ 46.3 mV | σ 42.0 mV | extracted core, CI |
-| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.058 % | 0.187 % | 0.023 % | extracted core, CI |
-| power | clocked, full-scale input | ≤ 100 mW at tt | 88.1 mW | | | extracted core, CI |
-| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.474 V | 1.478 V | 1.459 V | extracted core, CI |
+| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.276 % | 0.296 % | 0.249 % | extracted front end, CI |
+| SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 60.1 dB | 59.8 dB | 58.5 dB | extracted front end, CI |
+| SFDR, high band | 1.7578 GHz (45/32 fs), 0.6 Vppd, 32 coherent samples | ≥ 50 dB at tt (own target) | 52.1 dB | | | extracted front end, CI |
+| hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −73.6 dB | −74.6 dB | −73.4 dB | extracted front end, CI |
+| held output motion | 300 to 390 ps into hold, worst hold at 600 MHz | printed | 1.83 mV | 1.70 mV | 1.58 mV | extracted front end, CI |
+| pedestal | zero input, mid codes, nominal devices, at the read instant | ≤ 1 mV (own target) | 0.058 mV | 0.102 mV | 0.036 mV | extracted front end, CI |
+| track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI |
+| track bandwidth | front end alone, from the 50 Ω sources, gain cell's input pair as load | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | th_front sign-off, CI |
+| supply rejection | 50 mVpp at 100 MHz on VCC, codes at both ends | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI |
+| gain at code 0 | held | ≤ −1 dB | −2.50 dB | −2.46 dB | −2.60 dB | extracted front end, CI |
+| gain at code 255 | held | ≥ +1 dB | +1.34 dB | +1.18 dB | +1.31 dB | extracted front end, CI |
+| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, CI |
+| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0086 dB | 0.0090 dB | extracted front end, CI |
+| offset after trim | 16 seeds a corner | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI |
+| offset before trim | 16 seeds a corner | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI |
+| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.160 % | 0.305 % | 0.124 % | extracted front end, CI |
+| power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, CI |
+| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.456 V | 1.462 V | 1.444 V | extracted front end, CI |
 
-One figure misses its limit: settling at ss_cold reads 0.187 % against 0.1 %, and it stands open
-in the project's pending list with its attempts.
+One figure misses its limit: settling reads 0.124 to 0.305 % of the step against 0.1 % at every
+corner, and it stands open in the project's pending list with its attempts. With the first drawn
+core it missed only at ss_cold (0.187 %).
 
 The largest gain step falls on the first coarse-to-fine carry (code 15 to 16 at every corner in
 the trim sweep). Every carry rises by about a quarter of a coarse unit, because the fine
@@ -100,7 +105,9 @@ next) lies.
 
 ## Curves
 
-All curves are at tt with the core extracted, made by `make plots` (scripts/datasheet_plots.py),
+The curves below come from the first drawn core (tree 28f6395), before the front end was drawn
+as one leaf, and have not been rerun since. All curves are at tt with the core extracted, made
+by `make plots` (scripts/datasheet_plots.py),
 which runs each bench in its own folder under build/plots and writes doc/plots/figures.md with
 every figure and its run.
 
@@ -140,7 +147,10 @@ that check at every frequency and reads within 0.7 dB of 0.6 Vppd where both pas
 
 ## Trim tables
 
-Held gain and held output offset at every code come from `make trim-sweep`
+The trim tables come from the first drawn core and have not been rerun with the drawn front end,
+whose gain at both ends of the range is 0.10 to 0.23 dB lower (trim bench, CI run of 1daf4c6).
+Held gain and held
+output offset at every code come from `make trim-sweep`
 (scripts/trim_sweep.py), which takes each code by its own operating point of the whole circuit
 with the core extracted and corrects it by the held-to-track ratio and pedestal of clocked runs
 at a few codes. Its CSV files in doc/trim carry the command and date. The tables below list every
@@ -291,7 +301,7 @@ Held output offset against offset code at zero input, with the gain code of each
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-figures here are estimates from `.noise` with the clock parked in track, integrated from 1 kHz
+figures here, from the first drawn core (not rerun), are estimates from `.noise` with the clock parked in track, integrated from 1 kHz
 to 100 GHz (the bandwidth and core_bandwidth benches' circuits, tt, core extracted). A held
 sample keeps the noise that sits on the hold capacitors at the hold edge, so the figure at the
 held nodes compares with kT/C of the two 200 fF capacitors, 204 µV rms differential at 27 °C.
@@ -313,7 +323,9 @@ a single resistor of each kind reads 4kTR within 0.01 % (noise_resistor deck, tt
 ## Power
 
 Mean supply current of every block in a clocked run at 1.25 GS/s with a full-scale 283.2 MHz
-input (power bench with an ammeter in each block's supply, tt, core extracted).
+input (power bench with an ammeter in each block's supply, tt, first drawn core, not rerun). The
+drawn front end added 1.5 mA to the clock driver's line sinks and 1.5 mA to the samplers'
+stage-2 tails.
 
 | block | VCC current | power |
 |---|---|---|
@@ -464,7 +476,8 @@ Verilator reads a whole number above 2^31 (4070980000 Hz, say) as a wrapped 32-b
 
 `signoff sim -j 2 signoff/cirtrak.toml model --corner CORNER` runs `scripts/model_bench.py`. It
 simulates the block decks in benches/model at the corner through the sign-off's header and
-netlist, with th_core extracted. The DAC deck runs first and its currents feed the gain cell in
+netlist, with the front end extracted; the core's parameters are read at its inner inputs ap and
+an, with the input buffers driven from 50 Ω. The DAC deck runs first and its currents feed the gain cell in
 the other decks, so each block sees its neighbour's real currents and levels. The trim bench's
 own deck runs beside them and gives the transistors' held gain at every code, built by
 scripts/trim.py. The bench then runs the testbench in both simulators and prints
@@ -474,30 +487,27 @@ its own CPU time. The specification's limit on gain_error_db is 0.05 dB.
 
 ### Results
 
-Model bench, `signoff sim -j 2 signoff/cirtrak.toml model --corner CORNER --samples 0`, with
-th_core extracted and the other blocks from their schematics. Icarus and Verilator gave the
-same figures to the last printed digit.
+Model bench in the CI run of 1daf4c6, with the front end extracted and the other blocks from
+their schematics. Icarus and Verilator gave the same figures to the last printed digit.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_db (limit 0.05 dB), worst code | 0.0068, code 131 | 0.0027, code 30 | 0.0145, code 131 |
+| gain_error_db (limit 0.05 dB), worst code | 0.0068, code 147 | 0.0048, code 163 | 0.0125, code 131 |
 | fine_step_db | 0.0126 | 0.0120 | 0.0129 |
 | GAIN_FINE_RATIO | 0.516 | 0.522 | 0.521 |
-| held ratio at codes 0 and 255 | −0.334, −0.346 dB | −0.286, −0.300 dB | −0.368, −0.374 dB |
-| TRACK_BW_HZ | 3.77 GHz | 3.51 GHz | 3.96 GHz |
-| feedthrough at 600 MHz, core alone | −80.1 dB | −78.6 dB | −80.5 dB |
+| held ratio at codes 0 and 255 | −0.450, −0.462 dB | −0.459, −0.465 dB | −0.442, −0.454 dB |
+| TRACK_BW_HZ | 3.20 GHz | 2.97 GHz | 3.39 GHz |
+| feedthrough at 600 MHz, core alone | −76.9 dB | −77.2 dB | −76.3 dB |
 | OFFSET_SUPPLY_PER_V | 0.91 %/V | 0.40 %/V | 1.16 %/V |
-| CPU time of the bench | 5.6 min | 8.0 min | 6.8 min |
+| CPU time of the bench | 3.6 min | 5.3 min | 4.1 min |
 
-Two of these differ from the chip's own rows, and a user of the model should know it. The
-track pole is the core's with the gain cell and the top cell's wire loads on it, so it sits
-below the whole circuit's bandwidth (4.35 GHz at tt, bandwidth bench in CI). The feedthrough is the core's alone, as
-the model bench measures it, and the whole circuit's feedthrough bench reads about 10 dB more
-(−70.7 dB at tt in CI), so the model is optimistic there. DROOP_V_PER_S, the drift at zero input,
-is read 0.6 to 1.0 ns into a parked hold, and on the extracted core it is mostly the tail of a
-differential pedestal that decays over about 250 ps (a scratch run of the core deck at tt) rather
-than a leak. The offset trim
-removes it, together with the rest of the offset.
+The track pole is the core's, from ap and an to OP and ON with the gain cell on them, so it sits
+below the whole circuit's bandwidth (4.23 GHz at tt, bandwidth bench in CI), and the model's
+single pole is pessimistic against the chip. The feedthrough is the core's alone, as the model
+bench measures it, and the whole circuit's feedthrough bench reads −73.6 dB at tt in CI.
+DROOP_V_PER_S, the drift at zero input, is read in a parked hold, and on the extracted core it is
+mostly the tail of a small differential pedestal rather than a leak; the offset trim removes it
+together with the rest of the offset.
 
 ## Comparison with a calibrated SiGe track-and-hold
 
@@ -513,16 +523,18 @@ prints its gain step under a second "offset calibration step" label; its conclus
 | process | 0.18 µm SiGe BiCMOS | IHP SG13G2 SiGe BiCMOS | |
 | supply | 3.3 V | 3.3 V (3.0 to 3.6 V) | |
 | sampling rate | 1.25 GS/s | 1.25 GS/s | |
-| SFDR | 60 dB | 63.0 dB at 283.2 MHz | extracted core, CI run of b3b91c0 |
-| SNR | 45 dBc | about 40 dB, full-scale sine against 2.08 mV rms of output noise | estimate from `.noise` in track, extracted core |
-| power | 50 mW | 88.1 mW | extracted core, CI run of b3b91c0 |
-| offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, extracted core |
-| offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, extracted core |
-| gain trim step | 0.13 dB | 0.075 dB largest, 0.0083 dB smallest | extracted core, CI run of b3b91c0 |
-| gain trim range | 33.28 dB | 3.84 dB (−2.34 to +1.50 dB) | extracted core, CI run of b3b91c0 |
+| SFDR | 60 dB | 60.1 dB at 283.2 MHz, 52.1 dB at 1.7578 GHz | extracted front end, CI run of 1daf4c6 |
+| SNR | 45 dBc | about 40 dB, full-scale sine against 2.08 mV rms of output noise | estimate from `.noise` in track, first drawn core |
+| power | 50 mW | 96.2 mW | extracted front end, CI run of 1daf4c6 |
+| offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, first drawn core |
+| offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, first drawn core |
+| gain trim step | 0.13 dB | 0.076 dB largest, 0.0083 dB smallest | extracted front end, CI run of 1daf4c6 |
+| gain trim range | 33.28 dB | 3.84 dB (−2.50 to +1.34 dB) | extracted front end, CI run of 1daf4c6 |
 
-Most of Cirtrak's power goes to the core (45.6 mW) and the gain cell (22.3 mW), which carry the
-two-stage switch's currents and hold the track bandwidth above 4 GHz. Its gain trim spans about
+Most of Cirtrak's power goes to the core (45.6 mW on the first drawn core, more with the 2.25 mA
+pull-down) and the gain cell (22.3 mW), which carry the two-stage switch's currents and hold the
+track bandwidth above 3.8 GHz. Its gain trim spans about
 ±2 dB because channel matching needs no more, and the narrow range keeps the step small. Its
 offset trim spans about ±128 mV in 0.25 mV steps, because the untrimmed offset under mismatch has
-a σ of about 40 to 46 mV (offset bench, 16 seeds a corner).
+a σ of about 31 to 35 mV (offset bench, 16 seeds a corner, CI run of 1daf4c6; 42 to 46 mV with
+the first drawn core, whose asymmetry added a pedestal).
