@@ -8,11 +8,25 @@ RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
 .PHONY: sim test probes signoff crossings plots trim-sweep model-check layout layout-png extract clean
 
-# whole circuit, coherent FFT at any corner, supply and temperature
+# whole circuit, coherent FFT at any corner, supply and temperature, on the extracted front end
+# (NETLIST=schematic runs the front end's schematic instead)
+NETLIST ?= extracted
+ifeq ($(NETLIST),schematic)
+SIM_CELLS :=
+SIM_NETLIST := the schematic of every block
+else ifeq ($(NETLIST),extracted)
+SIM_CELLS := --extracted th_front=build/extracted/th_front.spice
+SIM_NETLIST := the front end extracted from build/gds/th_front.gds, the other blocks from their schematics
+else
+$(error NETLIST is extracted or schematic, not $(NETLIST))
+endif
+
 sim:
-	$(PYTHON) scripts/run_deck.py benches/sfdr.sp --process $(CORNER) --vcc $(VCC) --temp $(TEMP) --out $(RUN)
+	$(if $(SIM_CELLS),$(MAKE) layout && signoff extract signoff/cirtrak.toml th_front)
+	$(PYTHON) scripts/run_deck.py benches/sfdr.sp --process $(CORNER) --vcc $(VCC) --temp $(TEMP) --out $(RUN) --progress $(SIM_CELLS)
 	SIGNOFF_DIR=$(RUN) $(PYTHON) scripts/sfdr.py --bin 29
 	SIGNOFF_DIR=$(RUN) $(PYTHON) scripts/function_fit.py --count 128
+	@echo "netlist: $(SIM_NETLIST)"
 
 test:
 	$(PYTHON) scripts/hbt_probes.py --check

@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,6 +101,71 @@ def replace_cell(deck, cell, path):
     return pattern.sub(lambda _: extracted.strip(), deck)
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number such as 106.2n or 1meg."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: '{text}'")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def transient_stop(deck):
+    """Stop time of the deck's first transient, or None."""
+    match = re.search(r"^\s*tran\s+\S+\s+(\S+)", deck, re.IGNORECASE | re.MULTILINE)
+    return spice_number(match.group(1)) if match else None
+
+
+class Progress:
+    """Tenths of the transient passed, from ngspice's 'Reference value' lines."""
+
+    def __init__(self, stop):
+        self.stop, self.tenths, self.tail = stop, 0, ""
+
+    def feed(self, text):
+        """Returns the tenths newly passed in this piece of output."""
+        text = self.tail + text
+        self.tail = text[-40:]
+        passed = []
+        for value in re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", text):
+            reached = int(10 * float(value) / self.stop + 1e-9)
+            while self.tenths < min(reached, 10):
+                self.tenths += 1
+                passed.append(self.tenths)
+        return passed
+
+
+def run_ngspice(folder, env, timeout, stop):
+    """Runs ngspice on run.sp into run.log, and prints a line at every tenth of the transient."""
+    start = time.monotonic()
+    progress = Progress(stop) if stop else None
+    with open(folder / "run.log", "wb") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, env=env)
+        watchdog = threading.Timer(timeout, process.kill)
+        watchdog.start()
+        try:
+            while True:
+                chunk = process.stdout.read1(4096)
+                if not chunk:
+                    break
+                log.write(chunk)
+                if progress:
+                    for tenth in progress.feed(chunk.decode(errors="replace")):
+                        print(f"run_deck: {10 * tenth} % of the transient ({tenth * stop * 1e8:.1f} ns), "
+                              f"{time.monotonic() - start:.0f} s", flush=True)
+            returncode = process.wait()
+        finally:
+            watchdog.cancel()
+    if time.monotonic() - start >= timeout:
+        sys.exit(f"run_deck: ngspice ran past {timeout} s")
+    if progress:
+        print(f"run_deck: ngspice finished after {time.monotonic() - start:.0f} s", flush=True)
+    return returncode
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
@@ -113,6 +180,7 @@ def main():
                         help="simulate CELL from this extracted netlist (signoff extract writes one)")
     parser.add_argument("--out", type=Path, required=True, help="run folder, emptied first")
     parser.add_argument("--timeout", type=int, default=3600)
+    parser.add_argument("--progress", action="store_true", help="print a line at every tenth of the transient")
     args = parser.parse_args()
 
     if not args.deck.is_file():
@@ -134,11 +202,12 @@ def main():
                                          args.mos, args.passives, args.hbt) + rest + "\n")
 
     env = dict(os.environ, SIGNOFF_DIR=str(args.out.resolve()), ROOT=str(ROOT))
-    with open(args.out / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.out, stdout=log,
-                                stderr=subprocess.STDOUT, env=env, timeout=args.timeout)
-    text = (args.out / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
+    stop = transient_stop(rest) if args.progress else None
+    if args.progress and stop is None:
+        sys.exit(f"run_deck: --progress needs a transient in {args.deck}")
+    returncode = run_ngspice(args.out, env, args.timeout, stop)
+    text = (args.out / "run.log").read_text(errors="replace")
+    if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
         sys.stderr.write(text[-3000:])
         sys.exit(f"run_deck: ngspice failed on {args.deck} (log in {args.out / 'run.log'})")
     for line in text.splitlines():

@@ -94,7 +94,7 @@ of `signoff` whose last line is `SIGNOFF PASS` is signed off. While any row stan
 `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 ```
-make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, 128 coherent held samples: SFDR and held error
+make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, drawn front end extracted, 128 held samples: SFDR, held error
 make test                              # measurement-script tests and the stress-probe check
 make layout && make extract            # th_core and th_front GDS, the kit's DRC on one thread, LVS, wiring
 make crossings                         # function and stress at the crossings of the ranges
@@ -108,8 +108,11 @@ tables, noise, power by block, the layout, and the real-number model (model/cirt
 how to run it in Icarus and Verilator.
 
 `make sim` takes CORNER as tt, ss or ff (ss takes the kit's wcs resistors, capacitors and HBTs,
-ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct`. Its run
-folder is build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
+ff the bcs ones), any VCC and any TEMP, and prints `sfdr_db` and `held_error_pct` and the
+netlist they came from. It draws and extracts the front end first and simulates it from its
+extraction; `NETLIST=schematic` runs every block from its schematic instead. The 106 ns
+transient takes about 10 minutes, and a line is printed at every tenth of it. Its run folder is
+build/sim/. `make signoff` runs the whole circuit's sign-off and `bash .ci/run` is what
 CI runs. `make probes` rewrites the stress bench's per-HBT probes after a netlist change.
 `make crossings` writes doc/crossings.md; on commit 1daf4c6 the function and stress benches met
 their rows at all four crossings (Vce 1.40 to 1.45 V, follower Vbc −0.03 to −0.13 V, extracted

@@ -35,6 +35,7 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 | sampler | blocks/sampler.sp | level shift D1, sampling follower Q2, stage-1 and stage-2 current switches, clamp diode |
 | hold buffer | blocks/hold_buffer.sp | follower Q3 and level shift LU2 from the held node H to the gain cell |
 | th_core | blocks/th_core.sp | both sampler halves, both hold capacitors (four 50 fF units a side) and both hold buffers |
+| th_front | blocks/th_front.sp | the drawn front end: both input buffers, the clock driver and th_core in one layout |
 | clock driver | blocks/clock_driver.sp | CML termination and the two stages' clock levels |
 | gain cell | blocks/gain_cell.sp | Gilbert gain cell: degenerated V-to-I pair, diode loads, output pair with the gain DAC as tail, offset pair, output followers Q7 |
 | gain DAC | blocks/gain_dac.sp | 4 coarse bits of 32 µA, 4 fine bits of 3.2 µA cells halved by a 2:1 mirror, a fixed part, constant sum |
