@@ -6,7 +6,7 @@ VCC ?= 3.3
 TEMP ?= 27
 RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
-.PHONY: sim test probes signoff crossings plots trim-sweep model-check layout layout-png extract clean
+.PHONY: sim test probes signoff crossings plots compare trim-sweep model-check layout layout-png extract clean
 
 # whole circuit, coherent FFT at any corner, supply and temperature, on the extracted front end
 # (NETLIST=schematic runs the front end's schematic instead)
@@ -48,6 +48,12 @@ crossings: layout
 plots: layout
 	signoff extract signoff/cirtrak.toml th_front
 	$(PYTHON) scripts/datasheet_plots.py --jobs 2
+
+# hold-mode feedthrough of Cirtrak against a plain switched emitter follower, schematic cores at
+# tt, outside CI; the reference's Q2 must stay off through every hold at ss_cold and ff_hot first
+compare:
+	$(PYTHON) scripts/sef_vbe.py
+	$(PYTHON) scripts/compare.py --jobs 2
 
 # every gain and offset code at the three corners by operating points, outside CI; writes doc/trim
 trim-sweep: layout

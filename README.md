@@ -101,6 +101,7 @@ make crossings                         # function and stress at the crossings of
 make trim-sweep                        # every gain and offset code at every corner, doc/trim
 make model-check                       # the model against the sweep and the transistor benches
 make plots                             # the datasheet's curves at tt, doc/plots
+make compare                           # feedthrough against a plain switched emitter follower, doc/compare.md
 ```
 
 doc/datasheet.md is the datasheet: pins and levels, results by corner, the curves, the trim
