@@ -176,7 +176,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--mhz", type=int, nargs="+", default=list(FREQUENCIES_MHZ))
     parser.add_argument("--samplers", nargs="+", default=list(SAMPLERS), choices=list(SAMPLERS))
-    parser.add_argument("--small-from-mhz", type=int, default=1000,
+    parser.add_argument("--small-from-mhz", type=int, default=1500,
                         help="run 0.15 Vppd only from this frequency up, where full scale is "
                              "known to be refused")
     parser.add_argument("--reuse", action="store_true", help="measure earlier runs again")
@@ -203,6 +203,11 @@ def main():
              "th_core and keeps the input buffer, hold buffer and gain cell.",
              "",
              f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {commit()}, command `{command.strip()}`.",
+             "",
+             f"Below {args.small_from_mhz} MHz each point runs at 0.6 Vppd first and at 0.15 Vppd "
+             f"if the bench refuses it. From {args.small_from_mhz} MHz up it runs at 0.15 Vppd only, "
+             f"because the 0.6 Vppd twin runs are refused above about 1 GHz (doc/design_notes.md, "
+             f"\"Datasheet runs\").",
              "",
              f"The reference's points that the bench's 0.01 % held-sample match refuses are also read "
              f"with a {RELAXED_MATCH_PCT:g} % match (last figure column); the plot shows those where "

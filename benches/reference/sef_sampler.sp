@@ -1,5 +1,6 @@
 * Plain switched emitter follower for the comparison bench, bench circuitry and never part of the IP
 * MOS junctions: as = ad = W*0.3u, ps = pd = 2*(W+0.3u), W the total width
+* hold_buffer comes from the deck, which swaps sef_core in for th_core (scripts/compare.py)
 
 .subckt sef_half A CLKTP CLKTN PULLP PULLN H VCC GND NB
 
