@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import feedthrough  # noqa: E402
 import held  # noqa: E402
 import run_deck  # noqa: E402
+import sef_vbe  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "feedthrough.sp"
@@ -149,18 +150,20 @@ def plot(results, path):
         style, color = styles[sampler]
         axes.plot([mhz for mhz, _, _ in points], [figures["ft_db"] for _, figures, _ in points],
                   style, color=color, label=label)
+        relaxed = [(mhz, figures) for mhz, figures, _ in points if "match_pct" in figures]
+        if relaxed:
+            axes.plot([mhz for mhz, _ in relaxed], [figures["ft_db"] for _, figures in relaxed],
+                      style[0], color=color, markerfacecolor="white", linestyle="none",
+                      label=f"{label}, read at a {RELAXED_MATCH_PCT:g} % match")
         for mhz, figures, vppd in points:
-            note = [f"{vppd:g} Vppd"] if vppd != FULL_VPPD else []
-            if figures.get("match_pct", 0.01) != 0.01:
-                note.append(f"{figures['match_pct']:g} % match")
-            if note:
-                axes.annotate(", ".join(note), (mhz, figures["ft_db"]), textcoords="offset points",
-                              xytext=(4, 6), fontsize=7, color=color)
+            if vppd != FULL_VPPD:
+                axes.annotate(f"{vppd:g}", (mhz, figures["ft_db"]), textcoords="offset points",
+                              xytext=(0, -14), ha="center", fontsize=7, color=color)
     axes.set_xscale("log")
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("hold-mode feedthrough (dB)")
     axes.set_title("Hold-mode feedthrough, clocked twin runs, schematic cores, tt\n"
-                   "(make compare; 0.6 Vppd unless marked)", fontsize=10)
+                   "(make compare; 0.6 Vppd, or 0.15 Vppd where marked 0.15)", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -202,7 +205,9 @@ def main():
              "block from its schematic. The reference (benches/reference/sef_sampler.sp) replaces "
              "th_core and keeps the input buffer, hold buffer and gain cell.",
              "",
-             f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {commit()}, command `{command.strip()}`.",
+             f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {commit()}, command `{command.strip()}`."
+             + (" With --reuse, runs already in the run folder are measured again, not rerun."
+                if args.reuse else ""),
              "",
              f"Below {args.small_from_mhz} MHz each point runs at 0.6 Vppd first and at 0.15 Vppd "
              f"if the bench refuses it. From {args.small_from_mhz} MHz up it runs at 0.15 Vppd only, "
@@ -229,7 +234,28 @@ def main():
                      f"{relaxed['ft_db']:.1f}" if "ft_db" in relaxed else "",
                      f"build/compare/{figures['run']}", error or "none"]
             lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", f"{failed} point(s) without a figure."]
+
+    # the reference counts only with Q2 off in hold
+    lines += ["",
+              "Highest Vbe of the reference's Q2 in hold, from "
+              f"{sef_vbe.SETTLE_PS:g} ps after each hold edge to {sef_vbe.RELEASE_PS:g} ps before "
+              "the next track edge, both halves, 0.6 Vppd at 1150 MHz over 24 holds "
+              "(scripts/sef_vbe.py, which `make compare` runs first, run folders build/sef_vbe):",
+              "",
+              "| corner | highest Vbe in hold (V) |",
+              "|---|---|"]
+    for corner in sef_vbe.CORNERS:
+        path = ROOT / "build" / "sef_vbe" / corner / "vbe.txt"
+        try:
+            value, _ = sef_vbe.highest_vbe(path, sef_vbe.SETTLE_PS * 1e-12,
+                                           sef_vbe.RELEASE_PS * 1e-12)
+            cell = f"{value:.3f}" + ("" if value < 0 else " (not negative)")
+            failed += value >= 0
+        except (held.MeasureError, OSError) as error:
+            cell = f"not available ({error})"
+            failed += 1
+        lines.append(f"| {corner} | {cell} |")
+    lines += ["", f"{failed} point(s) or check(s) without a figure or failed."]
     if not plot(results, args.png):
         lines += ["", "No plot: matplotlib is not installed."]
     args.doc.write_text("\n".join(lines) + "\n")

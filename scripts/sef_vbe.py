@@ -15,6 +15,7 @@ import run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time", "clk", "vbe_p", "vbe_n")
+SETTLE_PS, RELEASE_PS = 60.0, 20.0
 CORNERS = {
     "ss_cold": ["--process", "ss", "--vcc", "3.0", "--temp", "-20", "--vddd", "1.08"],
     "ff_hot": ["--process", "ff", "--vcc", "3.6", "--temp", "85", "--vddd", "1.32"],
@@ -80,10 +81,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sef_vbe")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
-    parser.add_argument("--settle-ps", type=float, default=60.0,
+    parser.add_argument("--settle-ps", type=float, default=SETTLE_PS,
                         help="start of the check after each hold edge at the pins")
     # The clock driver releases the pull-down ahead of the pins' zero crossing, on purpose.
-    parser.add_argument("--release-ps", type=float, default=20.0,
+    parser.add_argument("--release-ps", type=float, default=RELEASE_PS,
                         help="end of the check before each track edge at the pins")
     parser.add_argument("--data", type=Path, help="measure this vbe.txt only, without a run")
     args = parser.parse_args()
