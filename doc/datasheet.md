@@ -142,6 +142,25 @@ that check at every frequency and reads within 0.7 dB of 0.6 Vppd where both pas
 | 1.95 GHz | −65.4 dB | −65.8 dB |
 | 2.05 GHz | not measured | −65.6 dB |
 
+![Hold-mode feedthrough of Cirtrak and of a plain switched emitter follower](plots/compare.png)
+
+`make compare` runs the same twin runs on Cirtrak and on a plain switched emitter follower
+(benches/reference/sef_sampler.sp) put in place of its core, both from schematics at tt
+(doc/compare.md). The reference keeps Cirtrak's input buffer, Q2, 200 fF, hold buffer and gain
+cell, and in hold a 1.5 mA current into a 1 kΩ base resistor turns Q2 off. From 60 ps after each
+hold edge to 20 ps before the next track edge (the clock driver releases the pull-down slightly
+ahead of it), Q2's Vbe peaks at −0.120 V at ss_cold and −0.399 V at ff_hot (scripts/sef_vbe.py). The follower reads −32.1 to −32.7 dB from 100 MHz to 2 GHz with a phase
+within about 10° of zero, which is the Cje(Q2)/Ch divider of the −33 dB estimate. Cirtrak's
+schematic core reads −84.9 dB at 600 MHz (the parked-hold estimate was −86 dB) and −86.8 to
+−110.4 dB at the other points, about 52 dB below the follower at 600 MHz. Note that these are
+schematic figures, and the extracted front end reads −70.7 dB at 600 MHz (table above).
+
+Except at 100 MHz (0.6 Vppd) and 300 MHz (0.15 Vppd), the follower's two runs hold samples 0.016
+to 0.105 % of full scale apart, above the bench's 0.01 %, because its held node follows the input
+in hold and track leaves a trace of that in the next sample. Those points are read with a 0.2 %
+match and drawn hollow. The reading does not follow the mismatch: at 300 MHz the refused 0.6 Vppd
+run and the 0.15 Vppd run, which passes the bench's own check, both read −32.7 dB.
+
 ![Held gain against gain code](plots/gain_code.png)
 
 ![Held offset against offset code](plots/offset_code.png)

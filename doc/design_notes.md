@@ -766,6 +766,21 @@ datasheet curve adds a 0.15 Vppd series, whose steps are four times smaller. It 
 check from 100 to 2050 MHz (at most 0.005 % apart) and reads within 0.7 dB of 0.6 Vppd where
 both pass (doc/plots/figures.md).
 
+**The reference follower's pull-down is fed 0.2 V below the stage-2 clock.** Q2's base must fall
+more than a Vbe below the input in hold, to about 1.0 V at ss_cold and 1.5 V at ff_hot, while
+CLKHN sits at 1.43 and 2.21 V there. Driven from CLKHN directly (with a guard like Cirtrak's),
+the pull-down HBT ran at a Vbc of 0.72 V at ff_hot and the transient stopped with a timestep too
+small on it. Without the guard and with both pull-down bases shifted down by 2 kΩ at 100 µA
+(400 fF speed-up capacitors), both corners run, and Q2's Vbe stays below −0.12 V in hold
+(scripts/sef_vbe.py). D1 carries 2 mA in the reference, since the 1.5 mA hold current is drawn
+through it.
+
+**The reference follower fails the bench's held-sample match.** Its two runs hold samples up to
+0.105 % of full scale apart (schematic, tt, 2 GHz at 0.15 Vppd is 0.085 %), since its held node
+moves with the input at about −33 dB in hold and track does not erase the difference before the
+next freeze. `make compare` also reads those points with a 0.2 % match. At 300 MHz the refused
+0.6 Vppd run and the passing 0.15 Vppd run both read −32.7 dB.
+
 **A `.save` list leaves `.noise` without data.** The core_bandwidth bench's `.save v(op) v(on)
 v(ap) v(an)` made ngspice print "no data saved for Noise analysis; analysis not run", and the
 control block carried on without a figure. The derived noise decks drop the bench's `.save`
