@@ -257,8 +257,8 @@ def feedthrough_figures(runs):
     for (vppd, mhz), run in runs.items():
         args = Namespace(live=run.folder / "live.txt", frozen=run.folder / "frozen.txt",
                          freq_mhz=float(mhz), freeze_ps=100.0, t2_ps=370.0, delay_ps=55.0,
-                         read_ps=300.0, fullscale=0.6, match_pct=0.01, skip=2, min_phases=12,
-                         tau_min_ps=-150.0, tau_max_ps=150.0)
+                         read_ps=300.0, motion_from_ps=300.0, motion_to_ps=390.0, fullscale=0.6,
+                         match_pct=0.01, skip=2, min_phases=12, tau_min_ps=-150.0, tau_max_ps=150.0)
         printed = io.StringIO()
         try:
             with contextlib.redirect_stdout(printed):
