@@ -6,7 +6,8 @@ cases by hand at the worst corner. A second reading of the plan added two cases 
 The first landing was then reviewed from its netlists and waveforms (R11 to R18), the plan
 for the corners, the layout and the model once more (R19 to R23), and the change of Q7's
 collector load that departs from R19 by a reviewer who had no part in it (R24 and R25), and the
-corners-and-layout landing once more (R26 to R31), whose cases led to the drawn front end. Each case below held for the
+corners-and-layout landing once more (R26 to R31), whose cases led to the drawn front end, and
+the plan past the specification (R36 here; R32 to R35 concern the calibration engine). Each case below held for the
 plan or the landed circuit. The last column names the bench or run that covers it and what that
 run showed, at the corners it was run at.
 
@@ -288,3 +289,17 @@ run showed, at the corners it was run at.
      - The overdrive run was kept outside the project and was not rerun on the drawn front end.
        The recovery row, a different case (first held sample after a 3.4 ns parked hold), reads
        0.041, 0.033 and 0.043 % (CI run of 1daf4c6).
+   * - R36
+     - The plain switched emitter follower of the planned comparison was not off in hold: with
+       its base on the input follower and only its emitter current switched, the hold buffer's
+       base current kept Q2 conducting, and H would have followed the input at about −10 dB at
+       600 MHz, flattering Cirtrak by about 20 dB.
+     - comparison wrong
+     - The reference (benches/reference/sef_sampler.sp, bench circuitry only) pulls Q2's base
+       down through a series resistor in hold and switches its emitter current off; the
+       comparison counts only once Q2's Vbe is negative through every hold at ss_cold and ff_hot.
+     - `make compare` at tt on schematic cores (doc/compare.md): Q2's highest Vbe in hold −0.120 V
+       at ss_cold and −0.399 V at ff_hot; the reference reads −32.1 to −32.7 dB from 100 MHz to
+       2 GHz, close to Cje(Q2)/Ch, and Cirtrak −84.9 to −110.4 dB. Most of the reference's points
+       pass only a 0.2 % held-sample match instead of the bench's 0.01 %, which doc/compare.md
+       lists.
