@@ -6,7 +6,7 @@ VCC ?= 3.3
 TEMP ?= 27
 RUN := build/sim/$(CORNER)_$(VCC)V_$(TEMP)C
 
-.PHONY: sim test probes signoff crossings plots compare trim-sweep model-check layout layout-png extract clean
+.PHONY: sim test probes signoff crossings sfdr-sweep plots compare trim-sweep model-check layout layout-png extract clean
 
 # whole circuit, coherent FFT at any corner, supply and temperature, on the extracted front end
 # (NETLIST=schematic runs the front end's schematic instead)
@@ -42,6 +42,12 @@ signoff:
 crossings: layout
 	signoff extract signoff/cirtrak.toml th_front
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# SFDR against input frequency at the three corners, outside CI; writes doc/sfdr_sweep.md and,
+# with matplotlib, doc/plots/sfdr_sweep.png
+sfdr-sweep: layout
+	signoff extract signoff/cirtrak.toml th_front
+	$(PYTHON) scripts/sfdr_sweep.py --jobs 5
 
 # datasheet curves and tables at tt on the extracted front end, into doc/plots; outside CI, and
 # it needs matplotlib (pip install -r requirements-plots.txt)
