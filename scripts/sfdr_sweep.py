@@ -108,17 +108,9 @@ def last_line(text):
     return lines[-1] if lines else "no message"
 
 
-def run_one(corner, k, out, extracted):
-    folder = out / f"{corner}_k{k}"
-    deck = out / "decks" / f"sfdr_k{k}.sp"
-    command = [sys.executable, str(ROOT / "scripts" / "run_deck.py"), str(deck), *CORNERS[corner][1],
-               "--out", str(folder), "--extracted", f"th_front={extracted}"]
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    record = {"corner": corner, "bin": k, "seconds": time.monotonic() - start}
-    if result.returncode != 0:
-        record["failure"] = f"simulation: {last_line(result.stderr)}"
-        return record
+def measure(corner, k, folder):
+    """SFDR, HD2, HD3 and the spur bin of one finished run folder."""
+    record = {"corner": corner, "bin": k}
     env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
     post = [sys.executable, str(ROOT / "scripts" / "sfdr.py"), "--bin", str(k),
             "--count", str(COUNT), "--skip", str(SKIP), "--read-ps", str(READ_PS)]
@@ -133,6 +125,35 @@ def run_one(corner, k, out, extracted):
         return record
     record.update(figures)
     return record
+
+
+def run_one(corner, k, out, extracted):
+    folder = out / f"{corner}_k{k}"
+    deck = out / "decks" / f"sfdr_k{k}.sp"
+    command = [sys.executable, str(ROOT / "scripts" / "run_deck.py"), str(deck), *CORNERS[corner][1],
+               "--out", str(folder), "--extracted", f"th_front={extracted}"]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        return {"corner": corner, "bin": k, "seconds": seconds,
+                "failure": f"simulation: {last_line(result.stderr)}"}
+    return dict(measure(corner, k, folder), seconds=seconds)
+
+
+def reuse_one(corner, k, out):
+    """The record of an earlier run's folder, which may have failed or not finished."""
+    folder = out / f"{corner}_k{k}"
+    log = folder / "run.log"
+    if not log.is_file():
+        return {"corner": corner, "bin": k, "failure": "not run", "unfinished": True}
+    if not (folder / "held.txt").is_file():
+        errors = re.findall(r"^\s*(?:Error|ERROR)\b.*$", log.read_text(), re.MULTILINE)
+        if errors:
+            return {"corner": corner, "bin": k, "failure": f"simulation: {errors[-1].strip()}"}
+        return {"corner": corner, "bin": k, "failure": "simulation not finished",
+                "unfinished": True}
+    return measure(corner, k, folder)
 
 
 def crossing(points, limit=LIMIT_DB):
@@ -163,7 +184,8 @@ def row(record):
     k = record["bin"]
     mhz = f"{frequency(k) / 1e6:.3f}"
     if "failure" in record:
-        return f"| {record['corner']} | {k} | {mhz} | failed | | | | {record['failure']} |"
+        state = "not finished" if record.get("unfinished") else "failed"
+        return f"| {record['corner']} | {k} | {mhz} | {state} | | | | {record['failure']} |"
     spur = int(record["spur_bin"])
     order = harmonic_order(spur, k)
     spur_text = f"{spur} (HD{order})" if order else f"{spur}"
@@ -183,7 +205,8 @@ def table(records, command, started, commit):
              "Bins above 64 fold, so the spur bin is in the folded record, with the harmonic "
              "that lands there where one of the second to ninth does.",
              "",
-             f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {commit}, command `{command}`.",
+             f"{'Measured' if '--reuse' in command else 'Run'} on {started:%Y-%m-%d %H:%M} UTC "
+             f"at commit {commit}, command `{command}`.",
              "",
              "| corner | k | input (MHz) | SFDR (dB) | HD2 (dBc) | HD3 (dBc) | spur bin | failure |",
              "|---|---|---|---|---|---|---|---|"]
@@ -196,8 +219,11 @@ def table(records, command, started, commit):
                   if record["corner"] == corner and "sfdr_db" in record]
         if any(record["corner"] == corner for record in records):
             lines.append(f"- {corner}: {crossing_text(crossing(points))}")
-    failed = sum("failure" in record for record in records)
+    unfinished = sum(bool(record.get("unfinished")) for record in records)
+    failed = sum("failure" in record for record in records) - unfinished
     lines += ["", f"{failed} of {len(records)} run(s) failed."]
+    if unfinished:
+        lines[-1] += f" {unfinished} run(s) had not finished when this file was written."
     return "\n".join(lines) + "\n"
 
 
@@ -250,6 +276,8 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sfdr_sweep")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "sfdr_sweep.md")
     parser.add_argument("--png", type=Path, default=ROOT / "doc" / "plots" / "sfdr_sweep.png")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the run folders of an earlier sweep instead of running ngspice")
     parser.add_argument("--extracted", type=Path,
                         default=ROOT / "build" / "extracted" / "th_front.spice",
                         help="the drawn front end's netlist from signoff extract")
@@ -267,12 +295,8 @@ def main():
         sys.exit(f"sfdr_sweep: {error}")
     if args.jobs < 1:
         sys.exit("sfdr_sweep: --jobs must be at least 1")
-    if not args.extracted.is_file():
+    if not args.reuse and not args.extracted.is_file():
         sys.exit(f"sfdr_sweep: no extracted front end {args.extracted}; 'make sfdr-sweep' writes it")
-
-    (args.out / "decks").mkdir(parents=True, exist_ok=True)
-    for k, text in decks.items():
-        (args.out / "decks" / f"sfdr_k{k}.sp").write_text(text.rstrip() + "\n")
 
     started = datetime.datetime.now(datetime.timezone.utc)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -282,6 +306,19 @@ def main():
     if dirty:
         commit += " with local changes"
     command = "python3 scripts/sfdr_sweep.py " + " ".join(sys.argv[1:])
+
+    if args.reuse:
+        records = [reuse_one(corner, k, args.out) for corner in corners for k in bins]
+        for record in records:
+            print(row(record))
+        args.doc.write_text(table(records, command, started, commit))
+        plot(records, args.png, commit)
+        print(f"wrote {args.doc}")
+        return 1 if any("failure" in record for record in records) else 0
+
+    (args.out / "decks").mkdir(parents=True, exist_ok=True)
+    for k, text in decks.items():
+        (args.out / "decks" / f"sfdr_k{k}.sp").write_text(text.rstrip() + "\n")
 
     # The highest bins first, because they run longest and carry the crossings.
     jobs = [(corner, k) for k in reversed(bins) for corner in corners]

@@ -1,8 +1,11 @@
 """Bin choice, deck edits and table writing of the SFDR sweep script."""
 import datetime
+import math
+import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,3 +106,57 @@ def test_table_keeps_failed_runs():
 def test_figures_from_sfdr_output():
     found = sfdr_sweep.figures_of("sfdr_db = 61.2\nnoise\nhd2_db = -80.5\nspur_bin = 41\n")
     assert found == {"sfdr_db": 61.2, "hd2_db": -80.5, "spur_bin": 41.0}
+
+
+# earlier run folders
+
+def test_reused_folder_known_answer(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_measure import AMPLITUDE, sine_record  # noqa: E402
+
+    frequency = sfdr_sweep.frequency(181)
+
+    def output(vin, t):
+        angle = 2 * math.pi * frequency * t + 0.4
+        return 0.9 * AMPLITUDE * (np.sin(angle) + 10 ** (-62 / 20) * np.cos(2 * angle + 0.7)
+                                  + 10 ** (-47 / 20) * np.sin(3 * angle + 1.1))
+
+    folder = tmp_path / "tt_k181"
+    folder.mkdir()
+    (folder / "run.log").write_text("done\n")
+    sine_record(folder / "held.txt", frequency, 106e-9, output)
+    record = sfdr_sweep.reuse_one("tt", 181, tmp_path)
+    assert "failure" not in record
+    assert record["sfdr_db"] == pytest.approx(47, abs=0.2)
+    assert record["hd2_db"] == pytest.approx(-62, abs=0.2)
+    assert record["hd3_db"] == pytest.approx(-47, abs=0.2)
+    assert record["spur_bin"] == 31
+
+
+def test_reused_folders_that_failed_or_did_not_finish(tmp_path):
+    assert sfdr_sweep.reuse_one("tt", 29, tmp_path)["failure"] == "not run"
+
+    running = tmp_path / "ss_cold_k29"
+    running.mkdir()
+    (running / "run.log").write_text("Reference value :  1.1e-08\n")
+    record = sfdr_sweep.reuse_one("ss_cold", 29, tmp_path)
+    assert record["unfinished"] and record["failure"] == "simulation not finished"
+
+    broken = tmp_path / "ff_hot_k29"
+    broken.mkdir()
+    (broken / "run.log").write_text("Error: singular matrix\n")
+    record = sfdr_sweep.reuse_one("ff_hot", 29, tmp_path)
+    assert "unfinished" not in record and "singular matrix" in record["failure"]
+
+    garbled = tmp_path / "tt_k99"
+    garbled.mkdir()
+    (garbled / "run.log").write_text("done\n")
+    shutil.copy(ROOT / "tests" / "cases" / "held_garbled_line.txt", garbled / "held.txt")
+    record = sfdr_sweep.reuse_one("tt", 99, tmp_path)
+    assert record["failure"].startswith("measurement: ") and "sfdr_db" not in record
+
+    text = sfdr_sweep.table([record, sfdr_sweep.reuse_one("ss_cold", 29, tmp_path)],
+                            "python3 scripts/sfdr_sweep.py --reuse", datetime.datetime(2026, 1, 2),
+                            "abc1234")
+    assert "1 of 2 run(s) failed. 1 run(s) had not finished" in text
+    assert "| ss_cold | 29 | 283.203 | not finished |" in text
