@@ -98,6 +98,7 @@ make sim CORNER=ss VCC=3.0 TEMP=-20   # whole circuit, drawn front end extracted
 make test                              # measurement-script tests and the stress-probe check
 make layout && make extract            # th_core and th_front GDS, the kit's DRC on one thread, LVS, wiring
 make crossings                         # function and stress at the crossings of the ranges
+make sfdr-sweep                        # SFDR, HD2 and HD3 from 107 MHz to 2.16 GHz at three corners
 make trim-sweep                        # every gain and offset code at every corner, doc/trim
 make model-check                       # the model against the sweep and the transistor benches
 make plots                             # the datasheet's curves at tt, doc/plots

@@ -153,13 +153,30 @@ ahead of it), Q2's Vbe peaks at −0.120 V at ss_cold and −0.399 V at ff_hot (
 within about 10° of zero, which is the Cje(Q2)/Ch divider of the −33 dB estimate. Cirtrak's
 schematic core reads −84.9 dB at 600 MHz (the parked-hold estimate was −86 dB) and −86.8 to
 −110.4 dB at the other points, about 52 dB below the follower at 600 MHz. Note that these are
-schematic figures, and the extracted front end reads −70.7 dB at 600 MHz (table above).
+schematic figures, and the extracted front end reads −73.6 dB at 600 MHz (feedthrough bench,
+CI run of 1daf4c6).
 
 Except at 100 MHz (0.6 Vppd) and 300 MHz (0.15 Vppd), the follower's two runs hold samples 0.016
 to 0.105 % of full scale apart, above the bench's 0.01 %, because its held node follows the input
 in hold and track leaves a trace of that in the next sample. Those points are read with a 0.2 %
 match and drawn hollow. The reading does not follow the mismatch: at 300 MHz the refused 0.6 Vppd
 run and the 0.15 Vppd run, which passes the bench's own check, both read −32.7 dB.
+
+![SFDR, HD2 and HD3 against input frequency at three corners](plots/sfdr_sweep.png)
+
+SFDR against input frequency comes from `make sfdr-sweep` (scripts/sfdr_sweep.py), which runs
+the sfdr bench with only its input moved to odd bins k of the 128-sample record, from k = 11
+(107 MHz) to k = 221 (2.158 GHz), at tt, ss_cold and ff_hot. The front end is extracted and the
+other blocks are schematics. Every run's figures are in doc/sfdr_sweep.md, which was written by
+the run of commit d4c29c9 (`python3 scripts/sfdr_sweep.py --jobs 5`, 24 runs, none failed).
+At 283 MHz it reads 60.1 dB at tt, 59.8 dB at ss_cold and 58.5 dB at ff_hot, as the CI run of
+1daf4c6 does. The third harmonic sets SFDR at 107 MHz and from 1.96 GHz up at every corner,
+and at 1.77 GHz at ss_cold. From 596 MHz to 1.38 GHz, and at 1.77 GHz at tt and ff_hot, the
+largest spur lies within two bins of the fundamental instead, so there SFDR reads a skirt of the
+fundamental rather than distortion (55.5 to 56.6 dB up to 1.38 GHz, 52.9 and 53.6 dB at
+1.77 GHz), with HD3 at −53.5 to −63.0 dBc. Interpolated
+linearly between the measured points, SFDR falls below 50 dB at about 1.91 GHz at tt, 1.69 GHz
+at ss_cold and 2.10 GHz at ff_hot.
 
 ![Held gain against gain code](plots/gain_code.png)
 
