@@ -202,7 +202,8 @@ bench and flow still have to fit. On a 2-core machine that is about 100 minutes 
 the 120-minute limit (not tried). Offset (39 minutes of runs), trim (38), SFDR (29) and stress
 (20) cost most. The commit before it (9b34306), whose benches differ only in one capacitor and
 one track order, took 175 minutes of runs, so the run-time table moves by 10 % or more between
-runs.
+runs. The last run, on commit bd78468 (the comparison, the SFDR sweep and `make sim`, none of
+them in CI), took 29 minutes and 198 CPU-minutes with the same result.
 
 The run-time table adds up each run's wall time, which is its CPU time only while no more runs
 than cores share the machine, and CPU time itself grows with the machine's load. Twelve offset
