@@ -14,6 +14,7 @@ from pathlib import Path
 
 import run_deck
 import sfdr
+from crossings import figures_of
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "sfdr.sp"
@@ -34,8 +35,6 @@ CORNERS = {
     "ff_hot": ("ff, bcs passives and HBTs, 3.6 V, 85 C",
                ["--process", "ff", "--vcc", "3.6", "--temp", "85"]),
 }
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class SweepError(Exception):
@@ -92,15 +91,6 @@ def sweep_deck(text, k):
     if f"{BENCH_BIN}/128 fs" not in title:
         raise SweepError(f"the sfdr bench's title '{title}' does not name {BENCH_BIN}/128 fs")
     return title.replace(f"{BENCH_BIN}/128 fs", f"{k}/128 fs") + "\n" + rest
-
-
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def last_line(text):
