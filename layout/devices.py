@@ -420,7 +420,6 @@ class Block:
             row["tracks"] = track_y
             y += 1.5
         self.height = y
-        self.all_spines = spine_x
 
     def draw(self):
         """Draws devices, risers, tracks and own spines into the block's cell."""
@@ -488,15 +487,11 @@ class Block:
                 return placed["tracks"][net][0]
         raise KeyError(net)
 
-    def outline(self):
-        left = min(row["left"] for row in self.placed)
-        right = 0.0 if self.half else max(row["right"] for row in self.placed)
-        return left, right
-
 
 def mirrored(cell, name):
-    """The mirror image of a cell about x = 0, drawn with every kit HBT upright: Magic reads a
-    mirrored npn13G2 wrongly, and the cell is symmetric, so only its place is mirrored."""
+    """The mirror image of a cell about x = 0, drawn with every kit HBT upright. Turned HBTs have
+    been reported to extract with le and we exchanged, and the cell is symmetric, so only its place
+    is mirrored."""
     image = ly.create_cell(name)
     flip = pya.DCplxTrans(pya.DTrans(pya.DTrans.M90))
     for index in ly.layer_indexes():
