@@ -134,10 +134,10 @@ held samples are within 1 % of full scale of their settled values (powerup bench
 | pin | level |
 |---|---|
 | VCC | 3.0 to 3.6 V |
-| VDDD | 1.2 V ±10 %, trim-code receivers only |
+| VDDD | 1.2 V ±10 %, trim-code receivers only, a quiet supply kept apart from switching logic |
 | IBIAS | 100 µA from the bench into the pin, which sits at 1.9 to 2.2 V |
-| INP, INN | common mode VCC − 0.6 V, 0.6 Vppd full scale, from 50 Ω |
-| CLKP, CLKN | CML, terminated on chip by 50 Ω per side to VCC − 0.3 V; track while CLKP > CLKN |
+| INP, INN | common mode VCC − 0.6 V (±0.15 V), 0.6 Vppd full scale, from 50 Ω |
+| CLKP, CLKN | CML, terminated on chip by 50 Ω per side to VCC − 0.3 V; track while CLKP > CLKN; a stopped clock rests in track |
 | OUTP, OUTN | common mode about VCC − 1.55 V, each loaded by the next stage (200 fF) |
 | GAIN7 … GAIN0 | gain code at 0 or VDDD, coarse bits 7 to 4, fine bits 3 to 0 |
 | OFS9 … OFS0 | offset code at 0 or VDDD, offset binary (512 is zero) |

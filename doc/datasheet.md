@@ -46,11 +46,11 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 | pin | direction | level |
 |---|---|---|
 | VCC | supply | 3.0 to 3.6 V (3.3 V typical) |
-| VDDD | supply | 1.2 V ±10 %, for the trim-code receivers only |
+| VDDD | supply | 1.2 V ±10 %, for the trim-code receivers only; a quiet supply, kept apart from switching logic, because its ripple reaches the output through the trim DACs |
 | GND | supply | 0 V |
 | IBIAS | bias input | 100 µA sunk from VCC into the pin, which sits at 1.9 to 2.2 V |
 | INP, INN | analog input | common mode VCC − 0.6 V (±0.15 V), 0.6 Vppd full scale, driven from 50 Ω |
-| CLKP, CLKN | clock input | CML, 0.8 Vppd at the pins, terminated on chip by 50 Ω per side to VCC − 0.3 V; track while CLKP > CLKN |
+| CLKP, CLKN | clock input | CML, 0.8 Vppd at the pins, terminated on chip by 50 Ω per side to VCC − 0.3 V; track while CLKP > CLKN; a stopped clock rests in track |
 | OUTP, OUTN | analog output | common mode about VCC − 1.55 V (1.75 V at 3.3 V), held value valid 300 ps into hold, load 200 fF each |
 | GAIN7 … GAIN0 | code input | 0 V or VDDD; bits 7 to 4 coarse, bits 3 to 0 fine; code 0 is the lowest gain |
 | OFS9 … OFS0 | code input | 0 V or VDDD; offset binary, code 512 is zero offset; bits 9 to 5 coarse, bits 4 to 0 fine |
@@ -64,6 +64,7 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 | sampling rate | 1.25 GS/s, 50 % duty cycle |
 | full scale | 0.6 Vppd at the input |
 | power-up | held samples settle to within 1 % of full scale 125 to 200 ns after VCC reaches its final value; allow 1 µs |
+| stopped clock | park it in track (CLKP above CLKN), never in hold; parked in hold, the hold buffer's follower exceeds 1.5 V collector to emitter |
 
 ## Performance
 
@@ -83,7 +84,7 @@ with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 p
 | pedestal | zero input, mid codes, nominal devices, at the read instant | ≤ 1 mV (own target) | 0.058 mV | 0.102 mV | 0.036 mV | extracted front end, CI |
 | track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI |
 | track bandwidth | front end alone, from the 50 Ω sources, gain cell's input pair as load | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | th_front sign-off, CI |
-| supply rejection | 50 mVpp at 100 MHz on VCC, codes at both ends | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI |
+| supply rejection | 50 mVpp at 100 MHz on VCC, VDDD quiet, codes at both ends, nominal devices | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI |
 | gain at code 0 | held | ≤ −1 dB | −2.50 dB | −2.46 dB | −2.60 dB | extracted front end, CI |
 | gain at code 255 | held | ≥ +1 dB | +1.34 dB | +1.18 dB | +1.31 dB | extracted front end, CI |
 | largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, CI |
@@ -93,6 +94,15 @@ with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 p
 | settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.160 % | 0.305 % | 0.124 % | extracted front end, CI |
 | power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, CI |
 | highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.456 V | 1.462 V | 1.444 V | extracted front end, CI |
+
+Offset codes hold near the supply and temperature where they were found. A code found at 27 °C
+can leave the offset outside ±1 mV at either end of the temperature range, so the calibration must
+find the codes again as temperature and supply move. After a code change the output needs many
+clock periods to settle, longest across a carry, so samples taken meanwhile are not valid for
+calibration.
+
+Device mismatch turns supply ripple into a differential error, so a chip rejects less than these
+figures, and some mismatch samples fall below 40 dB.
 
 One figure misses its limit: settling reads 0.124 to 0.305 % of the step against 0.1 % at every
 corner, and it stands open in the project's pending list with its attempts. With the first drawn
