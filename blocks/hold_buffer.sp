@@ -11,8 +11,17 @@ XQ3a c3 H o1 GND npn13G2 Nx=1  $ 0.5 mA a unit, keeps the internal rc drop near 
 XQ3b c3 H o1 GND npn13G2 Nx=1
 XQCa VCC q c3 GND npn13G2 Nx=1  $ 0.5 mA a unit, c3 tracks Vbe
 XQCb VCC q c3 GND npn13G2 Nx=1
-XRQ VCC q GND rppd w=1u l=9.9u  $ 0.26 V at 100 uA
+XRQ VCC q GND rppd w=1u l=3.6u  $ 1 kohm, about 0.29 V at 300 uA
 XMNQ q NB GND GND sg13_hv_nmos w=40u l=2u ng=4 as=12p ad=12p ps=80.6u pd=80.6u  $ 100 uA
+
+* cascode bootstrap
+* The input common mode spans 0.3 V and the signal 0.3 V more, too much for a fixed c3 to keep
+* Q3 under 1.5 V Vce at the bottom and out of saturation at the top. A second feed of the base
+* line comes from o1 through two diodes, so q and c3 follow o1 by about a third. The diodes'
+* Vbe cancels Q3's and Q1's, which keeps that feed near 200 uA over temperature.
+XDB1 q q qd1 GND npn13G2 Nx=1  $ 200 uA
+XDB2 qd1 qd1 qd2 GND npn13G2 Nx=1
+XRB qd2 o1 GND rppd w=1u l=6.3u  $ 1.7 kohm, sets the feed with RQ
 
 * LU2 up-shift
 XRU O ou GND rppd w=2u l=2u  $ 0.3 V at 1 mA

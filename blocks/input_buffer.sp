@@ -3,8 +3,12 @@
 .subckt input_buffer INP INN AP AN VCC GND NB
 
 * collector drops
-XRCP VCC CP GND rppd w=4u l=2.8u  $ 200 ohm, 0.4 V at 2 mA
-XRCN VCC CN GND rppd w=4u l=2.8u  $ 200 ohm, 0.4 V at 2 mA
+* In track D1 takes half of the sink, so the drop is sized on Q1's 1 mA: the lowest input of
+* the common-mode range, cold, puts the emitter 1.8 V below VCC. In hold the 2 mA forward-biases
+* Q1's base-collector junction by up to 0.56 V at the top of the range, where its base current
+* moves by under 10 % (single unit, model card, -20 to 85 C).
+XRCP VCC CP GND rppd w=4u l=5.15u  $ 350 ohm, 0.35 V in track, 0.7 V in hold
+XRCN VCC CN GND rppd w=4u l=5.15u  $ 350 ohm, 0.35 V in track, 0.7 V in hold
 
 * Q1 pair
 XQ1P1 CP INP AP GND npn13G2 Nx=1  $ 1 mA per unit in hold

@@ -430,7 +430,9 @@ class Block:
                     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(dx, row["y"] - row["low"]))))
             if "strip" in self.rows[index]:
                 x1, x2 = self.rows[index]["strip"]
-                length = round(x2 - x1, 1)
+                # A half's tap stops short of the axis, or it and its mirror image come closer
+                # than the active and pSD spaces.
+                length = round(x2 - x1 - (0.3 if self.half else 0.0), 1)
                 tap = kit("ptap1", w=f"{length}u", l="1u")
                 y0 = row["y"]
                 cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x1, y0))))

@@ -54,8 +54,11 @@ HALF = {
     "Q3b": ("npn", {"C": "c3", "B": "HP", "E": "o1"}),
     "QCa": ("npn", {"C": "VCC", "B": "q", "E": "c3"}),
     "QCb": ("npn", {"C": "VCC", "B": "q", "E": "c3"}),
-    "RQ": ("rppd", 1, 9.9, {"1": "VCC", "2": "q"}),
+    "RQ": ("rppd", 1, 3.6, {"1": "VCC", "2": "q"}),
     "MNQ": ("nmos", 40, 2, 4, {"D": "q", "G": "NB", "S": "GND"}),
+    "DB1": ("npn", {"C": "q", "B": "q", "E": "qd1"}),
+    "DB2": ("npn", {"C": "qd1", "B": "qd1", "E": "qd2"}),
+    "RB": ("rppd", 1, 6.3, {"1": "qd2", "2": "o1"}),
     "RU": ("rppd", 2, 2, {"1": "OP", "2": "ou"}),
     "DUa": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
     "DUb": ("npn", {"C": "ou", "B": "ou", "E": "o1"}),
@@ -88,7 +91,7 @@ ROWS = [
     {"left": ["MG", "MKy", "MGR", "MKz"] + [f"MS{k}" for k in range(1, 9)] + ["MNL", "MNF"]},
     {"left": ["QPa", "QPb", "QRa", "QRb", "QTa", "QTb", "Q2a", "Q2b", "DK", "D1", "DC", "QDa", "QDb", "Dda", "Ddb"], "tap": True},
     {"left": ["MP1", "Rc", "MPL", "MF", "MM"]},
-    {"left": ["Rg", "Q3a", "Q3b", "QCa", "QCb", "DUa", "DUb", "QF", "DX", "RQ", "RU"], "tap": True},
+    {"left": ["Rg", "Q3a", "Q3b", "QCa", "QCb", "DUa", "DUb", "QF", "DX", "RQ", "RU", "DB1", "DB2", "RB"], "tap": True},
     {"left": ["ARRAY", "Cc2", "Cpl"], "down": True},
 ]
 SHARED_ROW = [{"left": ["Rcl", "Rvg", "Cg"], "right": ["Rk", "Mk", "Ck"]}]

@@ -14,7 +14,7 @@ SUPPLY_X = {net: th_core.AXIS[net] for net in ("GND", "VCC", "NB")}
 GAP = 6.0
 
 BUFFER = {
-    "RCP": ("rppd", 4, 2.8, {"1": "VCC", "2": "CP"}),
+    "RCP": ("rppd", 4, 5.15, {"1": "VCC", "2": "CP"}),
     "Q1P1": ("npn", {"C": "CP", "B": "INP", "E": "AP"}),
     "Q1P2": ("npn", {"C": "CP", "B": "INP", "E": "AP"}),
 }

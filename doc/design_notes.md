@@ -64,6 +64,23 @@ half) read 56.0 dB with the lumps and 59.7 dB without. It is taken with the draw
 made no difference at 45/32 fs (see Drawn front end). Halving MP1 and its master did not
 help (55.8 dB with both resizes).
 
+**Q1 exceeded 1.5 V Vce at the low end of the input common mode.** The stated input common
+mode is VCC − 0.6 V ± 0.15 V, but every bench ran at its centre. In track D1 takes 1 mA of Q1's
+2 mA sink, so the 200 Ω collector resistor dropped only 0.2 V while the emitter sat a Vbe
+below the lowest input, 0.9 V under VCC. A stress bench at both ends of the range (stress_cm,
+clocked, full-scale input at fs/2, codes at both ends) read 1.596 V on Q1 at ss, 3.0 V, −20 °C
+and 0.75 V below VCC, and 1.535 V at tt, 3.3 V, 27 °C. The drop is now sized on the track
+current: 350 Ω, 0.35 V. The resistor carries 2 mA in hold, so at the top of the range Q1's
+base-collector junction is forward biased by up to 0.56 V (ss, 3.6 V, −20 °C). On the model
+card a single unit's base current moves by under 10 % at that bias from −20 to 85 °C, so we
+accepted it. A constant collector current would avoid it, but it needs either about 1 mA more
+per side, which the power row has no room for, or a clock-switched current from the core.
+Settling stayed at 0.161, 0.305 and 0.125 % (signoff sim at tt, ss_cold and ff_hot, front end
+extracted).
+The longer resistor moved the buffer row's tap strip onto the axis, where it met its mirror
+image and broke the active and pSD spaces in KLayout's DRC. A half block's tap strip now stops
+0.3 µm short of the axis.
+
 ## Sampler and clock driver
 
 **Clamp diode conducted in track.** With the clamp reference at VCC in track, the clamp diode
@@ -381,6 +398,33 @@ everything else kept the bench reads 0.035 %, with eight 0.037 %, and with the b
 also moves, from 2.58 % to 2.30 %. Eight units are not enough for the stress row, as above.
 The stress bench was not run with mismatch samples, and the rows in the second table were not
 run at ss_cold or ff_hot.
+
+**Q3 exceeded 1.5 V Vce at the low end of the input common mode, and at its centre with the
+input's peak just after a hold edge.** The stress bench at both ends of the range (stress_cm,
+peaks 40 ps after hold edges) read 1.599 V on Q3 at ff, 3.6 V, −20 °C and 0.75 V below VCC,
+and 1.514 V there at the nominal 0.6 V, which the 600 MHz stress deck's phases had missed (a
+scratch copy of its extracted run printing Q3 alone). Q3's collector sat one cascode Vbe below
+a fixed line, so its Vce followed H over the whole 0.6 V span of inputs, and the centre already
+used both margins: 1.44 V of Vce at the bottom and −0.045 V of Vbc at the top. A lower line only
+traded one for the other. The cascode's base line now has a second feed, from o1 through two
+diodes and 1.7 kΩ, beside its 100 µA sink, with RQ at 1 kΩ, so c3 follows o1 by about a third.
+Scratch copies of the extracted runs read Q3's worst Vce as 1.465 V (ff, 3.6 V, −20 °C, 0.75 V
+below VCC) and its worst Vbc as −0.006 V (ss, 3.6 V, −20 °C, 0.45 V). The feed current moves
+with the signal by about 40 µA per side, which changes the gain by about 0.4 % and puts even
+order on each side that the differential output cancels.
+
+Three layouts of the feed were tried against the settling miss (signoff sim at tt, ss_cold and
+ff_hot, front end extracted, against 0.161, 0.305 and 0.125 % before):
+
+| layout | settling tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sink removed, feed (3.7 kΩ) at the end of the hold-buffer row | 0.193 % | 0.353 % | 0.140 % |
+| the same with the feed in the stage-2 sink row | 0.806 % | | |
+| sink kept in its row, feed (1.7 kΩ) at the end of the hold-buffer row | 0.167 % | 0.327 % | 0.110 % |
+
+The first moved every row above the sink row by one channel track. The same layout with the old
+circuit (sink back, feed removed, scratch netlist) read 0.208 % at tt, so the track and not the
+feed cost the settling there. The last layout keeps the old rows and is the one taken.
 
 ## Supply rejection
 
