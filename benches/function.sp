@@ -54,19 +54,7 @@ foreach start 8.9n 16.9n 24.9n
     set step_max = "$&step"
   end
 
-  * dip of H at the hold-to-track edge, each side below both its held and its tracked level
-  let before = stage1_on_$edge - 20e-12
-  let after = stage1_on_$edge + 300e-12
-  foreach side hp hn
-    meas tran held_$side$edge find v(xdut.xfront.xcore_$side) at=$&before
-    meas tran tracked_$side$edge find v(xdut.xfront.xcore_$side) at=$&after
-    meas tran low_$side$edge min v(xdut.xfront.xcore_$side) from=$&before to=$&after
-    let lower = (held_$side$edge + tracked_$side$edge - abs(held_$side$edge - tracked_$side$edge))/2
-    let dip = (lower - low_$side$edge)*1e3
-    if dip > $dip_max
-      set dip_max = "$&dip"
-    end
-  end
+.include hold_dip.inc
 end
 echo "edge_gap_min_ps = $gap_min"
 echo "h_cm_step_mv = $step_max"

@@ -180,7 +180,7 @@ front end extracted (`scripts/run_deck.py --extracted th_front=FILE` swaps a cel
 
 | fault | what the patch does | row it fails |
 |---|---|---|
-| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip (540 to 572 mV at the three corners against 100 mV, CI run of 1daf4c6) |
+| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip_zero, the dip measure on the pedestal run (551 to 579 mV at the three corners against 100 mV, signoff sim of the patched copy) |
 | gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of 1daf4c6) |
 | core_layout | a dummy hold unit strapped to HP in the core's layout script alone (th_core sign-off) | lvs |
 | front_layout | the clock driver's CLKTN follower and sink resistor drawn onto CLKTP, in the front end's layout script alone (th_front sign-off) | lvs |
