@@ -27,7 +27,7 @@ def fail(message):
     sys.exit(f"trim: {message}")
 
 
-def read(path):
+def read(path, track_codes=MEASURED):
     if not path.is_file():
         fail(f"no file {path}")
     lines = path.read_text().splitlines()
@@ -50,10 +50,10 @@ def read(path):
         if code in table:
             fail(f"{path}:{number}: code {code} given twice")
         table[code] = gain
-    if sorted(track) != list(MEASURED):
-        missing = sorted(set(MEASURED) - set(track))
-        fail(f"{path}: track gain needed at codes {MEASURED}, missing {missing}, "
-             f"unexpected {sorted(set(track) - set(MEASURED))}")
+    if sorted(track) != list(track_codes):
+        missing = sorted(set(track_codes) - set(track))
+        fail(f"{path}: track gain needed at codes {track_codes}, missing {missing}, "
+             f"unexpected {sorted(set(track) - set(track_codes))}")
     if sorted(held) != list(HELD_CODES):
         fail(f"{path}: held gain needed at codes {HELD_CODES}, found {sorted(held)}")
     return track, held
@@ -138,22 +138,29 @@ def held_gains(measured, held):
     return [g * held_ratio(c, held, measured) for c, g in enumerate(every_code(measured))]
 
 
+def end_figures(measured, held):
+    """The held and track gain at both ends of the range."""
+    return {
+        "gain_down_db": -20 * math.log10(held[0]),
+        "gain_up_db": 20 * math.log10(held[255]),
+        "track_down_db": -20 * math.log10(measured[0]),
+        "track_up_db": 20 * math.log10(measured[255]),
+        "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
+        "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
+    }
+
+
 def figures(measured, held):
     gains = held_gains(measured, held)
     steps = [20 * math.log10(b / a) for a, b in zip(gains, gains[1:])]
     worst_up = max(range(len(steps)), key=lambda k: steps[k])
     worst_down = min(range(len(steps)), key=lambda k: steps[k])
     return {
-        "gain_down_db": -20 * math.log10(held[0]),
-        "gain_up_db": 20 * math.log10(held[255]),
+        **end_figures(measured, held),
         "gain_step_max_db": steps[worst_up],
         "gain_step_max_code": worst_up,
         "gain_step_min_db": steps[worst_down],
         "gain_step_min_code": worst_down,
-        "track_down_db": -20 * math.log10(measured[0]),
-        "track_up_db": 20 * math.log10(measured[255]),
-        "held_track_0_db": 20 * math.log10(held[0] / measured[0]),
-        "held_track_255_db": 20 * math.log10(held[255] / measured[255]),
         # code 255 is measured too, as a check of the fit and the superposition
         "superposition_255_db": 20 * math.log10(every_code(measured)[255] / measured[255]),
     }
@@ -162,6 +169,8 @@ def figures(measured, held):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", type=Path)
+    parser.add_argument("--held-only", action="store_true",
+                        help="the held runs alone (trim_held.sp): gain at both ends, no steps")
     args = parser.parse_args()
     path = args.file
     if path is None:
@@ -169,8 +178,13 @@ def main():
         if not folder:
             fail("no --file and no SIGNOFF_DIR")
         path = Path(folder) / "trim.txt"
-    track, held = read(path)
-    for name, value in figures(track, held).items():
+    if args.held_only:
+        track, held = read(path, HELD_CODES)
+        results = end_figures(track, held)
+    else:
+        track, held = read(path)
+        results = figures(track, held)
+    for name, value in results.items():
         print(f"{name} = {value:.9g}")
 
 

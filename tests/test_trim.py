@@ -11,9 +11,9 @@ CASES = ROOT / "tests" / "cases"
 MEASURED = [0, 1, 2, 4, 7, 8, 15, 16, 32, 64, 112, 128, 240, 255]
 
 
-def run(path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim.py"), "--file", str(path)],
-                            capture_output=True, text=True)
+def run(path, *options):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim.py"), "--file", str(path),
+                             *options], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
@@ -153,3 +153,42 @@ def test_flat_fine_codes_fail(tmp_path):
 def test_coarse_curve_not_rising_fails(tmp_path):
     code, f, err = run(write(tmp_path / "t.txt", lambda c: 0.9 - 0.0001 * c))
     assert code != 0 and not f
+
+
+# held runs alone (trim_held bench)
+
+def test_held_only_known_answer(tmp_path):
+    path = write(tmp_path / "t.txt", lambda c: 0.75 + 0.003 * c, held_ratio=0.95, codes=[0, 255])
+    code, f, err = run(path, "--held-only")
+    assert code == 0, err
+    assert f["gain_down_db"] == pytest.approx(-db(0.75 * 0.95), abs=1e-6)
+    assert f["gain_up_db"] == pytest.approx(db((0.75 + 0.003 * 255) * 0.95), abs=1e-6)
+    assert f["track_up_db"] == pytest.approx(db(0.75 + 0.003 * 255), abs=1e-6)
+    assert f["held_track_0_db"] == pytest.approx(db(0.95), abs=1e-6)
+    assert "gain_step_max_db" not in f
+
+
+def test_held_only_line_order_does_not_matter(tmp_path):
+    path = write(tmp_path / "t.txt", lambda c: 0.75 + 0.003 * c, held_ratio=0.95, codes=[0, 255])
+    head, *rows = path.read_text().splitlines()
+    swapped = write(tmp_path / "s.txt", lambda c: 0, codes=[])
+    swapped.write_text("\n".join([head] + rows[::-1]) + "\n")
+    assert run(path, "--held-only")[1] == run(swapped, "--held-only")[1]
+
+
+def test_held_only_garbled_line_fails(tmp_path):
+    path = write(tmp_path / "t.txt", lambda c: 0.75 + 0.003 * c, codes=[0, 255])
+    path.write_text(path.read_text().replace("held 255", "held 255 x"))
+    code, f, err = run(path, "--held-only")
+    assert code != 0 and not f and "unreadable" in err
+
+
+def test_held_only_missing_held_code_fails(tmp_path):
+    path = write(tmp_path / "t.txt", lambda c: 0.75 + 0.003 * c, codes=[0, 255], held_codes=(0,))
+    code, f, err = run(path, "--held-only")
+    assert code != 0 and not f and "held gain" in err
+
+
+def test_held_only_refuses_the_full_bench_file(tmp_path):
+    code, f, err = run(write(tmp_path / "t.txt", dac_gain()), "--held-only")
+    assert code != 0 and not f and "unexpected" in err
