@@ -171,7 +171,7 @@ run showed, at the corners it was run at.
    * - R19
      - A bootstrapped Q7 needs its base above VCC at ss_cold 3.0 V.
      - Vce limit fails
-     - No bootstrap. Q7's current is not constant, since each output step draws up to about 1 mA through it into the load, so a plain resistor drop moved its collector by up to 0.5 V. Both sides now share one collector node, bypassed to VCC by 10.8 pF, whose drop is part rppd and part rhigh so that it stays between RP's top and the Vce limit over process and temperature. Q7 is sixteen units a side, and R_E is 5 % larger to narrow RP's swing at the top gain code.
+     - No bootstrap. Q7's current is not constant, since each output step draws up to about 1 mA through it into the load, so a plain resistor drop moved its collector by up to 0.5 V. Both sides now share one collector node, bypassed to VCC by 10.8 pF, whose drop is part rppd and part rhigh so that it stays between RP's top and the Vce limit over process and temperature. Q7 is sixteen units a side.
      - stress bench at every corner with codes at both ends, and the follower_vbc row. The highest Vce is 1.465 V at ss_cold, 1.462 V at tt and 1.446 V at ff_hot, each on Q7 at −20 °C and 3.0 V, and the highest follower Vbc is −0.060 V, −0.052 V and −0.042 V (extracted core, signoff sim). It was 1.77 V and +0.56 V with the plain drop (CI run).
    * - R20
      - A bootstrapped Q3 has no bias point with the 0.33 V dip of H, and the internal
@@ -303,3 +303,8 @@ run showed, at the corners it was run at.
        2 GHz, close to Cje(Q2)/Ch, and Cirtrak −84.9 to −110.4 dB. Most of the reference's points
        pass only a 0.2 % held-sample match instead of the bench's 0.01 %, which doc/compare.md
        lists.
+   * - R37
+     - Slow and hot, code 255 held +0.69 dB, below +1 dB.
+     - binding row fails
+     - R_E from 900 to 849 Ω, about 0.47 dB up.
+     - gain_trim_up_hot, worst +1.165 dB at ss, 3.6 V, 85 °C (signoff sim, extracted front end).

@@ -26,13 +26,16 @@ capacitors and the hold buffers) is drawn as one leaf, and every whole-circuit r
 with it extracted (capacitance only, from the kit's layout through Magic); the gain cell, the
 DACs and the bias are simulated from their schematics with estimated wire loads. The figures
 marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit 1daf4c6,
-2026-12-22, in a fresh clone with an empty HOME; its circuits and benches are those of this
-tree. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and
-−20 °C, ff_hot is ff with bcs ones at 3.6 V and 85 °C.
+2026-12-22, in a fresh clone with an empty HOME. Its circuits and benches were those of this
+tree but for the trim_held bench and R_E, which was cut from 900 to 849 Ω after that run to
+raise the trim range by about 0.47 dB for slow and hot devices (issue 22). The rows that R_E
+could move were run again with `signoff sim` on commit b40cc5c and name that run. Corners: tt is
+3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
+bcs ones at 3.6 V and 85 °C.
 
 | figure | limit | tt | ss_cold | ff_hot | source, run | status |
 |---|---|---|---|---|---|---|
-| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.276 % | 0.296 % | 0.249 % | extracted front end, CI | met |
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.292 % | 0.313 % | 0.265 % | extracted front end, signoff sim of b40cc5c | met |
 | switch order gap, both edges | ≥ 0 ps (own row) | 9.6 ps | 10.7 ps | 8.7 ps | extracted front end, CI | met |
 | dip of H at the track edge | ≤ 100 mV (own row) | 31 mV | 13 mV | 68 mV | extracted front end, CI | met |
 | H common-mode step at the hold edge | printed | 67 mV | 62 mV | 75 mV | extracted front end, CI | printed |
@@ -45,20 +48,22 @@ tree. Corners: tt is 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs 
 | track bandwidth, front end alone | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | extracted, th_front sign-off | met |
 | track bandwidth, core alone | ≥ 2 GHz | 3.38 GHz | 3.13 GHz | 3.58 GHz | extracted, th_core sign-off | met |
 | supply rejection, 100 MHz | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI | met |
-| gain at code 0 (held) | ≤ −1 dB | −2.50 dB | −2.46 dB | −2.60 dB | extracted front end, CI | met |
-| gain at code 255 (held) | ≥ +1 dB | +1.34 dB | +1.18 dB | +1.31 dB | extracted front end, CI | met |
-| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted front end, CI | met |
-| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0086 dB | 0.0090 dB | extracted front end, CI | met |
+| gain at code 0 (held) | ≤ −1 dB | −2.03 dB | −1.98 dB | −2.14 dB | extracted front end, signoff sim of b40cc5c | met |
+| gain at code 0 (held), 3.0 and 3.6 V at 85 °C | ≤ −1 dB (own row) | −2.18, −2.26 dB | −2.33, −2.40 dB | −2.05, −2.14 dB | extracted front end, signoff sim of b40cc5c | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.81 dB | +1.66 dB | +1.78 dB | extracted front end, signoff sim of b40cc5c | met |
+| gain at code 255 (held), 3.0 and 3.6 V at 85 °C | ≥ +1 dB (own row) | +1.64, +1.57 dB | +1.23, +1.17 dB | +1.85, +1.78 dB | extracted front end, signoff sim of b40cc5c | met |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted front end, signoff sim of b40cc5c | met |
+| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0086 dB | 0.0090 dB | extracted front end, signoff sim of b40cc5c | met |
 | offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI | met |
 | offset before trim, 16 seeds | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI | reported |
-| power | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, CI | met |
-| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.160 % | 0.305 % | 0.124 % | extracted front end, CI | not met, pending |
+| power | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, signoff sim of b40cc5c | met |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.133 % | 0.243 % | 0.111 % | extracted front end, signoff sim of b40cc5c | not met, pending |
 | self-heating tail after a full-scale step | printed | 2.01 %, 11.8 ns | 1.96 %, 11.7 ns | 2.00 %, 10.6 ns | extracted front end, CI | printed |
 | power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.13 % | extracted front end, CI | met |
 | first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.041 % | 0.033 % | 0.043 % | extracted front end, CI | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.456 V | 1.462 V | 1.444 V | extracted front end, CI | met |
-| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.060 V | −0.045 V | −0.054 V | extracted front end, CI | met |
-| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0048 dB | 0.0125 dB | model bench, front end extracted, CI | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.460 V | 1.466 V | 1.444 V | extracted front end, signoff sim of b40cc5c | met |
+| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.055 V | −0.045 V | −0.049 V | extracted front end, signoff sim of b40cc5c | met |
+| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0048 dB | 0.0125 dB | model bench, front end extracted, tt signoff sim of b40cc5c, ss_cold and ff_hot CI | met |
 
 Power is 96.2 mW against 88.1 mW for the first drawn core: the clock-line sinks and the
 samplers' pull-down tails were raised for the hold edge at 1.76 GHz (design notes, Drawn front
@@ -161,6 +166,7 @@ wiring. Every MOS carries its junction areas.
 | bandwidth | clock parked in track, AC from the differential input to the output, referred to 100 MHz |
 | psrr | clocked, zero input, 50 mVpp at 100 MHz on VCC, codes at both ends; held output at 100 MHz referred to the input through the track gain |
 | trim | track gain at 14 codes by operating points, every other code from fitted bit weights and superposition of the DAC cells, corrected by the held gain measured clocked at codes 0 and 255 |
+| trim_held | the trim bench's held runs alone (codes 0 and 255), at 3.0 and 3.6 V and 85 °C at every corner |
 | offset | gain code for unity from the track gain at codes 0 and 128, offset slope from one more operating point at offset code 768, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn front end's inner nets are probed by their extracted names (x1/n becomes x1_n, as in xdut.xfront.xcore_xsp_b), so it runs on the extracted front end only |

@@ -76,7 +76,7 @@ with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 p
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.276 % | 0.296 % | 0.249 % | extracted front end, CI |
+| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.292 % | 0.313 % | 0.265 % | extracted front end, signoff sim of b40cc5c |
 | SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 60.1 dB | 59.8 dB | 58.5 dB | extracted front end, CI |
 | SFDR, high band | 1.7578 GHz (45/32 fs), 0.6 Vppd, 32 coherent samples | ≥ 50 dB at tt (own target) | 52.1 dB | | | extracted front end, CI |
 | hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −73.6 dB | −74.6 dB | −73.4 dB | extracted front end, CI |
@@ -85,15 +85,17 @@ with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 p
 | track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI |
 | track bandwidth | front end alone, from the 50 Ω sources, gain cell's input pair as load | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | th_front sign-off, CI |
 | supply rejection | 50 mVpp at 100 MHz on VCC, VDDD quiet, codes at both ends, nominal devices | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI |
-| gain at code 0 | held | ≤ −1 dB | −2.50 dB | −2.46 dB | −2.60 dB | extracted front end, CI |
-| gain at code 255 | held | ≥ +1 dB | +1.34 dB | +1.18 dB | +1.31 dB | extracted front end, CI |
-| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, CI |
-| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0086 dB | 0.0090 dB | extracted front end, CI |
+| gain at code 0 | held | ≤ −1 dB | −2.03 dB | −1.98 dB | −2.14 dB | extracted front end, signoff sim of b40cc5c |
+| gain at code 255 | held | ≥ +1 dB | +1.81 dB | +1.66 dB | +1.78 dB | extracted front end, signoff sim of b40cc5c |
+| gain at code 0, 85 °C | held, at 3.0 and 3.6 V | ≤ −1 dB (own row) | −2.18, −2.26 dB | −2.33, −2.40 dB | −2.05, −2.14 dB | extracted front end, signoff sim of b40cc5c |
+| gain at code 255, 85 °C | held, at 3.0 and 3.6 V | ≥ +1 dB (own row) | +1.64, +1.57 dB | +1.23, +1.17 dB | +1.85, +1.78 dB | extracted front end, signoff sim of b40cc5c |
+| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, signoff sim of b40cc5c |
+| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0086 dB | 0.0090 dB | extracted front end, signoff sim of b40cc5c |
 | offset after trim | 16 seeds a corner | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI |
 | offset before trim | 16 seeds a corner | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI |
-| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.160 % | 0.305 % | 0.124 % | extracted front end, CI |
-| power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, CI |
-| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.456 V | 1.462 V | 1.444 V | extracted front end, CI |
+| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.133 % | 0.243 % | 0.111 % | extracted front end, signoff sim of b40cc5c |
+| power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, signoff sim of b40cc5c |
+| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.460 V | 1.466 V | 1.444 V | extracted front end, signoff sim of b40cc5c |
 
 Offset codes hold near the supply and temperature where they were found. A code found at 27 °C
 can leave the offset outside ±1 mV at either end of the temperature range, so the calibration must
@@ -104,7 +106,13 @@ calibration.
 Device mismatch turns supply ripple into a differential error, so a chip rejects less than these
 figures, and some mismatch samples fall below 40 dB.
 
-One figure misses its limit: settling reads 0.124 to 0.305 % of the step against 0.1 % at every
+R_E was cut from 900 to 849 Ω after the CI run of 1daf4c6, to raise the trim range for slow and
+hot devices. The rows that this could move were run again with `signoff sim` on commit b40cc5c
+and name that run (trim, trim_held, function, power, settling, stress and model). The others
+keep the CI figures. The 85 °C gain rows take each corner's devices and passives to 85 °C at
+both supplies, so their ss_cold column is slow and hot.
+
+One figure misses its limit: settling reads 0.111 to 0.243 % of the step against 0.1 % at every
 corner, and it stands open in the project's pending list with its attempts. With the first drawn
 core it missed only at ss_cold (0.187 %).
 
@@ -194,8 +202,9 @@ at ss_cold and 2.10 GHz at ff_hot.
 
 ## Trim tables
 
-The trim tables come from the first drawn core and have not been rerun with the drawn front end,
-whose gain at both ends of the range is 0.10 to 0.23 dB lower (trim bench, CI run of 1daf4c6).
+The trim tables come from the first drawn core with R_E at 900 Ω and have not been rerun since.
+The present circuit (drawn front end, R_E at 849 Ω) reads the held gain at both ends of the range
+0.25 to 0.36 dB above them (trim bench, signoff sim of b40cc5c).
 Held gain and held
 output offset at every code come from `make trim-sweep`
 (scripts/trim_sweep.py), which takes each code by its own operating point of the whole circuit
@@ -534,19 +543,21 @@ its own CPU time. The specification's limit on gain_error_db is 0.05 dB.
 
 ### Results
 
-Model bench in the CI run of 1daf4c6, with the front end extracted and the other blocks from
-their schematics. Icarus and Verilator gave the same figures to the last printed digit.
+Model bench with the front end extracted and the other blocks from their schematics: the tt
+column from `signoff sim signoff/cirtrak.toml model --corner tt` on commit b40cc5c (R_E at
+849 Ω), the ss_cold and ff_hot columns from the CI run of 1daf4c6 (R_E at 900 Ω). Icarus and
+Verilator gave the same figures to the last printed digit.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain_error_db (limit 0.05 dB), worst code | 0.0068, code 147 | 0.0048, code 163 | 0.0125, code 131 |
 | fine_step_db | 0.0126 | 0.0120 | 0.0129 |
 | GAIN_FINE_RATIO | 0.516 | 0.522 | 0.521 |
-| held ratio at codes 0 and 255 | −0.450, −0.462 dB | −0.459, −0.465 dB | −0.442, −0.454 dB |
+| held ratio at codes 0 and 255 | −0.445, −0.458 dB | −0.459, −0.465 dB | −0.442, −0.454 dB |
 | TRACK_BW_HZ | 3.20 GHz | 2.97 GHz | 3.39 GHz |
 | feedthrough at 600 MHz, core alone | −76.9 dB | −77.2 dB | −76.3 dB |
 | OFFSET_SUPPLY_PER_V | 0.91 %/V | 0.40 %/V | 1.16 %/V |
-| CPU time of the bench | 3.6 min | 5.3 min | 4.1 min |
+| CPU time of the bench | 2.7 min | 5.3 min | 4.1 min |
 
 The track pole is the core's, from ap and an to OP and ON with the gain cell on them, so it sits
 below the whole circuit's bandwidth (4.23 GHz at tt, bandwidth bench in CI), and the model's
@@ -575,8 +586,8 @@ prints its gain step under a second "offset calibration step" label; its conclus
 | power | 50 mW | 96.2 mW | extracted front end, CI run of 1daf4c6 |
 | offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, first drawn core |
 | offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, first drawn core |
-| gain trim step | 0.13 dB | 0.076 dB largest, 0.0083 dB smallest | extracted front end, CI run of 1daf4c6 |
-| gain trim range | 33.28 dB | 3.84 dB (−2.50 to +1.34 dB) | extracted front end, CI run of 1daf4c6 |
+| gain trim step | 0.13 dB | 0.076 dB largest, 0.0083 dB smallest | extracted front end, signoff sim of b40cc5c |
+| gain trim range | 33.28 dB | 3.84 dB (−2.03 to +1.81 dB) | extracted front end, signoff sim of b40cc5c |
 
 Most of Cirtrak's power goes to the core (45.6 mW on the first drawn core, more with the 2.25 mA
 pull-down) and the gain cell (22.3 mW), which carry the two-stage switch's currents and hold the

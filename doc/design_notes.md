@@ -154,6 +154,47 @@ the gain cell at +0.7 dB the whole chain held −4.4 dB at code 0 and −0.6 dB 
 We cut R_E from 900 Ω to 676 Ω, which raises the gain by 2.5 dB and centres the trim range on
 unity.
 
+**Trim range too low at slow and hot.** The trim bench ran at tt, ss_cold and ff_hot only, so
+slow and hot was never seen. There the held gain at code 255 read +0.751 dB at 3.0 V and +0.688
+dB at 3.6 V against +1 dB, while code 0 read −2.52 to −2.88 dB at the six hot points (trim_held
+bench at every corner, 85 °C, both supplies, front end extracted, tree of d6ce8b6). Slow and hot
+lowers the chain's track gain at code 255 by about 0.5 dB against tt at 27 °C, the hold costs
+about 0.08 dB more, and the DAC's span is fixed, so the range sat about 0.3 dB too low at the
+top and 1.5 dB clear at the bottom. We cut R_E from 900 to 849 Ω (l = 6.3 µm), which raises both
+end codes by 0.46 to 0.48 dB at every point run before and after, and leaves the DAC, the 2:1
+mirror and the currents as they were. A scratch copy at 862 Ω (l = 6.4 µm) read only +1.044 dB
+at ss, 3.6 V, 85 °C, too close to the limit. The cost is RP's swing at the top codes, about 5 %
+wider, but Q7's window still holds: the stress bench reads a highest Vce of 1.466 V and a
+highest follower Vbc of −0.045 V over ss_cold and ff_hot at the four crossings, against 1.462 V
+and −0.045 V before (CI run of 1daf4c6).
+
+The rows that the change could move were run again with `signoff sim` on the new netlist, front
+end extracted. Every one still holds where it held, and settling, the listed miss, improved at
+every corner. The gain rows at tt, ss_cold and ff_hot come from the trim bench with its 16 seeds
+at each of the three corners, and ss_cold seed 14 did not finish its track-code operating
+points within 30 minutes (three of its twelve codes). The same deck with R_E at 900 Ω, run alone
+from a scratch copy, also ran out of its 30 minutes, after six codes, so that draw's operating
+points were slow before the change. The CI run has no seeds at ss_cold.
+
+| row | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| gain at code 255, held | +1.34 dB | +1.81 dB | +1.18 dB | +1.66 dB | +1.31 dB | +1.78 dB |
+| gain at code 0, held | −2.50 dB | −2.03 dB | −2.46 dB | −1.98 dB | −2.60 dB | −2.14 dB |
+| gain at code 255, 85 °C, 3.0 and 3.6 V | +1.16, +1.10 dB | +1.64, +1.57 dB | +0.75, +0.69 dB | +1.23, +1.17 dB | +1.38, +1.31 dB | +1.85, +1.78 dB |
+| largest step, 16 seeds | 0.076 dB | 0.076 dB | | 0.069 dB (15 seeds) | | 0.077 dB |
+| smallest step, 16 seeds | 0.0083 dB | 0.0083 dB | | 0.0080 dB (15 seeds) | | 0.0086 dB |
+| settling | 0.160 % | 0.133 % | 0.305 % | 0.243 % | 0.124 % | 0.111 % |
+| held error, function | 0.276 % | 0.292 % | 0.296 % | 0.313 % | 0.249 % | 0.265 % |
+| highest Vce, four crossings | 1.456 V | 1.460 V | 1.462 V | 1.466 V | 1.444 V | 1.444 V |
+| highest follower Vbc, four crossings | −0.060 V | −0.055 V | −0.045 V | −0.045 V | −0.054 V | −0.049 V |
+| power | 96.2 mW | 96.2 mW | | | | |
+| model_gain | 0.0068 dB | 0.0068 dB | | | | |
+
+The before figures are the CI run of 1daf4c6, except the 85 °C row, which is the trim_held
+bench on the tree of d6ce8b6. Switch order and the dip of H moved by under 1 ps and 1 mV. The
+trim sweep (`make trim-sweep`), the offset, SFDR, feedthrough, bandwidth, supply-rejection,
+pedestal, power-up and recovery benches were not run again.
+
 **ngspice heap corruption.** A control loop that wrote `let v[i] = …` after each operating point
 crashed ngspice on the third or fourth point. Benches keep loop values in `set` variables.
 
