@@ -172,9 +172,10 @@ The rows that the change could move were run again with `signoff sim` on the new
 end extracted. Every one still holds where it held, and settling, the listed miss, improved at
 every corner. The gain rows at tt, ss_cold and ff_hot come from the trim bench with its 16 seeds
 at each of the three corners, and ss_cold seed 14 did not finish its track-code operating
-points within 30 minutes (three of its twelve codes). The same deck with R_E at 900 Ω, run alone
-from a scratch copy, also ran out of its 30 minutes, after six codes, so that draw's operating
-points were slow before the change. The CI run has no seeds at ss_cold.
+points within 30 minutes (three of its twelve codes). Run alone from scratch copies, the same
+deck also ran out of its 30 minutes with R_E at 849 Ω (four codes) and at 900 Ω (six codes), so
+that draw's operating points were slow before the change, if a little less so. The CI run has
+no seeds at ss_cold.
 
 | row | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
