@@ -14,7 +14,7 @@ XQ4N3 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 XQ4N4 CN ON EN GND npn13G2 Nx=1  $ 0.25 mA a unit
 * R_E places the trim range. Code 255 must still reach +1 dB at ss, 85 C and 3.6 V, where the
 * chain's gain is lowest, and a smaller R_E widens RP's swing at the top codes against Q7's window.
-XRE EP EN GND rppd w=2u l=6.3u  $ R_E, about 850 ohm
+XRE EP EN GND rppd w=2u l=6.2u  $ R_E, about 836 ohm
 * Each tail is twenty instances: the kit's gate resistance is per instance, and one 400 um
 * device's gate RC of about 0.15 ns lets an emitter step move its current for that long.
 XMT1P1 EP NB GND GND sg13_hv_nmos w=20u l=2u ng=2 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA each, 1 mA a side, gate RC a few ps

@@ -7,8 +7,8 @@ The first landing was then reviewed from its netlists and waveforms (R11 to R18)
 for the corners, the layout and the model once more (R19 to R23), and the change of Q7's
 collector load that departs from R19 by a reviewer who had no part in it (R24 and R25), and the
 corners-and-layout landing once more (R26 to R31), whose cases led to the drawn front end, and
-the plan past the specification (R36 here; R32 to R35 concern the calibration engine). Each case below held for the
-plan or the landed circuit. The last column names the bench or run that covers it and what that
+the plan past the specification (R36 here; R32 to R35 concern the calibration engine). F1 and F2
+are faults found in use after landing. Each case below held for the plan or the landed circuit. The last column names the bench or run that covers it and what that
 run showed, at the corners it was run at.
 
 .. list-table::
@@ -303,8 +303,13 @@ run showed, at the corners it was run at.
        2 GHz, close to Cje(Q2)/Ch, and Cirtrak −84.9 to −110.4 dB. Most of the reference's points
        pass only a 0.2 % held-sample match instead of the bench's 0.01 %, which doc/compare.md
        lists.
-   * - R37
+   * - F1
+     - At the low end of the input common mode, Q1 reached 1.596 V Vce and Q3 1.599 V.
+     - binding row fails
+     - Q1's drop sized on its track current; Q3's cascode line fed partly from o1.
+     - vce_input_range, both ends, every crossing.
+   * - F2
      - Slow and hot, code 255 held +0.69 dB, below +1 dB.
      - binding row fails
      - R_E from 900 to 849 Ω, about 0.47 dB up.
-     - gain_trim_up_hot, worst +1.165 dB at ss, 3.6 V, 85 °C (signoff sim, extracted front end).
+     - gain_trim_up_hot at 3.0 and 3.6 V, 85 °C.

@@ -31,9 +31,9 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 | block | netlist | what it does |
 |---|---|---|
 | bias | blocks/bias.sp | mirrors the 100 µA IBIAS current into the sink bias line NB and the two DAC references |
-| input buffer | blocks/input_buffer.sp | emitter followers Q1 from the 50 Ω source to the sampler (node A) |
+| input buffer | blocks/input_buffer.sp | emitter followers Q1, each with a 350 Ω collector drop, from the 50 Ω source to the sampler (node A) |
 | sampler | blocks/sampler.sp | level shift D1, sampling follower Q2, stage-1 and stage-2 current switches, clamp diode |
-| hold buffer | blocks/hold_buffer.sp | follower Q3 and level shift LU2 from the held node H to the gain cell |
+| hold buffer | blocks/hold_buffer.sp | follower Q3 on a cascode whose base line follows Q3's emitter by about a third, and level shift LU2 from the held node H to the gain cell |
 | th_core | blocks/th_core.sp | both sampler halves, both hold capacitors (four 50 fF units a side) and both hold buffers |
 | th_front | blocks/th_front.sp | the drawn front end: both input buffers, the clock driver and th_core in one layout |
 | clock driver | blocks/clock_driver.sp | CML termination and the two stages' clock levels |

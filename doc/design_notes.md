@@ -196,6 +196,13 @@ bench on the tree of d6ce8b6. Switch order and the dip of H moved by under 1 ps 
 trim sweep (`make trim-sweep`), the offset, SFDR, feedthrough, bandwidth, supply-rejection,
 pedestal, power-up and recovery benches were not run again.
 
+**The cascode feed of the hold buffer cost 0.13 dB.** With Q3's cascode line fed from o1 (see
+Post-hold followers), the CI run of
+094e422 read the held gain at code 255 0.12 to 0.14 dB below the figures above, and +1.026 dB at
+ss, 3.6 V, 85 °C. R_E went on to 836 Ω (l = 6.2 µm), which gave +1.149 dB there (trim_held,
+signoff sim at ss_cold, front end extracted), with the highest follower Vbc at −0.055 V (ff,
+3.6 V, −20 °C) and −0.063 V (ss, 3.6 V, −20 °C).
+
 **ngspice heap corruption.** A control loop that wrote `let v[i] = …` after each operating point
 crashed ngspice on the third or fourth point. Benches keep loop values in `set` variables.
 
