@@ -50,6 +50,23 @@ foreach code 0 128
   let probe = vecmax(v(outp) - v(outn))
   set probe = "x$&probe"
   strcmp failed "$probe" "x"
+
+  * retry from a reset circuit with 100 iterations a gmin step
+  * One ff_hot draw (seed 9, R_E at 849 ohm) failed gmin stepping, source stepping and the
+  * transient ramp at its first sweep with 20. A retry from the failed solution failed too, and
+  * one from a reset circuit got through. The rest of such a run keeps 100.
+  if $same = 0 or $failed = 0
+    echo "DC sweep at gain code $code failed, retried with itl2=100"
+    reset
+    alter vgcode dc = $code
+    option noopiter itl2=100 gminfactor=3 rshunt=1e12
+    set before = "$curplot"
+    dc vinp $vlo $vhi 0.1
+    strcmp same "$curplot" "$before"
+    let probe = vecmax(v(outp) - v(outn))
+    set probe = "x$&probe"
+    strcmp failed "$probe" "x"
+  end
   if $same = 0 or $failed = 0
     echo "Error: no DC sweep at gain code $code"
     quit 1

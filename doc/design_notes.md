@@ -929,3 +929,11 @@ but its pedestal, read 300 codes away from the final code, differed from the old
 clocked runs under mismatch, where only the steps are judged, by testing for the `seed` option
 in the deck. signoff writes `.option seed=1` into the nominal runs as well, so the nominal run
 skipped them too and printed no gain at the end codes. The trim bench stays as it was.
+
+**One ff_hot draw failed its first operating point.** In the CI run of 094e422 (R_E at 849 Ω,
+the hold buffer's cascode feed in place) ff_hot seed 9 of the offset bench failed gmin stepping,
+source stepping and the transient ramp at its first sweep, after 273 s, and gave no figure. A
+copy of that run with 100 iterations a gmin step from the start trimmed it. A retry with 100
+iterations after the failure, in the same run, failed again, and one after `reset` trimmed it to
++0.019 mV (scratch copies of the CI run's deck). The deck now retries that way. With R_E at
+836 Ω the same draw converges at the first try.
