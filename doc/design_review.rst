@@ -307,9 +307,9 @@ run showed, at the corners it was run at.
      - At the low end of the input common mode, Q1 reached 1.596 V Vce and Q3 1.599 V.
      - binding row fails
      - Q1's drop sized on its track current; Q3's cascode line fed partly from o1.
-     - vce_input_range, both ends, every crossing.
+     - vce_input_range, worst 1.447, 1.451 and 1.464 V (CI run of 79128dd).
    * - F2
      - Slow and hot, code 255 held +0.69 dB, below +1 dB.
      - binding row fails
-     - R_E from 900 to 849 Ω, about 0.47 dB up.
-     - gain_trim_up_hot at 3.0 and 3.6 V, 85 °C.
+     - R_E from 900 to 836 Ω.
+     - gain_trim_up_hot, worst +1.149 dB at ss, 3.6 V, 85 °C (CI run of 79128dd).

@@ -25,50 +25,51 @@ The front end (both input buffers, the clock driver, both sampler halves, the cl
 capacitors and the hold buffers) is drawn as one leaf, and every whole-circuit row below runs
 with it extracted (capacitance only, from the kit's layout through Magic); the gain cell, the
 DACs and the bias are simulated from their schematics with estimated wire loads. The figures
-marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit 1daf4c6,
-2026-12-22, in a fresh clone with an empty HOME. Its circuits and benches were those of this
-tree but for the trim_held bench and R_E, which was cut from 900 to 849 Ω after that run to
-raise the trim range by about 0.47 dB for slow and hot devices (issue 22). The rows that R_E
-could move were run again with `signoff sim` on commit b40cc5c and name that run. Corners: tt is
+marked CI come from the run of the whole sign-off (`bash .ci/run`) on commit 79128dd,
+2026-12-22, in a fresh clone with an empty HOME; its circuits and benches are those of this
+tree. Corners: tt is
 3.3 V and 27 °C, ss_cold is ss with wcs passives and HBTs at 3.0 V and −20 °C, ff_hot is ff with
 bcs ones at 3.6 V and 85 °C.
 
 | figure | limit | tt | ss_cold | ff_hot | source, run | status |
 |---|---|---|---|---|---|---|
-| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.292 % | 0.313 % | 0.265 % | extracted front end, signoff sim of b40cc5c | met |
+| held error, 58.6 MHz, 32 samples | ≤ 0.5 % at tt, ≤ 1 % | 0.286 % | 0.308 % | 0.259 % | extracted front end, CI | met |
 | switch order gap, both edges | ≥ 0 ps (own row) | 9.6 ps | 10.7 ps | 8.7 ps | extracted front end, CI | met |
-| dip of H at the track edge | ≤ 100 mV (own row) | 31 mV | 13 mV | 68 mV | extracted front end, CI | met |
+| dip of H at the track edge | ≤ 100 mV (own row) | 30 mV | 13 mV | 66 mV | extracted front end, CI | met |
+| dip of H at the track edge, zero input (pedestal run) | ≤ 100 mV (own row) | 32 mV | 0.6 mV | 70 mV | extracted front end, CI | met |
 | H common-mode step at the hold edge | printed | 67 mV | 62 mV | 75 mV | extracted front end, CI | printed |
 | pedestal at the read instant, zero input, nominal devices | ≤ 1 mV (own row) | 0.058 mV | 0.102 mV | 0.036 mV | extracted front end, CI | met |
-| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 60.1 dB | 59.8 dB | 58.5 dB | extracted front end, CI | met |
-| SFDR, 1.7578 GHz (45/32 fs), 32 samples | ≥ 50 dB at tt (own row) | 52.1 dB | | | extracted front end, CI | met |
-| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −73.6 dB | −74.6 dB | −73.4 dB | extracted front end, CI | met |
-| held output motion, 300 to 390 ps into hold, 600 MHz | printed | 1.83 mV | 1.70 mV | 1.58 mV | extracted front end, CI | printed |
-| track bandwidth, whole circuit | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI | met |
-| track bandwidth, front end alone | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | extracted, th_front sign-off | met |
-| track bandwidth, core alone | ≥ 2 GHz | 3.38 GHz | 3.13 GHz | 3.58 GHz | extracted, th_core sign-off | met |
-| supply rejection, 100 MHz | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI | met |
-| gain at code 0 (held) | ≤ −1 dB | −2.03 dB | −1.98 dB | −2.14 dB | extracted front end, signoff sim of b40cc5c | met |
-| gain at code 0 (held), 3.0 and 3.6 V at 85 °C | ≤ −1 dB (own row) | −2.18, −2.26 dB | −2.33, −2.40 dB | −2.05, −2.14 dB | extracted front end, signoff sim of b40cc5c | met |
-| gain at code 255 (held) | ≥ +1 dB | +1.81 dB | +1.66 dB | +1.78 dB | extracted front end, signoff sim of b40cc5c | met |
-| gain at code 255 (held), 3.0 and 3.6 V at 85 °C | ≥ +1 dB (own row) | +1.64, +1.57 dB | +1.23, +1.17 dB | +1.85, +1.78 dB | extracted front end, signoff sim of b40cc5c | met |
-| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted front end, signoff sim of b40cc5c | met |
-| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0083 dB over 16 seeds) | 0.0086 dB | 0.0090 dB | extracted front end, signoff sim of b40cc5c | met |
-| offset after trim, 16 seeds | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI | met |
-| offset before trim, 16 seeds | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI | reported |
-| power | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, signoff sim of b40cc5c | met |
-| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.133 % | 0.243 % | 0.111 % | extracted front end, signoff sim of b40cc5c | not met, pending |
-| self-heating tail after a full-scale step | printed | 2.01 %, 11.8 ns | 1.96 %, 11.7 ns | 2.00 %, 10.6 ns | extracted front end, CI | printed |
-| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.11 % | 0.10 % | 0.13 % | extracted front end, CI | met |
-| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.041 % | 0.033 % | 0.043 % | extracted front end, CI | met |
-| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.460 V | 1.466 V | 1.444 V | extracted front end, signoff sim of b40cc5c | met |
-| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.055 V | −0.045 V | −0.049 V | extracted front end, signoff sim of b40cc5c | met |
-| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0068 dB | 0.0048 dB | 0.0125 dB | model bench, front end extracted, tt signoff sim of b40cc5c, ss_cold and ff_hot CI | met |
+| SFDR, 283.2 MHz, 128 samples | ≥ 50 dB (58 dB stretch at tt) | 59.7 dB | 59.8 dB | 57.7 dB | extracted front end, CI | met |
+| SFDR, 1.7578 GHz (45/32 fs), 32 samples | ≥ 50 dB at tt (own row) | 51.7 dB |  |  | extracted front end, CI | met |
+| hold-mode feedthrough, 600 MHz | ≤ −55 dB (−65 dB stretch) | −74.7 dB | −74.5 dB | −73.1 dB | extracted front end, CI | met |
+| held output motion, 300 to 390 ps into hold, 600 MHz | printed | 1.95 mV | 1.56 mV | 1.75 mV | extracted front end, CI | printed |
+| track bandwidth, whole circuit | ≥ 2 GHz | 3.88 GHz | 3.53 GHz | 4.13 GHz | extracted front end, CI | met |
+| track bandwidth, front end alone | ≥ 2 GHz | 3.26 GHz | 3.04 GHz | 3.40 GHz | extracted, th_front sign-off, CI | met |
+| track bandwidth, core alone | ≥ 2 GHz | 3.31 GHz | 3.10 GHz | 3.43 GHz | extracted, th_core sign-off, CI | met |
+| supply rejection, 100 MHz | ≥ 40 dB | 55.8 dB | 58.8 dB | 55.1 dB | extracted front end, CI | met |
+| gain at code 0 (held) | ≤ −1 dB | −2.04 dB | −1.97 dB | −2.17 dB | extracted front end, CI | met |
+| gain at code 0 (held), 3.0 and 3.6 V at 85 °C | ≤ −1 dB (own row) | −2.22, −2.28 dB | −2.36, −2.41 dB | −2.10, −2.17 dB | extracted front end, CI | met |
+| gain at code 255 (held) | ≥ +1 dB | +1.80 dB | +1.66 dB | +1.74 dB | extracted front end, CI | met |
+| gain at code 255 (held), 3.0 and 3.6 V at 85 °C | ≥ +1 dB (own row) | +1.61, +1.55 dB | +1.20, +1.15 dB | +1.80, +1.74 dB | extracted front end, CI | met |
+| largest gain step | ≤ 0.1 dB | 0.072 dB (0.076 dB over 16 seeds) | 0.065 dB | 0.074 dB | extracted front end, CI | met |
+| smallest gain step | ≥ 0 dB | 0.0089 dB (0.0085 dB over 16 seeds) | 0.0086 dB | 0.0090 dB | extracted front end, CI | met |
+| offset after trim, 16 seeds | within ±1 mV | −0.08 to +0.10 mV | −0.14 to +0.13 mV | −0.11 to +0.11 mV | extracted front end, CI | met |
+| offset before trim, 16 seeds | reported | σ 40.8 mV | σ 42.8 mV | σ 38.3 mV | extracted front end, CI | reported |
+| power | ≤ 100 mW at tt | 96.2 mW |  |  | extracted front end, CI | met |
+| held output settling, 300 ps into hold | ≤ 0.1 % of the step (own row) | 0.126 % | 0.240 % | 0.089 % | extracted front end, CI | not met at tt and ss_cold, pending |
+| self-heating tail after a full-scale step | printed | 1.72 %, 12.0 ns | 1.69 %, 11.9 ns | 1.65 %, 12.0 ns | extracted front end, CI | printed |
+| power-up, 1 µs after the ramp | ≤ 1 % (own row) | 0.10 % | 0.10 % | 0.12 % | extracted front end, CI | met |
+| first held sample after a 3.4 ns parked hold | ≤ 1 % (own row) | 0.046 % | 0.036 % | 0.050 % | extracted front end, CI | met |
+| highest HBT Vce, 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.455 V | 1.460 V | 1.437 V | extracted front end, CI | met |
+| highest HBT Vce, same points, input common mode 0.45 and 0.75 V below VCC | ≤ 1.5 V (own row) | 1.447 V | 1.451 V | 1.464 V | extracted front end, CI | met |
+| highest Vbc of Q3 and Q7, same points | ≤ 0 V (own row) | −0.059 V | −0.063 V | −0.055 V | extracted front end, CI | met |
+| model against transistors, held gain at every gain code, Icarus and Verilator | ≤ 0.05 dB | 0.0069 dB | 0.0048 dB | 0.0124 dB | model bench, front end extracted, CI | met |
 
 Power is 96.2 mW against 88.1 mW for the first drawn core: the clock-line sinks and the
 samplers' pull-down tails were raised for the hold edge at 1.76 GHz (design notes, Drawn front
-end), so power is now the thinnest margin. The highest Vce at ff_hot is Q3's, at −20 °C and
-3.6 V; elsewhere it is Q7's. The crossings of the ranges are in doc/crossings.md.
+end), so power is now the thinnest margin. At the nominal common mode the highest Vce is Q7's at every
+crossing; with the input common mode at an end of its range it is Q1's, Q3's or Q7's. The
+crossings of the ranges are in doc/crossings.md.
 
 Every row not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -186,8 +187,8 @@ front end extracted (`scripts/run_deck.py --extracted th_front=FILE` swaps a cel
 
 | fault | what the patch does | row it fails |
 |---|---|---|
-| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip_zero, the dip measure on the pedestal run (551 to 579 mV at the three corners against 100 mV, signoff sim of the patched copy) |
-| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of 1daf4c6) |
+| clamp_node | the clamp diode's emitter on A instead of B, in the sampler's netlist and the layout script alike | hold_dip_zero, the dip measure on the pedestal run (551 to 579 mV at the three corners against 100 mV, CI run of 79128dd) |
+| gain_mirror | the gain DAC's fine mirrors 1:1 instead of 2:1 | gain_trim_monotonic (−0.159 to −0.160 dB at the three corners, CI run of 79128dd) |
 | core_layout | a dummy hold unit strapped to HP in the core's layout script alone (th_core sign-off) | lvs |
 | front_layout | the clock driver's CLKTN follower and sink resistor drawn onto CLKTP, in the front end's layout script alone (th_front sign-off) | lvs |
 
@@ -202,14 +203,14 @@ its gain error still 0.0072 dB.
 `.ci/run` installs what it uses, runs `make test`, draws the core and the front end with `make
 layout`, then runs `signoff run` on every configuration in signoff/, prints the run time of every
 bench by corner, the CPU time of the whole run and the machine's load average before and after,
-and prints signoff/pending. The whole run on commit 1daf4c6 took 31 minutes on 8 cores and 195
-CPU-minutes, within the 200 CPU-minutes aimed at but with little room: the calibration engine's
-bench and flow still have to fit. On a 2-core machine that is about 100 minutes of runs, inside
-the 120-minute limit (not tried). Offset (39 minutes of runs), trim (38), SFDR (29) and stress
-(20) cost most. The commit before it (9b34306), whose benches differ only in one capacitor and
-one track order, took 175 minutes of runs, so the run-time table moves by 10 % or more between
-runs. The last run, on commit bd78468 (the comparison, the SFDR sweep and `make sim`, none of
-them in CI), took 29 minutes and 198 CPU-minutes with the same result.
+and prints signoff/pending. The whole run on commit 79128dd took 26 minutes on 8 cores and 177
+CPU-minutes, within the 200 CPU-minutes aimed at; the calibration engine's bench and flow still
+have to fit. On a 2-core machine that is about 90 minutes of runs, inside the 120-minute limit
+(not tried). Offset (33 minutes of runs), trim (33), SFDR (23), stress (15) and the stress runs at
+the ends of the input common mode (9) cost most. The run before it (094e422, R_E at 849 Ω and no
+retry in the offset bench) took 180 CPU-minutes, and the earlier runs of 1daf4c6 and bd78468
+took 195 and 198, so the run-time table moves by 10 % or more between runs. Both planted faults took
+114 s; the clamp fault reruns the 5.4 ns pedestal bench rather than the 28.6 ns function bench.
 
 The run-time table adds up each run's wall time, which is its CPU time only while no more runs
 than cores share the machine, and CPU time itself grows with the machine's load. Twelve offset

@@ -68,7 +68,7 @@ CLKP/CLKN ─► clock driver: 50 ohm termination, level shifts, opposite thresh
 
 ## Performance
 
-The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit 1daf4c6,
+The figures below come from the whole sign-off run by CI (`bash .ci/run`) on commit 79128dd,
 2026-12-22, with the front end (input buffers, clock driver and core) extracted, unless the
 source column says otherwise. Corners: tt is 3.3 V and 27 °C; ss_cold is the slow MOS corner
 with the kit's worst-case passives and HBTs at 3.0 V and −20 °C; ff_hot is the fast MOS corner
@@ -76,26 +76,27 @@ with best-case passives and HBTs at 3.6 V and 85 °C. Held values are read 300 p
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.292 % | 0.313 % | 0.265 % | extracted front end, signoff sim of b40cc5c |
-| SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 60.1 dB | 59.8 dB | 58.5 dB | extracted front end, CI |
-| SFDR, high band | 1.7578 GHz (45/32 fs), 0.6 Vppd, 32 coherent samples | ≥ 50 dB at tt (own target) | 52.1 dB | | | extracted front end, CI |
-| hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −73.6 dB | −74.6 dB | −73.4 dB | extracted front end, CI |
-| held output motion | 300 to 390 ps into hold, worst hold at 600 MHz | printed | 1.83 mV | 1.70 mV | 1.58 mV | extracted front end, CI |
+| held error | 58.6 MHz, 0.6 Vppd, 32 samples, after a fit of gain, offset and delay | ≤ 0.5 % at tt, ≤ 1 % | 0.286 % | 0.308 % | 0.259 % | extracted front end, CI |
+| SFDR | 283.2 MHz, 0.6 Vppd, 128 coherent samples | ≥ 50 dB | 59.7 dB | 59.8 dB | 57.7 dB | extracted front end, CI |
+| SFDR, high band | 1.7578 GHz (45/32 fs), 0.6 Vppd, 32 coherent samples | ≥ 50 dB at tt (own target) | 51.7 dB |  |  | extracted front end, CI |
+| hold-mode feedthrough | 600 MHz, clocked twin runs | ≤ −55 dB | −74.7 dB | −74.5 dB | −73.1 dB | extracted front end, CI |
+| held output motion | 300 to 390 ps into hold, worst hold at 600 MHz | printed | 1.95 mV | 1.56 mV | 1.75 mV | extracted front end, CI |
 | pedestal | zero input, mid codes, nominal devices, at the read instant | ≤ 1 mV (own target) | 0.058 mV | 0.102 mV | 0.036 mV | extracted front end, CI |
-| track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 4.23 GHz | 3.82 GHz | 4.55 GHz | extracted front end, CI |
-| track bandwidth | front end alone, from the 50 Ω sources, gain cell's input pair as load | ≥ 2 GHz | 3.30 GHz | 3.05 GHz | 3.49 GHz | th_front sign-off, CI |
-| supply rejection | 50 mVpp at 100 MHz on VCC, VDDD quiet, codes at both ends, nominal devices | ≥ 40 dB | 55.3 dB | 58.4 dB | 54.7 dB | extracted front end, CI |
-| gain at code 0 | held | ≤ −1 dB | −2.03 dB | −1.98 dB | −2.14 dB | extracted front end, signoff sim of b40cc5c |
-| gain at code 255 | held | ≥ +1 dB | +1.81 dB | +1.66 dB | +1.78 dB | extracted front end, signoff sim of b40cc5c |
-| gain at code 0, 85 °C | held, at 3.0 and 3.6 V | ≤ −1 dB (own row) | −2.18, −2.26 dB | −2.33, −2.40 dB | −2.05, −2.14 dB | extracted front end, signoff sim of b40cc5c |
-| gain at code 255, 85 °C | held, at 3.0 and 3.6 V | ≥ +1 dB (own row) | +1.64, +1.57 dB | +1.23, +1.17 dB | +1.85, +1.78 dB | extracted front end, signoff sim of b40cc5c |
-| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, signoff sim of b40cc5c |
-| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0083 dB | 0.0086 dB | 0.0090 dB | extracted front end, signoff sim of b40cc5c |
-| offset after trim | 16 seeds a corner | within ±1 mV | −0.11 to +0.12 mV | −0.11 to +0.12 mV | −0.11 to +0.28 mV | extracted front end, CI |
-| offset before trim | 16 seeds a corner | reported | σ 33.3 mV | σ 35.2 mV | σ 31.2 mV | extracted front end, CI |
-| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.133 % | 0.243 % | 0.111 % | extracted front end, signoff sim of b40cc5c |
-| power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW | | | extracted front end, signoff sim of b40cc5c |
-| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.460 V | 1.466 V | 1.444 V | extracted front end, signoff sim of b40cc5c |
+| track bandwidth | whole circuit, clock parked in track | ≥ 2 GHz | 3.88 GHz | 3.53 GHz | 4.13 GHz | extracted front end, CI |
+| track bandwidth | front end alone, from the 50 Ω sources, gain cell's input pair as load | ≥ 2 GHz | 3.26 GHz | 3.04 GHz | 3.40 GHz | th_front sign-off, CI |
+| supply rejection | 50 mVpp at 100 MHz on VCC, VDDD quiet, codes at both ends, nominal devices | ≥ 40 dB | 55.8 dB | 58.8 dB | 55.1 dB | extracted front end, CI |
+| gain at code 0 | held | ≤ −1 dB | −2.04 dB | −1.97 dB | −2.17 dB | extracted front end, CI |
+| gain at code 255 | held | ≥ +1 dB | +1.80 dB | +1.66 dB | +1.74 dB | extracted front end, CI |
+| gain at code 0, 85 °C | held, at 3.0 and 3.6 V | ≤ −1 dB (own row) | −2.22, −2.28 dB | −2.36, −2.41 dB | −2.10, −2.17 dB | extracted front end, CI |
+| gain at code 255, 85 °C | held, at 3.0 and 3.6 V | ≥ +1 dB (own row) | +1.61, +1.55 dB | +1.20, +1.15 dB | +1.80, +1.74 dB | extracted front end, CI |
+| largest gain step | every code; 16 seeds at tt | ≤ 0.1 dB | 0.076 dB | 0.065 dB | 0.074 dB | extracted front end, CI |
+| smallest gain step | every code; 16 seeds at tt | ≥ 0 dB | 0.0085 dB | 0.0086 dB | 0.0090 dB | extracted front end, CI |
+| offset after trim | 16 seeds a corner | within ±1 mV | −0.08 to +0.10 mV | −0.14 to +0.13 mV | −0.11 to +0.11 mV | extracted front end, CI |
+| offset before trim | 16 seeds a corner | reported | σ 40.8 mV | σ 42.8 mV | σ 38.3 mV | extracted front end, CI |
+| settling | full-scale step, first held sample | ≤ 0.1 % of the step | 0.126 % | 0.240 % | 0.089 % | extracted front end, CI |
+| power | clocked, full-scale input | ≤ 100 mW at tt | 96.2 mW |  |  | extracted front end, CI |
+| highest HBT Vce | 3.0 and 3.6 V at −20 and 85 °C | ≤ 1.5 V | 1.455 V | 1.460 V | 1.437 V | extracted front end, CI |
+| highest HBT Vce, input range | the same, input common mode 0.45 and 0.75 V below VCC | ≤ 1.5 V (own row) | 1.447 V | 1.451 V | 1.464 V | extracted front end, CI |
 
 Offset codes hold near the supply and temperature where they were found. A code found at 27 °C
 can leave the offset outside ±1 mV at either end of the temperature range, so the calibration must
@@ -106,15 +107,9 @@ calibration.
 Device mismatch turns supply ripple into a differential error, so a chip rejects less than these
 figures, and some mismatch samples fall below 40 dB.
 
-R_E was cut from 900 to 849 Ω after the CI run of 1daf4c6, to raise the trim range for slow and
-hot devices. The rows that this could move were run again with `signoff sim` on commit b40cc5c
-and name that run (trim, trim_held, function, power, settling, stress and model). The others
-keep the CI figures. The 85 °C gain rows take each corner's devices and passives to 85 °C at
-both supplies, so their ss_cold column is slow and hot.
-
-One figure misses its limit: settling reads 0.111 to 0.243 % of the step against 0.1 % at every
-corner, and it stands open in the project's pending list with its attempts. With the first drawn
-core it missed only at ss_cold (0.187 %).
+One figure misses its limit: settling reads 0.126 % of the step at tt and 0.240 % at ss_cold
+against 0.1 % (0.089 % at ff_hot), and it stands open in the project's pending list with its
+attempts. With the first drawn core it missed only at ss_cold (0.187 %).
 
 The largest gain step falls on the first coarse-to-fine carry (code 15 to 16 at every corner in
 the trim sweep). Every carry rises by about a quarter of a coarse unit, because the fine
@@ -171,8 +166,8 @@ ahead of it), Q2's Vbe peaks at −0.120 V at ss_cold and −0.399 V at ff_hot (
 within about 10° of zero, which is the Cje(Q2)/Ch divider of the −33 dB estimate. Cirtrak's
 schematic core reads −84.9 dB at 600 MHz (the parked-hold estimate was −86 dB) and −86.8 to
 −110.4 dB at the other points, about 52 dB below the follower at 600 MHz. Note that these are
-schematic figures, and the extracted front end reads −73.6 dB at 600 MHz (feedthrough bench,
-CI run of 1daf4c6).
+schematic figures, and the extracted front end reads −74.7 dB at 600 MHz (feedthrough bench,
+CI run of 79128dd).
 
 Except at 100 MHz (0.6 Vppd) and 300 MHz (0.15 Vppd), the follower's two runs hold samples 0.016
 to 0.105 % of full scale apart, above the bench's 0.01 %, because its held node follows the input
@@ -188,7 +183,8 @@ the sfdr bench with only its input moved to odd bins k of the 128-sample record,
 other blocks are schematics. Every run's figures are in doc/sfdr_sweep.md, which was written by
 the run of commit d4c29c9 (`python3 scripts/sfdr_sweep.py --jobs 5`, 24 runs, none failed).
 At 283 MHz it reads 60.1 dB at tt, 59.8 dB at ss_cold and 58.5 dB at ff_hot, as the CI run of
-1daf4c6 does. The third harmonic sets SFDR at 107 MHz and from 1.96 GHz up at every corner,
+1daf4c6 does. The sweep was not run again after the changes for the input common-mode range and
+the trim range, and the CI run of 79128dd reads 59.7, 59.8 and 57.7 dB there. The third harmonic sets SFDR at 107 MHz and from 1.96 GHz up at every corner,
 and at 1.77 GHz at ss_cold. From 596 MHz to 1.38 GHz, and at 1.77 GHz at tt and ff_hot, the
 largest spur lies within two bins of the fundamental instead, so there SFDR reads a skirt of the
 fundamental rather than distortion (55.5 to 56.6 dB up to 1.38 GHz, 52.9 and 53.6 dB at
@@ -203,8 +199,9 @@ at ss_cold and 2.10 GHz at ff_hot.
 ## Trim tables
 
 The trim tables come from the first drawn core with R_E at 900 Ω and have not been rerun since.
-The present circuit (drawn front end, R_E at 849 Ω) reads the held gain at both ends of the range
-0.25 to 0.36 dB above them (trim bench, signoff sim of b40cc5c).
+The present circuit (drawn front end, R_E at 836 Ω, the hold buffer's cascode fed from its
+emitter) reads the held gain at both ends of the range 0.26 to 0.33 dB above them (trim bench,
+CI run of 79128dd).
 Held gain and held
 output offset at every code come from `make trim-sweep`
 (scripts/trim_sweep.py), which takes each code by its own operating point of the whole circuit
@@ -543,26 +540,24 @@ its own CPU time. The specification's limit on gain_error_db is 0.05 dB.
 
 ### Results
 
-Model bench with the front end extracted and the other blocks from their schematics: the tt
-column from `signoff sim signoff/cirtrak.toml model --corner tt` on commit b40cc5c (R_E at
-849 Ω), the ss_cold and ff_hot columns from the CI run of 1daf4c6 (R_E at 900 Ω). Icarus and
-Verilator gave the same figures to the last printed digit.
+Model bench with the front end extracted and the other blocks from their schematics, CI run of
+79128dd. Icarus and Verilator gave the same figures to the last printed digit.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_db (limit 0.05 dB), worst code | 0.0068, code 147 | 0.0048, code 163 | 0.0125, code 131 |
+| gain_error_db (limit 0.05 dB), worst code | 0.0069, code 147 | 0.0048, code 163 | 0.0124, code 131 |
 | fine_step_db | 0.0126 | 0.0120 | 0.0129 |
 | GAIN_FINE_RATIO | 0.516 | 0.522 | 0.521 |
-| held ratio at codes 0 and 255 | −0.445, −0.458 dB | −0.459, −0.465 dB | −0.442, −0.454 dB |
-| TRACK_BW_HZ | 3.20 GHz | 2.97 GHz | 3.39 GHz |
+| held ratio at codes 0 and 255 | −0.442, −0.454 dB | −0.450, −0.455 dB | −0.431, −0.442 dB |
+| TRACK_BW_HZ | 3.13 GHz | 2.93 GHz | 3.26 GHz |
 | feedthrough at 600 MHz, core alone | −76.9 dB | −77.2 dB | −76.3 dB |
 | OFFSET_SUPPLY_PER_V | 0.91 %/V | 0.40 %/V | 1.16 %/V |
-| CPU time of the bench | 2.7 min | 5.3 min | 4.1 min |
+| CPU time of the bench | 2.6 min | 3.8 min | 2.8 min |
 
 The track pole is the core's, from ap and an to OP and ON with the gain cell on them, so it sits
-below the whole circuit's bandwidth (4.23 GHz at tt, bandwidth bench in CI), and the model's
+below the whole circuit's bandwidth (3.88 GHz at tt, bandwidth bench in CI), and the model's
 single pole is pessimistic against the chip. The feedthrough is the core's alone, as the model
-bench measures it, and the whole circuit's feedthrough bench reads −73.6 dB at tt in CI.
+bench measures it, and the whole circuit's feedthrough bench reads −74.7 dB at tt in CI.
 DROOP_V_PER_S, the drift at zero input, is read in a parked hold, and on the extracted core it is
 mostly the tail of a small differential pedestal rather than a leak; the offset trim removes it
 together with the rest of the offset.
@@ -581,18 +576,18 @@ prints its gain step under a second "offset calibration step" label; its conclus
 | process | 0.18 µm SiGe BiCMOS | IHP SG13G2 SiGe BiCMOS | |
 | supply | 3.3 V | 3.3 V (3.0 to 3.6 V) | |
 | sampling rate | 1.25 GS/s | 1.25 GS/s | |
-| SFDR | 60 dB | 60.1 dB at 283.2 MHz, 52.1 dB at 1.7578 GHz | extracted front end, CI run of 1daf4c6 |
+| SFDR | 60 dB | 59.7 dB at 283.2 MHz, 51.7 dB at 1.7578 GHz | extracted front end, CI run of 79128dd |
 | SNR | 45 dBc | about 40 dB, full-scale sine against 2.08 mV rms of output noise | estimate from `.noise` in track, first drawn core |
-| power | 50 mW | 96.2 mW | extracted front end, CI run of 1daf4c6 |
+| power | 50 mW | 96.2 mW | extracted front end, CI run of 79128dd |
 | offset trim step | 0.1 mV | 0.25 mV (largest 0.28 mV) | trim sweep, tt, first drawn core |
 | offset trim range | 26.6 mV | 257 mV (−145.8 to +111.2 mV held, at gain code 138) | trim sweep, tt, first drawn core |
-| gain trim step | 0.13 dB | 0.076 dB largest, 0.0083 dB smallest | extracted front end, signoff sim of b40cc5c |
-| gain trim range | 33.28 dB | 3.84 dB (−2.03 to +1.81 dB) | extracted front end, signoff sim of b40cc5c |
+| gain trim step | 0.13 dB | 0.076 dB largest, 0.0085 dB smallest | extracted front end, CI run of 79128dd |
+| gain trim range | 33.28 dB | 3.84 dB (−2.04 to +1.80 dB) | extracted front end, CI run of 79128dd |
 
 Most of Cirtrak's power goes to the core (45.6 mW on the first drawn core, more with the 2.25 mA
 pull-down) and the gain cell (22.3 mW), which carry the two-stage switch's currents and hold the
 track bandwidth above 3.8 GHz. Its gain trim spans about
 ±2 dB because channel matching needs no more, and the narrow range keeps the step small. Its
 offset trim spans about ±128 mV in 0.25 mV steps, because the untrimmed offset under mismatch has
-a σ of about 31 to 35 mV (offset bench, 16 seeds a corner, CI run of 1daf4c6; 42 to 46 mV with
+a σ of about 38 to 43 mV (offset bench, 16 seeds a corner, CI run of 79128dd; 42 to 46 mV with
 the first drawn core, whose asymmetry added a pedestal).

@@ -459,8 +459,9 @@ traded one for the other. The cascode's base line now has a second feed, from o1
 diodes and 1.7 kΩ, beside its 100 µA sink, with RQ at 1 kΩ, so c3 follows o1 by about a third.
 Scratch copies of the extracted runs read Q3's worst Vce as 1.465 V (ff, 3.6 V, −20 °C, 0.75 V
 below VCC) and its worst Vbc as −0.006 V (ss, 3.6 V, −20 °C, 0.45 V). The feed current moves
-with the signal by about 40 µA per side, which changes the gain by about 0.4 % and puts even
-order on each side that the differential output cancels.
+with the signal by about 40 µA per side. With the feed the held gain fell by about 0.13 dB (see
+Gain cell and DACs), and SFDR at 283 MHz read 59.7, 59.8 and 57.7 dB at tt, ss_cold and ff_hot
+(CI run of 79128dd, R_E at 836 Ω) against 60.1, 59.8 and 58.5 dB before (CI run of 1daf4c6).
 
 Three layouts of the feed were tried against the settling miss (signoff sim at tt, ss_cold and
 ff_hot, front end extracted, against 0.161, 0.305 and 0.125 % before):
