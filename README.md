@@ -160,7 +160,7 @@ wiring. Every MOS carries its junction areas.
 | bench | what it runs |
 |---|---|
 | function | 58.59375 MHz, 0.6 Vppd, mid codes, 32 held samples read 300 ps into hold; worst residual after a fit of gain, offset and aperture delay, in % of 0.6 V. Also the switch order on both edges, H's common-mode step at the hold edge and the dip of H at the track edge |
-| pedestal | zero input, mid codes, nominal devices, clocked; the largest differential output at the read instant, 300 ps into hold, over four holds |
+| pedestal | zero input, mid codes, nominal devices, clocked; the largest differential output at the read instant, 300 ps into hold, over four holds; the dip of H at three hold-to-track edges, as the function bench measures it |
 | sfdr | 283.203125 MHz (29/128 fs), 128 coherent held samples, unwindowed FFT |
 | sfdr_hf | 1.7578125 GHz (45/32 fs, folded to bin 13), 32 coherent held samples after ten start-up holds, at tt |
 | feedthrough | clocked, 600 MHz, twice: once live, once with the input frozen by a bench sample-and-hold from 100 ps after each hold edge to the next track edge. The difference of the outputs in hold is regressed on the input's motion since the freeze, delayed by 55 ps, with an intercept per hold, and referred to the held gain. The held nodes of the two runs must agree within 0.01 % of full scale at the freeze. The live run also prints how far the held output moves from 300 to 390 ps into hold, worst hold |
@@ -171,6 +171,7 @@ wiring. Every MOS carries its junction areas.
 | offset | gain code for unity from the track gain at codes 0 and 128, offset slope from one more operating point at offset code 768, one clocked pass for the pedestal, then up to three track operating points that walk the code in, each read as held by adding the pedestal |
 | power | clocked, full-scale input, mean power from VCC, VDDD and the bias pin |
 | stress | clocked, 600 MHz full scale, codes at both ends, a 3.4 ns parked hold; the highest Vce and Vbc and the lowest Vce of every HBT over time, and the highest Vbc of the post-hold followers Q3 and Q7. The drawn front end's inner nets are probed by their extracted names (x1/n becomes x1_n, as in xdut.xfront.xcore_xsp_b), so it runs on the extracted front end only |
+| stress_cm | clocked, full scale at fs/2 with each peak 40 ps after a hold edge, codes at the top and then the bottom, the input common mode 0.45 or 0.75 V below VCC; the highest Vce of every HBT over 3.35 ns |
 | settling | a full-scale input step each way, landing at the start of a track phase; held samples 300 ps into hold against the same run's settled level plus its fitted self-heating tail (1 to 25 ns), so the tail is reported apart |
 | powerup | VCC from 0 V in 100 ns with input and clock levels following it, clock parked in track until 1 µs after the ramp; six held samples against a settled run |
 | recovery | a 3.4 ns parked hold; the first held sample after it against a run without the park, and the droop from 300 ps to 3.3 ns into the park |
